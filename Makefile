@@ -1,0 +1,40 @@
+# BOURX build, tests and sign-off
+
+PYTHON ?= python3
+LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
+BENCHES := ac noise offset stability burst wake testmode powerdown
+CORNER ?= tt
+
+.PHONY: all build stimuli ctrl test signoff check pending $(BENCHES)
+
+all: build
+
+build: stimuli ctrl
+
+stimuli:
+	$(PYTHON) benches/stimuli.py build/stimuli
+
+# map the control logic to kit cells and write its transistor netlist
+ctrl:
+	mkdir -p build/ctrl
+	CTRL_LIBERTY=$(LIBERTY) CTRL_OUT=build/ctrl TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c flow/synth_ctrl.tcl
+	$(PYTHON) flow/ctrl_spice.py build/ctrl/bourx_ctrl.json circuits/ctrl.spice
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+# run every configuration whole, then print what is still open
+signoff: build
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+check: build test signoff
+
+# one receiver bench at one corner, e.g. make burst CORNER=ss_hot
+$(BENCHES): build
+	signoff sim signoff/bourx.toml $@ --corner $(CORNER)

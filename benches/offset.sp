@@ -1,0 +1,25 @@
+BOURX offset after auto-zero
+
+.include harness.inc
+
+* unmodulated average photocurrent, swept 0 to 500 uA
+iph vpd pda dc 0
+
+* receiver on, track mode
+vpd_drive pd_drive 0 0
+vbrst_drive brst_drive 0 0
+vtest_en_drive test_en_drive 0 0
+vtest_clk_drive test_clk_drive 0 0
+vcode0_drive code0_drive 0 0
+vcode1_drive code1_drive 0 0
+vcode2_drive code2_drive 0 0
+
+.control
+save v(xdut.lop) v(xdut.lon)
+dc iph 0 500u 50u
+let vos = abs(v(xdut.lop) - v(xdut.lon))
+let vos_mv = vecmax(vos) * 1000
+print vos_mv
+.endc
+
+.end

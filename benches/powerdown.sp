@@ -1,0 +1,27 @@
+BOURX power-down current
+
+.include harness.inc
+
+* PD high from the start, dark and then with 500 uA of light
+.param ilight=0
+biph vpd pda i = {ilight} * min(1, time / 1n)
+vpd_drive pd_drive 0 {vdd}
+vbrst_drive brst_drive 0 0
+vtest_en_drive test_en_drive 0 0
+vtest_clk_drive test_clk_drive 0 0
+vcode0_drive code0_drive 0 0
+vcode1_drive code1_drive 0 0
+vcode2_drive code2_drive 0 0
+
+.control
+save i(vsupply) v(inp)
+tran 0.1n 200n
+write powerdown_dark.raw i(vsupply) v(inp)
+alterparam ilight=500u
+reset
+save i(vsupply) v(inp)
+tran 0.1n 200n
+write powerdown_lit.raw i(vsupply) v(inp)
+.endc
+
+.end

@@ -1,0 +1,92 @@
+BOURX loop stability
+
+* The receiver's blocks wired as in circuits/bourx.spice, with the auto-zero loop opened
+* for AC on the wire to the loaded sink gate. A 1 GH choke keeps the loop closed at DC,
+* and the 1 F capacitor injects on the sink side, so the loop gain is -v(ret)/v(inj).
+
+.include ../circuits/bourx.spice
+
+.param iavg=500u
+.param fast=0
+.param ibias=50u
+
+* supplies, photodiode model, reference current
+vsupply vdd 0 {vdd}
+vbias_pd vpd 0 3.3
+cpd vpd pda 250f
+rpd pda inp 15
+iph vpd pda dc {iavg}
+iibias vdd ibias {ibias}
+
+* tester drive through 50 ohm
+vpd_drive pd_drive 0 0
+vbrst_drive brst_drive 0 {fast * vdd}
+rpd_drive pd_drive pd 50
+rbrst_drive brst_drive brst 50
+rtest_en test_en 0 50
+rtest_clk test_clk 0 50
+rcode0 code0 0 50
+rcode1 code1 0 50
+rcode2 code2 0 50
+
+* the receiver, loop opened at the sink gate
+xctrl pd brst test_en test_clk code0 code1 code2 pdi pdib fastc fastcb hold holdb s0 s1 s2 s0b s1b s2b vdd 0 bourx_ctrl
+xbias ibias pdi pdib ib_tia ib_la1 ib_la2 ib_la3 ib_cml ib_az ib_pk ib_dac vdd 0 bias
+xtia inp inn top ton vgp_sink vgn ib_tia pdi pdib vdd 0 tia_core
+xla1 top ton l1p l1n ib_la1 vdd 0 la_stage LA1_PARAMS
+xla2 l1p l1n l2p l2n ib_la2 vdd 0 la_stage LA2_PARAMS
+xla3 l2p l2n lop lon ib_la3 vdd 0 la_stage LA3_PARAMS
+xcml lon lop outp outn ib_cml vdd 0 cml_buffer
+xaz lop lon vgp_loop vgn fastc fastcb hold holdb ib_az pdi pdib vdd 0 az_loop
+xpk top ton mon refmon ib_pk vdd 0 peak_detector
+xdac inp s0 s0b s1 s1b s2 s2b ib_dac vdd 0 test_dac
+cw_vgp vgp_loop 0 15f
+cw_vgn vgn 0 15f
+cw_lop lop 0 10f
+cw_lon lon 0 10f
+rload outp outn 100
+cpad_p outp 0 200f
+cpad_n outn 0 200f
+cmon mon 0 2p
+crefmon refmon 0 2p
+
+* loop break
+lbreak vgp_loop vgp_sink 1e9
+cinject inject vgp_sink 1
+vinject inject 0 dc 0 ac 1
+
+.control
+* track mode at 50u
+alterparam fast = 0
+alterparam iavg = 50u
+reset
+save v(vgp_loop) v(vgp_sink)
+ac dec 40 1 10g
+write stability_az_track_50u.raw v(vgp_loop) v(vgp_sink)
+
+* track mode at 500u
+alterparam fast = 0
+alterparam iavg = 500u
+reset
+save v(vgp_loop) v(vgp_sink)
+ac dec 40 1 10g
+write stability_az_track_500u.raw v(vgp_loop) v(vgp_sink)
+
+* fast mode at 50u
+alterparam fast = 1
+alterparam iavg = 50u
+reset
+save v(vgp_loop) v(vgp_sink)
+ac dec 40 1 10g
+write stability_az_fast_50u.raw v(vgp_loop) v(vgp_sink)
+
+* fast mode at 500u
+alterparam fast = 1
+alterparam iavg = 500u
+reset
+save v(vgp_loop) v(vgp_sink)
+ac dec 40 1 10g
+write stability_az_fast_500u.raw v(vgp_loop) v(vgp_sink)
+.endc
+
+.end

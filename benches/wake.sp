@@ -1,0 +1,35 @@
+BOURX wake from power-down into a burst
+
+.include harness.inc
+.include ../build/stimuli/wake_data.inc
+
+* first run: PD raised at 20 ns, burst from 40 ns, PD released at 100 ns, BRST held to 150 ns
+* final run: PD low and the burst present from the operating point on
+.param iavg=50u
+.param final=0
+vpd_shape pd_shape 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0)
+vbrst_shape brst_shape 0 pwl(0 0 90n 0 90.1n {vdd} 150n {vdd} 150.1n 0)
+venv env_shape 0 pwl(0 0 40n 0 40.5n 1)
+vmod mod_shape 0 pwl(0 0 2n 0 2.1n 1)
+bpd_drive pd_drive 0 v = (1 - {final}) * v(pd_shape)
+bbrst_drive brst_drive 0 v = (1 - {final}) * v(brst_shape)
+biph vpd pda i = ({final} + (1 - {final}) * v(env_shape)) * ({iavg} + 100u * (v(data) - 0.5) * ((1 - {final}) + {final} * v(mod_shape)))
+
+vtest_en_drive test_en_drive 0 0
+vtest_clk_drive test_clk_drive 0 0
+vcode0_drive code0_drive 0 0
+vcode1_drive code1_drive 0 0
+vcode2_drive code2_drive 0 0
+
+.control
+save v(xdut.lop) v(xdut.lon) v(inp)
+tran 10p 560n 0 10p
+write wake_first.raw v(xdut.lop) v(xdut.lon) v(inp)
+alterparam final=1
+reset
+save v(xdut.lop) v(xdut.lon) v(inp)
+tran 10p 300n 0 10p
+write wake_final.raw v(xdut.lop) v(xdut.lon) v(inp)
+.endc
+
+.end

@@ -1,0 +1,167 @@
+"""Figures of the receiver benches, read from each run's raw files"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import raw, signal
+
+BIT_S = 0.8e-9
+WINDOW_BITS = 127
+LIMITED_SWING_V = 0.3
+
+# burst bench: the second burst starts at bit 282 (225.6 ns) and is judged from 150 ns on
+BURST_JUDGED_FROM_BIT = 470
+BURST_JUDGED_BITS = 300
+
+# wake bench: PD released at 100 ns, windows from 150 ns after release
+WAKE_WINDOWS = (313, 440, 567)
+WAKE_FINAL_FROM_BIT = 188
+
+# test mode: codes 1 to 7 from 1 us, 1.2 us each, read over the last 0.4 us of each
+CODE_START_S, CODE_S, CODE_READ_S = 1.0e-6, 1.2e-6, 0.4e-6
+
+MAX_LATENCY_S = 2.0e-9
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def bits_of(name):
+    path = pathlib.Path("build/stimuli") / f"{name}_bits.txt"
+    if not path.is_file():
+        raise signal.MeasureError(f"{path} is missing: run benches/stimuli.py first")
+    text = path.read_text().strip()
+    if not text or set(text) - {"0", "1"}:
+        raise signal.MeasureError(f"{path} is not a bit string")
+    return np.array([char == "1" for char in text])
+
+
+def corner_vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise signal.MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def ac(folder):
+    plot = raw.read(folder / "ac.raw", "ac")
+    frequency = plot["frequency"].real
+    zt = np.abs(plot["v(xdut.top)"] - plot["v(xdut.ton)"])
+    reference = float(np.interp(100e6, frequency, zt))
+    above = frequency >= 100e6
+    below = np.flatnonzero(zt[above] < reference / np.sqrt(2))
+    if not len(below):
+        raise signal.MeasureError("the response never falls 3 dB below its 100 MHz value")
+    index = np.flatnonzero(above)[below[0]]
+    low, high = index - 1, index
+    # interpolate the -3 dB crossing in log frequency
+    fraction = (zt[low] - reference / np.sqrt(2)) / (zt[low] - zt[high])
+    bandwidth = 10 ** (np.log10(frequency[low]) + fraction * (np.log10(frequency[high]) - np.log10(frequency[low])))
+    say("zt_dbohm", 20 * np.log10(reference))
+    say("bw_mhz", bandwidth / 1e6)
+    say("peaking_db", 20 * np.log10(zt[above].max() / reference))
+
+
+def stability(folder):
+    margins = []
+    for path in sorted(folder.glob("stability_*.raw")):
+        plot = raw.read(path, "ac")
+        names = [name for name in plot.vectors if name != "frequency"]
+        if len(names) != 2:
+            raise signal.MeasureError(f"{path.name} should hold the returned and the injected node")
+        returned, injected = plot[names[0]], plot[names[1]]
+        margin, crossing = signal.phase_margin(plot["frequency"].real, -returned / injected)
+        print(f"stability: {path.stem}: crossover {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
+        margins.append(margin)
+    if len(margins) < 4:
+        raise signal.MeasureError(f"only {len(margins)} loop gains were written")
+    for margin in margins:
+        say("pm_deg", margin)
+
+
+def burst(folder):
+    plot = raw.read(folder / "burst.raw", "tran")
+    time = plot["time"]
+    output = plot["v(outp)"] - plot["v(outn)"]
+    bits = bits_of("burst")
+    delay, height, errors = signal.align(time, output, bits, 0.0, BIT_S, BURST_JUDGED_FROM_BIT, BURST_JUDGED_BITS, MAX_LATENCY_S)
+    start = BURST_JUDGED_FROM_BIT * BIT_S
+    window = (time >= start) & (time <= start + BURST_JUDGED_BITS * BIT_S)
+    current = -np.trapezoid(plot["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
+    print(f"burst: latency {delay * 1e12:.0f} ps, judged over {BURST_JUDGED_BITS} bits")
+    say("bit_errors", errors)
+    say("eye_mv", height * 1e3)
+    say("supply_mw", current * corner_vdd() * 1e3)
+
+
+def wake(folder):
+    bits = bits_of("wake")
+    final = raw.read(folder / "wake_final.raw", "tran")
+    first = raw.read(folder / "wake_first.raw", "tran")
+
+    # a one drives LOP down, so the data reads on LON - LOP
+    final_data = final["v(xdut.lon)"] - final["v(xdut.lop)"]
+    first_data = first["v(xdut.lon)"] - first["v(xdut.lop)"]
+    delay, _, _ = signal.align(final["time"], final_data, bits, 0.0, BIT_S, WAKE_FINAL_FROM_BIT, WINDOW_BITS, MAX_LATENCY_S)
+    chosen = bits[WAKE_FINAL_FROM_BIT:WAKE_FINAL_FROM_BIT + WINDOW_BITS]
+    _, amplitude = signal.window_levels(final["time"], final_data, chosen, WAKE_FINAL_FROM_BIT * BIT_S + delay, BIT_S)
+    print(f"wake: final amplitude {amplitude * 1e3:.1f} mV, latency {delay * 1e12:.0f} ps")
+    offset, error = signal.wake_figures(first["time"], first_data, bits, delay, BIT_S, WAKE_WINDOWS, amplitude, LIMITED_SWING_V)
+    say("offset_mv", offset * 1e3)
+    say("amplitude_error_pct", error)
+    say("inp_peak_v", float(first["v(inp)"].max()))
+
+
+def testmode(folder):
+    plot = raw.read(folder / "testmode.raw", "tran")
+    time, monitor = plot["time"], plot["v(mon)"] - plot["v(refmon)"]
+    levels = []
+    for code in range(1, 8):
+        end = CODE_START_S + code * CODE_S
+        window = (time >= end - CODE_READ_S) & (time <= end)
+        if np.count_nonzero(window) < 10:
+            raise signal.MeasureError(f"code {code} has no samples in its read window")
+        levels.append(float(np.trapezoid(monitor[window], time[window]) / (time[window][-1] - time[window][0])))
+    steps = np.diff(levels) * 1e3
+    print("testmode: MON - REFMON per code (mV): " + " ".join(f"{level * 1e3:.2f}" for level in levels))
+    for index, step in enumerate(steps, start=1):
+        say(f"step{index}_mv", step)
+    say("min_step_mv", signal.worst(steps, "min"))
+
+
+def powerdown(folder):
+    currents = []
+    for case in ("dark", "lit"):
+        plot = raw.read(folder / f"powerdown_{case}.raw", "tran")
+        time = plot["time"]
+        window = time >= 100e-9
+        if np.count_nonzero(window) < 10:
+            raise signal.MeasureError(f"powerdown {case}: the run ends before 100 ns")
+        current = -np.trapezoid(plot["i(vsupply)"][window], time[window]) / (time[window][-1] - time[window][0])
+        print(f"powerdown: {case} supply current {current * 1e6:.3f} uA, INP {plot['v(inp)'][-1]:.3f} V")
+        currents.append(current * 1e6)
+    say("ipd_ua", signal.worst(currents, "max"))
+
+
+BENCHES = {"ac": ac, "stability": stability, "burst": burst, "wake": wake, "testmode": testmode, "powerdown": powerdown}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    arguments = parser.parse_args()
+    try:
+        BENCHES[arguments.bench](pathlib.Path(arguments.folder))
+    except (raw.RawError, signal.MeasureError) as error:
+        print(f"error: {arguments.bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
