@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 BENCHES := ac noise offset stability burst wake testmode powerdown
 CORNER ?= tt
 
-.PHONY: all build stimuli ctrl test signoff check pending $(BENCHES)
+.PHONY: all build stimuli ctrl test signoff check pending logic flow $(BENCHES)
 
 all: build
 
@@ -21,6 +21,25 @@ ctrl:
 	mkdir -p build/ctrl
 	CTRL_LIBERTY=$(LIBERTY) CTRL_OUT=build/ctrl TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -c flow/synth_ctrl.tcl
 	$(PYTHON) flow/ctrl_spice.py build/ctrl/bourx_ctrl.json circuits/ctrl.spice
+
+# logic testbench and reset test, on the RTL and on the mapped cells
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_SIM := -DFUNCTIONAL -DUNIT_DELAY=\#1 build/ctrl/bourx_ctrl.v $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+logic: ctrl
+	mkdir -p build/logic
+	@echo "logic: RTL"
+	iverilog -g2012 -o build/logic/rtl.vvp tb/ctrl_tb.sv rtl/bourx_ctrl.sv
+	vvp -n build/logic/rtl.vvp
+	iverilog -g2012 -o build/logic/rtl_reset.vvp tb/ctrl_reset_tb.sv rtl/bourx_ctrl.sv
+	vvp -n build/logic/rtl_reset.vvp
+	@echo "logic: mapped cells"
+	iverilog -g2012 -o build/logic/gates.vvp tb/ctrl_tb.sv $(GATE_SIM)
+	vvp -n build/logic/gates.vvp
+	iverilog -g2012 -o build/logic/gates_reset.vvp tb/ctrl_reset_tb.sv $(GATE_SIM)
+	vvp -n build/logic/gates_reset.vvp
+
+flow:
+	bash flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -15,7 +15,6 @@ opt_clean -purge
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 insbuf -buf sky130_fd_sc_hd__buf_2 A X
-splitnets -ports
 opt_clean -purge
 check -assert
 stat -liberty $liberty

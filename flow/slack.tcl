@@ -1,0 +1,25 @@
+# Worst slack of the routed control logic at both corners
+
+set results $::env(FLOW_RESULTS)
+define_corners slow fast
+read_liberty -corner slow $::env(SLOW_LIB)
+read_liberty -corner fast $::env(FAST_LIB)
+read_db $results/6_final.odb
+read_sdc $results/6_final.sdc
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+# apply the 5% derate again in case the written SDC dropped it
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# report each corner, then print the worst as figures
+set setup {}
+set hold {}
+foreach corner {slow fast} {
+    lappend setup [worst_slack -corner $corner -max]
+    lappend hold [worst_slack -corner $corner -min]
+    puts "flow: $corner corner, setup [lindex $setup end] ns, hold [lindex $hold end] ns"
+}
+puts "setup_slack_ns = [tcl::mathfunc::min {*}$setup]"
+puts "hold_slack_ns = [tcl::mathfunc::min {*}$hold]"
