@@ -1,0 +1,79 @@
+Limiting amplifier and CML buffer small signal
+.include ../../circuits/la_stage.spice
+.include ../../circuits/cml_buffer.spice
+
+* Supply and bias
+VDD VDD 0 {vdd}
+IB1 VDD IB1 25u
+IB2 VDD IB2 25u
+IB3 VDD IB3 25u
+IBC VDD IBC 25u
+
+* TIA output level: 0.95 V fast and hot, 1.45 V slow and cold
+BCM CM 0 V = {vdd} > 1.85 ? 0.95 : ({vdd} < 1.75 ? (temper < 0 ? 1.45 : 1.3) : 1.2)
+
+* TIA stand-in, 600 ohm per side
+VSP SP CM DC 0 AC 0.5
+VSN SN CM DC 0 AC -0.5
+RSP SP TOP 600
+RSN SN TON 600
+
+* Chain
+X1 TOP TON A1P A1N IB1 VDD 0 la_stage pair=15 tail=60 rlength=4.2
+X2 A1P A1N A2P A2N IB2 VDD 0 la_stage pair=30 tail=80 rlength=2.0
+X3 A2P A2N LOP LON IB3 VDD 0 la_stage pair=80 tail=100 rlength=0.55
+XC LOP LON OUTP OUTN IBC VDD 0 cml_buffer
+
+* Auto-zero transconductor input
+CAP LOP 0 20f
+CAN LON 0 20f
+
+* Line and pads
+RL OUTP OUTN 100
+CPP OUTP 0 200f
+CPN OUTN 0 200f
+
+.control
+op
+let vdsat1 = @m.x1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let vth1 = @m.x1.xmp.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vdsp1 = @m.x1.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "vdsat1 = $&vdsat1"
+echo "vthp1 = $&vth1"
+echo "vdsatp1 = $&vdsp1"
+echo "op_top = $&v(TOP)"
+echo "op_a1 = $&v(A1P)"
+echo "tail1 = $&v(X1.TAIL)"
+echo "op_a2 = $&v(A2P)"
+echo "tail2 = $&v(X2.TAIL)"
+echo "op_lo = $&v(LOP)"
+echo "tail3 = $&v(X3.TAIL)"
+echo "op_out = $&v(OUTP)"
+echo "tailc = $&v(XC.TAIL)"
+ac dec 40 1e6 2e10
+let vin = v(SP) - v(SN)
+let a1 = (v(A1P) - v(A1N)) / vin
+let a2 = (v(A2P) - v(A2N)) / (v(A1P) - v(A1N))
+let a3 = (v(LOP) - v(LON)) / (v(A2P) - v(A2N))
+let la = (v(LOP) - v(LON)) / vin
+let cml = (v(OUTP) - v(OUTN)) / (v(LOP) - v(LON))
+let itop = (v(SP) - v(TOP)) / 600
+let cin = imag(itop / v(TOP)) / (2 * pi * frequency)
+meas ac a1_db find vdb(a1) at=100e6
+meas ac a2_db find vdb(a2) at=100e6
+meas ac a3_db find vdb(a3) at=100e6
+meas ac la_gain_db find vdb(la) at=100e6
+meas ac cml_gain_db find vdb(cml) at=100e6
+meas ac cin_ff find cin at=1e9
+let edge = la_gain_db - 3
+meas ac la_bw find frequency when vdb(la)=edge fall=1
+let la_bw_mhz = la_bw / 1e6
+echo "la_bw_mhz = $&la_bw_mhz"
+let e1 = a1_db - 3
+meas ac bw1 find frequency when vdb(a1)=e1 fall=1
+let e2 = a2_db - 3
+meas ac bw2 find frequency when vdb(a2)=e2 fall=1
+let e3 = a3_db - 3
+meas ac bw3 find frequency when vdb(a3)=e3 fall=1
+.endc
+.end
