@@ -7,7 +7,7 @@ XMD IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58
 XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=720 L=0.5 nf=360 ad=104 as=104 pd=824 ps=824 $ 360 fingers give 9 mA
 
 * Switching pair
-XMP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=30 ad=21.75 as=21.75 pd=73.5 ps=73.5 $ steers the whole tail with a 0.3 V input step
+XMP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=30 ad=21.75 as=21.75 pd=73.5 ps=73.5 $ wide enough to steer most of 9 mA from a 0.3 V input swing
 XMN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=30 ad=21.75 as=21.75 pd=73.5 ps=73.5
 
 * Back-termination

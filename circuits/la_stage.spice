@@ -7,7 +7,7 @@ XMD IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58
 XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W={4*tail} L=0.5 nf={tail} ad={0.58*tail} as={0.58*tail} pd={4.58*tail} ps={4.58*tail} $ 25 uA a finger; wide fingers keep Vdsat near 0.15 V
 
 * Input pair
-XMP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W={pair} L=0.15 nf={pair/5} ad={0.145*pair} as={0.145*pair} pd={0.29*pair+pair/5} ps={0.29*pair+pair/5} $ low Vt keeps the tail above 0.3 V at a 0.95 V input level
+XMP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W={pair} L=0.15 nf={pair/5} ad={0.145*pair} as={0.145*pair} pd={0.29*pair+pair/5} ps={0.29*pair+pair/5} $ low Vt keeps the tail saturated at a 0.95 V input level
 XMN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W={pair} L=0.15 nf={pair/5} ad={0.145*pair} as={0.145*pair} pd={0.29*pair+pair/5} ps={0.29*pair+pair/5} $ separate half for matching
 
 * Loads

@@ -28,6 +28,8 @@ XCFS SOURCEF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCFR REFSOURCEF VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * Gain stage, gain set by the load to degeneration ratio
+* MON is taken on the reference side, which gains the current that the peak
+* side loses as its gate rises, so MON - REFMON grows with the signal.
 XMGS GS BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=8 ad=2.32 as=2.9 pd=12.64 ps=15.8 $ 40 uA
 XMGR GR BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=8 ad=2.32 as=2.9 pd=12.64 ps=15.8 $ 40 uA
 XRG GS GR VSS sky130_fd_pr__res_high_po w=0.69 l=3.21 $ 2 kOhm degeneration

@@ -1,23 +1,82 @@
-vth check
-Vd d 0 0.6
-Vg g 0 0.7
-Vs s 0 0.25
-XA1 d g s 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=1.45 pd=6 ps=6
-XA2 d g s 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=0.25 nf=2 ad=1.45 as=1.45 pd=6 ps=6
-XA3 d g s 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 nf=2 ad=1.45 as=1.45 pd=6 ps=6
-XA4 d g s 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=1.45 pd=6 ps=6
-XA5 d g s 0 sky130_fd_pr__nfet_01v8 W=10 L=0.25 nf=2 ad=1.45 as=1.45 pd=6 ps=6
+Test injector DAC currents
+.include ../../circuits/test_dac.spice
+
+* Supply and bias
+VDD VDD 0 {vdd}
+IB VDD IB 25u
+
+* TIA input level
+VOUT OUT 0 DC 0.5 AC 1
+
+* Steering controls through 100 ohm drivers
+VS0 S0D 0 0
+VS0B S0BD 0 {vdd}
+VS1 S1D 0 0
+VS1B S1BD 0 {vdd}
+VS2 S2D 0 0
+VS2B S2BD 0 {vdd}
+RS0 S0D S0 100
+RS0B S0BD S0B 100
+RS1 S1D S1 100
+RS1B S1BD S1B 100
+RS2 S2D S2 100
+RS2B S2BD S2B 100
+
+XDAC OUT S0 S0B S1 S1B S2 S2B IB VDD 0 test_dac
+
 .control
 op
-echo "v1 = $&@m.xa1.msky130_fd_pr__nfet_01v8_lvt[vth]"
-echo "v2 = $&@m.xa2.msky130_fd_pr__nfet_01v8_lvt[vth]"
-echo "v3 = $&@m.xa3.msky130_fd_pr__nfet_01v8_lvt[vth]"
-echo "v4 = $&@m.xa4.msky130_fd_pr__nfet_01v8[vth]"
-echo "v5 = $&@m.xa5.msky130_fd_pr__nfet_01v8[vth]"
-echo "i1 = $&@m.xa1.msky130_fd_pr__nfet_01v8_lvt[id]"
-echo "i2 = $&@m.xa2.msky130_fd_pr__nfet_01v8_lvt[id]"
-echo "i3 = $&@m.xa3.msky130_fd_pr__nfet_01v8_lvt[id]"
-echo "i4 = $&@m.xa4.msky130_fd_pr__nfet_01v8[id]"
-echo "i5 = $&@m.xa5.msky130_fd_pr__nfet_01v8[id]"
+set high = "$&v(VDD)"
+set worst = 0
+foreach level 0.5 0.8
+  alter VOUT dc = $level
+  foreach code 0 1 2 3 4 5 6 7
+    let b2 = floor($code / 4)
+    let b1 = floor(($code - 4 * b2) / 2)
+    let b0 = $code - 4 * b2 - 2 * b1
+    let s0 = b0 * $high
+    let s0b = (1 - b0) * $high
+    let s1 = b1 * $high
+    let s1b = (1 - b1) * $high
+    let s2 = b2 * $high
+    let s2b = (1 - b2) * $high
+    alter VS0 dc = $&s0
+    alter VS0B dc = $&s0b
+    alter VS1 dc = $&s1
+    alter VS1B dc = $&s1b
+    alter VS2 dc = $&s2
+    alter VS2B dc = $&s2b
+    op
+
+    * Compare the current sunk from OUT per code step with 10 uA
+    let sink_ua = -i(VOUT) * 1e6
+    if $code > 0
+      let error_pct = abs(sink_ua / $code - 10) / 10 * 100
+      if error_pct > $worst
+        set worst = "$&error_pct"
+      end
+    end
+    if $level = 0.5
+      echo "i_0v5_code$code = $&sink_ua"
+    else
+      echo "i_0v8_code$code = $&sink_ua"
+    end
+  end
+end
+echo "lsb_error_pct = $worst"
+
+* Capacitance on OUT with every cell steered to it, then with none
+ac lin 1 100e6 100e6
+let cout_on = -imag(i(VOUT)) / (2 * pi * 100e6) * 1e15
+echo "cout_on_ff = $&cout_on"
+foreach source VS0 VS1 VS2
+  alter $source dc = 0
+end
+foreach source VS0B VS1B VS2B
+  alter $source dc = $high
+end
+ac lin 1 100e6 100e6
+let cout_off = -imag(i(VOUT)) / (2 * pi * 100e6) * 1e15
+echo "cout_off_ff = $&cout_off"
 .endc
 .end

@@ -34,22 +34,13 @@ CPP OUTP 0 200f
 CPN OUTN 0 200f
 
 .control
+* Tail headroom of each stage
 op
-let vdsat1 = @m.x1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let vth1 = @m.x1.xmp.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vdsp1 = @m.x1.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "vdsat1 = $&vdsat1"
-echo "vthp1 = $&vth1"
-echo "vdsatp1 = $&vdsp1"
-echo "op_top = $&v(TOP)"
-echo "op_a1 = $&v(A1P)"
-echo "tail1 = $&v(X1.TAIL)"
-echo "op_a2 = $&v(A2P)"
-echo "tail2 = $&v(X2.TAIL)"
-echo "op_lo = $&v(LOP)"
-echo "tail3 = $&v(X3.TAIL)"
-echo "op_out = $&v(OUTP)"
-echo "tailc = $&v(XC.TAIL)"
+echo "tail1_v = $&v(X1.TAIL)"
+echo "tail2_v = $&v(X2.TAIL)"
+echo "tail3_v = $&v(X3.TAIL)"
+echo "tailc_v = $&v(XC.TAIL)"
+
 ac dec 40 1e6 2e10
 let vin = v(SP) - v(SN)
 let a1 = (v(A1P) - v(A1N)) / vin
@@ -57,23 +48,35 @@ let a2 = (v(A2P) - v(A2N)) / (v(A1P) - v(A1N))
 let a3 = (v(LOP) - v(LON)) / (v(A2P) - v(A2N))
 let la = (v(LOP) - v(LON)) / vin
 let cml = (v(OUTP) - v(OUTN)) / (v(LOP) - v(LON))
+
+* Input capacitance of stage 1 per side
 let itop = (v(SP) - v(TOP)) / 600
-let cin = imag(itop / v(TOP)) / (2 * pi * frequency)
-meas ac a1_db find vdb(a1) at=100e6
-meas ac a2_db find vdb(a2) at=100e6
-meas ac a3_db find vdb(a3) at=100e6
+let cin = imag(itop / v(TOP)) / (2 * pi * frequency) * 1e15
+meas ac cin_ff find cin at=1e9
+
+* Gains at 100 MHz
+meas ac stage1_db find vdb(a1) at=100e6
+meas ac stage2_db find vdb(a2) at=100e6
+meas ac stage3_db find vdb(a3) at=100e6
 meas ac la_gain_db find vdb(la) at=100e6
 meas ac cml_gain_db find vdb(cml) at=100e6
-meas ac cin_ff find cin at=1e9
+
+* Bandwidths of the chain and of each stage
 let edge = la_gain_db - 3
 meas ac la_bw find frequency when vdb(la)=edge fall=1
+let edge1 = stage1_db - 3
+meas ac bw1 find frequency when vdb(a1)=edge1 fall=1
+let edge2 = stage2_db - 3
+meas ac bw2 find frequency when vdb(a2)=edge2 fall=1
+let edge3 = stage3_db - 3
+meas ac bw3 find frequency when vdb(a3)=edge3 fall=1
 let la_bw_mhz = la_bw / 1e6
+let stage1_bw_mhz = bw1 / 1e6
+let stage2_bw_mhz = bw2 / 1e6
+let stage3_bw_mhz = bw3 / 1e6
 echo "la_bw_mhz = $&la_bw_mhz"
-let e1 = a1_db - 3
-meas ac bw1 find frequency when vdb(a1)=e1 fall=1
-let e2 = a2_db - 3
-meas ac bw2 find frequency when vdb(a2)=e2 fall=1
-let e3 = a3_db - 3
-meas ac bw3 find frequency when vdb(a3)=e3 fall=1
+echo "stage1_bw_mhz = $&stage1_bw_mhz"
+echo "stage2_bw_mhz = $&stage2_bw_mhz"
+echo "stage3_bw_mhz = $&stage3_bw_mhz"
 .endc
 .end
