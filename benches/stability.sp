@@ -33,9 +33,9 @@ rcode2 code2 0 50
 xctrl pd brst test_en test_clk code0 code1 code2 pdi pdib fastc fastcb hold holdb s0 s1 s2 s0b s1b s2b vdd 0 bourx_ctrl
 xbias ibias pdi pdib ib_tia ib_la1 ib_la2 ib_la3 ib_cml ib_az ib_pk ib_dac vdd 0 bias
 xtia inp inn top ton vgp_sink vgn ib_tia pdi pdib vdd 0 tia_core
-xla1 top ton l1p l1n ib_la1 vdd 0 la_stage LA1_PARAMS
-xla2 l1p l1n l2p l2n ib_la2 vdd 0 la_stage LA2_PARAMS
-xla3 l2p l2n lop lon ib_la3 vdd 0 la_stage LA3_PARAMS
+xla1 top ton l1p l1n ib_la1 vdd 0 la_stage pair=15 tail=60 rlength=4.2
+xla2 l1p l1n l2p l2n ib_la2 vdd 0 la_stage pair=30 tail=80 rlength=2.0
+xla3 l2p l2n lop lon ib_la3 vdd 0 la_stage pair=80 tail=100 rlength=0.55
 xcml lon lop outp outn ib_cml vdd 0 cml_buffer
 xaz lop lon vgp_loop vgn fastc fastcb hold holdb ib_az pdi pdib vdd 0 az_loop
 xpk top ton mon refmon ib_pk vdd 0 peak_detector

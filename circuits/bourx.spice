@@ -20,9 +20,9 @@ xbias IBIAS PDI PDIB IB_TIA IB_LA1 IB_LA2 IB_LA3 IB_CML IB_AZ IB_PK IB_DAC VDD V
 
 * signal path
 xtia INP INN TOP TON VGP VGN IB_TIA PDI PDIB VDD VSS tia_core
-xla1 TOP TON L1P L1N IB_LA1 VDD VSS la_stage LA1_PARAMS
-xla2 L1P L1N L2P L2N IB_LA2 VDD VSS la_stage LA2_PARAMS
-xla3 L2P L2N LOP LON IB_LA3 VDD VSS la_stage LA3_PARAMS
+xla1 TOP TON L1P L1N IB_LA1 VDD VSS la_stage pair=15 tail=60 rlength=4.2
+xla2 L1P L1N L2P L2N IB_LA2 VDD VSS la_stage pair=30 tail=80 rlength=2.0
+xla3 L2P L2N LOP LON IB_LA3 VDD VSS la_stage pair=80 tail=100 rlength=0.55
 
 * a one is light on INP, which drives LOP down, so the buffer's inputs are crossed
 xcml LON LOP OUTP OUTN IB_CML VDD VSS cml_buffer
