@@ -8,7 +8,7 @@ BOURX burst reception
 .param ifirst={550u - iavg}
 venv1 env1 0 pwl(0 1 200n 1 200.08n 0)
 venv2 env2 0 pwl(0 0 225.6n 0 225.68n 1)
-biph vpd pda i = v(env1) * (ifirst + 100u * (v(data) - 0.5)) + v(env2) * (iavg + 100u * (v(data) - 0.5))
+biph vpd pda i = v(env1) * ({ifirst} + 100u * (v(data) - 0.5)) + v(env2) * ({iavg} + 100u * (v(data) - 0.5))
 
 * BRST for 50 ns at each burst start
 vbrst_drive brst_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 225.6n 0 225.7n {vdd} 275.6n {vdd} 275.7n 0)

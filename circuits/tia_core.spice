@@ -37,23 +37,24 @@ XM5P TOP PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * Half P: follower and feedback
 * Place the follower in its own p-well over deep n-well with the body tied to the source.
 * Without body effect TOP sits about 0.1 V lower, which the load needs at ss_cold.
-* The well's junction to deep n-well (about 50 fF) is not modelled here, because the kit's
-* pw2dn diode stalls ngspice's transient at this area. The benches add it at FP and FN.
+* The well's junction to deep n-well (about 50 fF) is an estimated capacitor here, because
+* the kit's pw2dn diode stalls ngspice's transient at this area.
 XM6P VDD TOP FP FP sky130_fd_pr__nfet_01v8_lvt W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ about 0.75 mA at 12 uA/um
 XM7P FP IB VSS VSS sky130_fd_pr__nfet_01v8 W=52 L=0.25 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74 $ about 0.75 mA, above the 550 uA overload current
 XRFP FP INP VSS sky130_fd_pr__res_high_po w=1.41 l=14.75 $ 3.6 kOhm
 CW1P INP VSS 6f $ wire estimate, Rf end to gate, sink and clamp
 CW2P TOP VSS 5f $ wire estimate, cascode to load and follower
 CW3P FP VSS 4f $ wire estimate, follower to Rf and sink
+CJP FP VDD 50f $ p-well to deep n-well junction estimate
 XM8P INP INP FP VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ off within 0.2 V, takes 550 uA below 1 V
 
 * Half P: power-down clamp
 XM9P INP CLAMP VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 65 ohm at full gate drive
 
 * Half P: injection sink
-XM10P INP VGP GP VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ about 0.95 mA, gm 12 mS; low Vt keeps INP near 0.7 V
+XM10P INP VGP GP VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 500 uA at about 0.2 V Vdsat; L=0.5 for output resistance
 XRSP GP KP VSS sky130_fd_pr__res_high_po w=5.73 l=2.3 $ 200 ohm degeneration
-XM11P KP PDIB VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 0.95 mA, gm 12 mS; low Vt keeps INP near 0.7 V
+XM11P KP PDIB VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 10 ohm at 550 uA, small beside the degeneration
 
 * Half N: input and cascode
 XM1N DN INN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ about 0.95 mA, gm 12 mS; low Vt keeps INP near 0.7 V
@@ -72,15 +73,16 @@ XRFN FN INN VSS sky130_fd_pr__res_high_po w=1.41 l=14.75 $ 3.6 kOhm
 CW1N INN VSS 6f $ wire estimate, Rf end to gate, sink and clamp
 CW2N TON VSS 5f $ wire estimate, cascode to load and follower
 CW3N FN VSS 4f $ wire estimate, follower to Rf and sink
+CJN FN VDD 50f $ p-well to deep n-well junction estimate
 XM8N INN INN FN VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ off within 0.2 V, takes 550 uA below 1 V
 
 * Half N: power-down clamp
 XM9N INN CLAMP VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 65 ohm at full gate drive
 
 * Half N: injection sink
-XM10N INN VGN GN VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ about 0.95 mA, gm 12 mS; low Vt keeps INP near 0.7 V
+XM10N INN VGN GN VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 500 uA at about 0.2 V Vdsat; L=0.5 for output resistance
 XRSN GN KN VSS sky130_fd_pr__res_high_po w=5.73 l=2.3 $ 200 ohm degeneration
-XM11N KN PDIB VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 0.95 mA, gm 12 mS; low Vt keeps INP near 0.7 V
+XM11N KN PDIB VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 10 ohm at 550 uA, small beside the degeneration
 
 * Photodiode replica
 XCPD INN VSS sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1 $ 250 fF at 2 fF/um2

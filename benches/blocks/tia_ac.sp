@@ -48,9 +48,6 @@ CGN vgn 0 10p
 CTOP top 0 35f
 CTON ton 0 35f
 
-* Junction of each follower's isolated p-well to its deep n-well
-CWELLP xtia.fp vdd 50f
-CWELLN xtia.fn vdd 50f
 
 * TIA core on its own supply
 VCORE vcore 0 {vdd}

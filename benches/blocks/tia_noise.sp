@@ -48,9 +48,6 @@ CGN vgn 0 10p
 CTOP top 0 35f
 CTON ton 0 35f
 
-* Junction of each follower's isolated p-well to its deep n-well
-CWELLP xtia.fp vdd 50f
-CWELLN xtia.fn vdd 50f
 
 XTIA inp inn top ton vgp vgn ib_tia pdi pdib vdd 0 tia_core
 

@@ -20,8 +20,6 @@ VCOREA vcorea 0 {vdd}
 XTIAA inpa inna topa tona vgpa vgna ib_tiaa pdia pdiba vcorea 0 tia_core
 CTOPA topa 0 35f
 CTONA tona 0 35f
-CWELLPA xtiaa.fp vdd 50f
-CWELLNA xtiaa.fn vdd 50f
 
 * Overload: 550 uA step at 20 ns with the sinks off
 VPDIB0 pdib_src 0 0
@@ -39,8 +37,6 @@ RGNB vgoff vgnb 10k
 XTIAB inpb innb topb tonb vgpb vgnb ib_tiab pdib pdibb vdd 0 tia_core
 CTOPB topb 0 35f
 CTONB tonb 0 35f
-CWELLPB xtiab.fp vdd 50f
-CWELLNB xtiab.fn vdd 50f
 
 
 * Receiving diodes of the other blocks
