@@ -21,7 +21,7 @@ vcode2_drive code2_drive 0 0
 
 .control
 save v(outp) v(outn) i(vsupply) v(xdut.lop) v(xdut.lon)
-tran 10p 630n 0 10p
+tran 20p 630n 0 20p
 write burst.raw v(outp) v(outn) i(vsupply) v(xdut.lop) v(xdut.lon)
 .endc
 

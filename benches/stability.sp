@@ -1,8 +1,8 @@
 BOURX loop stability
 
-* The receiver's blocks wired as in circuits/bourx.spice, with the auto-zero loop opened
-* for AC on the wire to the loaded sink gate. A 1 GH choke keeps the loop closed at DC,
-* and the 1 F capacitor injects on the sink side, so the loop gain is -v(ret)/v(inj).
+* The receiver's blocks are wired here as in circuits/bourx.spice, because the auto-zero loop
+* is opened on the wire to the loaded sink gate. A 1 GH choke keeps it closed at DC, and the
+* 1 F capacitor injects on the sink side. Each loop gain is -returned/injected.
 
 .include ../circuits/bourx.spice
 
@@ -50,43 +50,119 @@ cpad_n outn 0 200f
 cmon mon 0 2p
 crefmon refmon 0 2p
 
-* loop break
+* TIA loop probes, silent until a run sets them
+itia_p xtia.fp xtia.xrfp.rb dc 0 ac 0
+itia_n xtia.fn xtia.xrfn.rb dc 0 ac 0
+
+* auto-zero loop break
 lbreak vgp_loop vgp_sink 1e9
 cinject inject vgp_sink 1
-vinject inject 0 dc 0 ac 1
+vinject inject 0 dc 0 ac 0
 
 .control
-* track mode at 50u
+* TIA half P at 0: a current of 1/Rhead across the head of Rf equals a 1 V series source there
 alterparam fast = 0
-alterparam iavg = 50u
+alterparam iavg = 0
 reset
-save v(vgp_loop) v(vgp_sink)
-ac dec 40 1 10g
-write stability_az_track_50u.raw v(vgp_loop) v(vgp_sink)
+op
+let inject = 1 / @r.xtia.xrfp.rhead[resistance]
+alter vinject ac = 0
+alter itia_p ac = $&inject
+save v(xtia.fp)
+ac dec 40 10meg 20g
+let returned = v(xtia.fp)
+let injected = v(xtia.fp) + 1
+write stability_tia_p_0.raw returned injected
+alter itia_p ac = 0
 
-* track mode at 500u
+* TIA half N at 0: a current of 1/Rhead across the head of Rf equals a 1 V series source there
+alterparam fast = 0
+alterparam iavg = 0
+reset
+op
+let inject = 1 / @r.xtia.xrfn.rhead[resistance]
+alter vinject ac = 0
+alter itia_n ac = $&inject
+save v(xtia.fn)
+ac dec 40 10meg 20g
+let returned = v(xtia.fn)
+let injected = v(xtia.fn) + 1
+write stability_tia_n_0.raw returned injected
+alter itia_n ac = 0
+
+* TIA half P at 500u: a current of 1/Rhead across the head of Rf equals a 1 V series source there
 alterparam fast = 0
 alterparam iavg = 500u
 reset
+op
+let inject = 1 / @r.xtia.xrfp.rhead[resistance]
+alter vinject ac = 0
+alter itia_p ac = $&inject
+save v(xtia.fp)
+ac dec 40 10meg 20g
+let returned = v(xtia.fp)
+let injected = v(xtia.fp) + 1
+write stability_tia_p_500u.raw returned injected
+alter itia_p ac = 0
+
+* TIA half N at 500u: a current of 1/Rhead across the head of Rf equals a 1 V series source there
+alterparam fast = 0
+alterparam iavg = 500u
+reset
+op
+let inject = 1 / @r.xtia.xrfn.rhead[resistance]
+alter vinject ac = 0
+alter itia_n ac = $&inject
+save v(xtia.fn)
+ac dec 40 10meg 20g
+let returned = v(xtia.fn)
+let injected = v(xtia.fn) + 1
+write stability_tia_n_500u.raw returned injected
+alter itia_n ac = 0
+
+* auto-zero loop, track mode at 50u
+alterparam fast = 0
+alterparam iavg = 50u
+reset
+alter vinject ac = 1
 save v(vgp_loop) v(vgp_sink)
 ac dec 40 1 10g
-write stability_az_track_500u.raw v(vgp_loop) v(vgp_sink)
+let returned = v(vgp_loop)
+let injected = v(vgp_sink)
+write stability_az_track_50u.raw returned injected
 
-* fast mode at 50u
+* auto-zero loop, track mode at 500u
+alterparam fast = 0
+alterparam iavg = 500u
+reset
+alter vinject ac = 1
+save v(vgp_loop) v(vgp_sink)
+ac dec 40 1 10g
+let returned = v(vgp_loop)
+let injected = v(vgp_sink)
+write stability_az_track_500u.raw returned injected
+
+* auto-zero loop, fast mode at 50u
 alterparam fast = 1
 alterparam iavg = 50u
 reset
+alter vinject ac = 1
 save v(vgp_loop) v(vgp_sink)
 ac dec 40 1 10g
-write stability_az_fast_50u.raw v(vgp_loop) v(vgp_sink)
+let returned = v(vgp_loop)
+let injected = v(vgp_sink)
+write stability_az_fast_50u.raw returned injected
 
-* fast mode at 500u
+* auto-zero loop, fast mode at 500u
 alterparam fast = 1
 alterparam iavg = 500u
 reset
+alter vinject ac = 1
 save v(vgp_loop) v(vgp_sink)
 ac dec 40 1 10g
-write stability_az_fast_500u.raw v(vgp_loop) v(vgp_sink)
+let returned = v(vgp_loop)
+let injected = v(vgp_sink)
+write stability_az_fast_500u.raw returned injected
 .endc
 
 .end

@@ -23,12 +23,12 @@ vcode2_drive code2_drive 0 0
 
 .control
 save v(xdut.lop) v(xdut.lon) v(inp)
-tran 10p 560n 0 10p
+tran 20p 560n 0 20p
 write wake_first.raw v(xdut.lop) v(xdut.lon) v(inp)
 alterparam final=1
 reset
 save v(xdut.lop) v(xdut.lon) v(inp)
-tran 10p 300n 0 10p
+tran 20p 300n 0 20p
 write wake_final.raw v(xdut.lop) v(xdut.lon) v(inp)
 .endc
 

@@ -71,15 +71,14 @@ def stability(folder):
     margins = []
     for path in sorted(folder.glob("stability_*.raw")):
         plot = raw.read(path, "ac")
-        names = [name for name in plot.vectors if name != "frequency"]
-        if len(names) != 2:
-            raise signal.MeasureError(f"{path.name} should hold the returned and the injected node")
-        returned, injected = plot[names[0]], plot[names[1]]
+        returned, injected = (plot.vectors.get(name, plot.vectors.get(f"v({name})")) for name in ("returned", "injected"))
+        if returned is None or injected is None:
+            raise signal.MeasureError(f"{path.name} should hold the vectors returned and injected")
         margin, crossing = signal.phase_margin(plot["frequency"].real, -returned / injected)
         print(f"stability: {path.stem}: crossover {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
         margins.append(margin)
-    if len(margins) < 4:
-        raise signal.MeasureError(f"only {len(margins)} loop gains were written")
+    if len(margins) < 8:
+        raise signal.MeasureError(f"only {len(margins)} of 8 loop gains were written")
     for margin in margins:
         say("pm_deg", margin)
 
