@@ -7,14 +7,19 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 BENCHES := ac noise offset stability burst wake testmode powerdown
 CORNER ?= tt
 
-.PHONY: all build stimuli ctrl test signoff check pending logic flow $(BENCHES)
+.PHONY: all build stimuli ctrl model test signoff check pending logic flow $(BENCHES)
 
 all: build
 
-build: stimuli ctrl
+build: stimuli ctrl model
 
 stimuli:
 	$(PYTHON) benches/stimuli.py build/stimuli
+
+# compile the receiver's behavioural model
+model:
+	mkdir -p build/model
+	openvaf model/bourx_rx.va -o build/model/bourx_rx.osdi
 
 # map the control logic to kit cells and write its transistor netlist
 ctrl:

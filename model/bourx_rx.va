@@ -28,6 +28,7 @@ module bourx_rx(inp, lo, vg, brst, inj);
     parameter real fast5 = 0.0;
     parameter real vspan = 0.4;
     parameter real cint = 10e-12;
+    parameter real gout = 1e-12;
 
     // injection sink: smoothed square law of the gate drive above the standing level
     parameter real beta = 5e-3;
@@ -51,8 +52,8 @@ module bourx_rx(inp, lo, vg, brst, inj);
 
         // photocurrent into a low input resistance, less the injection
         I(inp) <+ V(inp) / rin;
-        isink_p = sink(vstand + max(V(vg), 0.0), beta, vth, slope, ut) - sink(vstand, beta, vth, slope, ut);
-        isink_n = sink(vstand + max(-V(vg), 0.0), beta, vth, slope, ut) - sink(vstand, beta, vth, slope, ut);
+        isink_p = sink(vstand + 0.5 * (V(vg) + sqrt(V(vg) * V(vg) + 1e-6)), beta, vth, slope, ut);
+        isink_n = sink(vstand + 0.5 * (-V(vg) + sqrt(V(vg) * V(vg) + 1e-6)), beta, vth, slope, ut);
         iinj = isink_p - isink_n;
         iin = V(inp) / rin - iinj;
 
@@ -73,7 +74,7 @@ module bourx_rx(inp, lo, vg, brst, inj);
         mix = min(max(V(brst), 0.0), 1.0);
 
         // integrator: a negative LOP - LON raises the drive of the INP sink
-        I(vg) <+ cint * ddt(V(vg)) + ((1.0 - mix) * itrack + mix * ifast);
+        I(vg) <+ cint * ddt(V(vg)) + ((1.0 - mix) * itrack + mix * ifast) + V(vg) * gout;
 
         // injection current, read as a voltage
         I(inj) <+ V(inj) - iinj;
