@@ -84,7 +84,7 @@ foreach case step500 step50 data500 data50
   reset
   tran 10p 420n
   let diff = v(lop) - v(lon)
-  let outside = time*(v(err) > band)
+  let outside = time*(v(err) gt band)
   let acq_s = vecmax(outside)
   meas tran offset_v avg diff from=170n to=271.6n
   meas tran final_v find diff at=420n
