@@ -256,6 +256,7 @@ write RAWFILE v(lo) v(inj)
         model_lo = np.abs(model_ac["v(lo)"]) / gain_la
         zt_model = float(np.interp(100e6, model_ac["frequency"].real, model_lo))
         print(f"model: transimpedance at 100 MHz, transistors {20 * np.log10(zt_transistor):.2f} dBohm, model {20 * np.log10(zt_model):.2f} dBohm")
+        print(f"zt_model_dbohm = {20 * np.log10(zt_model):.4g}")
         print(f"zt_error_db = {abs(20 * np.log10(zt_model / zt_transistor)):.4g}")
 
         # low-frequency cutoff in track mode, worst of both levels
