@@ -2,13 +2,17 @@ BOURX wake from power-down into a burst
 
 .include harness.inc
 .include ../build/stimuli/wake_data.inc
+.include ../build/stimuli/wake_phases.inc
 
-* first run: PD raised at 20 ns, burst from 40 ns, PD released at 100 ns, BRST held to 150 ns
+* first runs: PD raised at 20 ns, burst from 40 ns, BRST from 10 ns before release to 50 ns after,
+* released so that BRST ends just after the longest run of ones (phase 0) or of zeros (phase 1)
 * final run: PD low and the burst present from the operating point on
 .param iavg=50u
 .param final=0
-vpd_shape pd_shape 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0)
-vbrst_shape brst_shape 0 pwl(0 0 90n 0 90.1n {vdd} 150n {vdd} 150.1n 0)
+.param phase=0
+.param release={phase < 0.5 ? release_ones : release_zeros}
+vpd_shape pd_shape 0 pwl(0 0 20n 0 20.1n {vdd} {release} {vdd} {release + 0.1n} 0)
+vbrst_shape brst_shape 0 pwl(0 0 {release - 10n} 0 {release - 9.9n} {vdd} {release + 50n} {vdd} {release + 50.1n} 0)
 venv env_shape 0 pwl(0 0 40n 0 40.5n 1)
 vmod mod_shape 0 pwl(0 0 2n 0 2.1n 1)
 bpd_drive pd_drive 0 v = (1 - {final}) * v(pd_shape)
@@ -23,8 +27,13 @@ vcode2_drive code2_drive 0 0
 
 .control
 save v(xdut.lop) v(xdut.lon) v(inp)
-tran 20p 560n 0 20p
-write wake_first.raw v(xdut.lop) v(xdut.lon) v(inp)
+tran 20p 620n 0 20p
+write wake_ones.raw v(xdut.lop) v(xdut.lon) v(inp)
+alterparam phase=1
+reset
+save v(xdut.lop) v(xdut.lon) v(inp)
+tran 20p 620n 0 20p
+write wake_zeros.raw v(xdut.lop) v(xdut.lon) v(inp)
 alterparam final=1
 reset
 save v(xdut.lop) v(xdut.lon) v(inp)

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from . import raw, signal
+from benches import stimuli
 
 BIT_S = 0.8e-9
 WINDOW_BITS = 127
@@ -17,8 +18,9 @@ LIMITED_SWING_V = 0.3
 BURST_JUDGED_FROM_BIT = 470
 BURST_JUDGED_BITS = 300
 
-# wake bench: PD released at 100 ns, windows from 150 ns after release
-WAKE_WINDOWS = (313, 440, 567)
+# wake bench: three windows from 150 ns after each release; the final run is read from 150 ns
+WAKE_JUDGED_AFTER_S = 150e-9
+WAKE_WINDOW_COUNT = 3
 WAKE_FINAL_FROM_BIT = 188
 
 # test mode: codes 1 to 7 from 1 us, 1.2 us each, read over the last 0.4 us of each
@@ -100,20 +102,30 @@ def burst(folder):
 
 def wake(folder):
     bits = bits_of("wake")
+    releases = stimuli.wake_releases(bits)
     final = raw.read(folder / "wake_final.raw", "tran")
-    first = raw.read(folder / "wake_first.raw", "tran")
 
     # a one drives LOP down, so the data reads on LON - LOP
     final_data = final["v(xdut.lon)"] - final["v(xdut.lop)"]
-    first_data = first["v(xdut.lon)"] - first["v(xdut.lop)"]
     delay, _, _ = signal.align(final["time"], final_data, bits, 0.0, BIT_S, WAKE_FINAL_FROM_BIT, WINDOW_BITS, MAX_LATENCY_S)
     chosen = bits[WAKE_FINAL_FROM_BIT:WAKE_FINAL_FROM_BIT + WINDOW_BITS]
     _, amplitude = signal.window_levels(final["time"], final_data, chosen, WAKE_FINAL_FROM_BIT * BIT_S + delay, BIT_S)
     print(f"wake: final amplitude {amplitude * 1e3:.1f} mV, latency {delay * 1e12:.0f} ps")
-    offset, error = signal.wake_figures(first["time"], first_data, bits, delay, BIT_S, WAKE_WINDOWS, amplitude, LIMITED_SWING_V)
-    say("offset_mv", offset * 1e3)
-    say("amplitude_error_pct", error)
-    say("inp_peak_v", float(first["v(inp)"].max()))
+
+    offsets, errors, peaks = [], [], []
+    for phase in ("ones", "zeros"):
+        first = raw.read(folder / f"wake_{phase}.raw", "tran")
+        first_data = first["v(xdut.lon)"] - first["v(xdut.lop)"]
+        start = int(np.ceil((releases[phase] + WAKE_JUDGED_AFTER_S) / BIT_S))
+        windows = [start + index * WINDOW_BITS for index in range(WAKE_WINDOW_COUNT)]
+        offset, error = signal.wake_figures(first["time"], first_data, bits, delay, BIT_S, windows, amplitude, LIMITED_SWING_V)
+        print(f"wake: BRST ending after the longest run of {phase}, offset {offset * 1e3:.1f} mV, amplitude error {error:.2f} %")
+        offsets.append(offset * 1e3)
+        errors.append(error)
+        peaks.append(float(first["v(inp)"].max()))
+    say("offset_mv", signal.worst(offsets, "max"))
+    say("amplitude_error_pct", signal.worst(errors, "max"))
+    say("inp_peak_v", signal.worst(peaks, "max"))
 
 
 def testmode(folder):
