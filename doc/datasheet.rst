@@ -1,0 +1,129 @@
+BOURX datasheet
+===============
+
+BOURX is a 1.25 Gb/s burst-mode optical receiver front end for SKY130, built from 1.8 V devices on a 1.71 to 1.89 V supply over -40 to 85 C.
+Photocurrent from a reverse-biased photodiode enters INP, and limited CML data leaves on OUTP and OUTN into 100 ohm differential.
+An auto-zero loop removes up to 500 uA of average photocurrent at the TIA inputs, so the receiver takes bursts whose average level changes by a factor of ten from one burst to the next.
+
+Operation
+---------
+
+The photocurrent enters a pseudo-differential shunt-feedback TIA.
+Each half is a cascoded low-Vt common-source stage with a PMOS current-source load in parallel with a 1.2 kohm poly resistor, a source follower in its own p-well, and a 3.6 kohm ``res_high_po`` feedback resistor.
+The second half's input INN carries a 250 fF MIM replica of the photodiode, so both halves see the same input pole.
+The differential TIA output TOP - TON falls as light rises.
+
+Three resistively loaded NMOS pairs at 1.5, 2 and 2.5 mA limit the signal, and a CML buffer with 50 ohm back-termination and a 9 mA tail drives the output.
+A one (light) drives OUTP above OUTN.
+
+The auto-zero loop senses LOP - LON at the last limiter stage.
+Its transconductor charges two 10 pF MIM integrators, whose voltages drive the gates of two degenerated injection sinks at INP and INN.
+When LOP - LON is negative on average, the INP sink's gate rises and sinks more current.
+A min-select common-mode control holds the lower of the two gates at the level of a replica sink carrying a small standing current, so only the loaded side moves.
+In track mode the loop's low-frequency cutoff lies in the hundreds of kilohertz.
+While BRST is high the transconductor's currents are raised about a hundredfold, and a dead-zone stage adds a large current once the limiter swings, so the loop acquires a new burst level within tens of nanoseconds.
+After BRST falls the fast currents decay with a time constant of about 60 ns, so the loop averages the data before it holds.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP
+     - input
+     - Photodiode anode. Photocurrent flows into the pin. DC level 0.5 to 0.8 V
+   * - OUTP, OUTN
+     - output
+     - CML data into 100 ohm differential
+   * - MON, REFMON
+     - output
+     - Signal-level monitor, read as MON - REFMON
+   * - PD
+     - input
+     - Power-down, high is off
+   * - BRST
+     - input
+     - Burst reset, high selects the fast loop
+   * - TEST_EN
+     - input
+     - Test mode. High freezes the loop and enables the injector
+   * - TEST_CLK
+     - input
+     - 10 MHz injector clock
+   * - TEST_CODE0 to TEST_CODE2
+     - input
+     - Injector code, LSB first
+   * - IBIAS
+     - input
+     - 50 uA reference drawn from VDD. It stops while PD is high
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - PD
+     - BRST
+     - TEST_EN
+     - Mode
+   * - 1
+     - x
+     - x
+     - Power-down. Every mirror gate is off, the TIA loads open, both inputs are clamped below 0.2 V, and both integrators park at VSS.
+   * - 0
+     - 1
+     - 0
+     - Burst acquisition. The loop runs with its fast currents.
+   * - 0
+     - 0
+     - 0
+     - Track. The loop follows slow changes of the average photocurrent.
+   * - 0
+     - x
+     - 1
+     - Test. The loop is frozen and the injector draws code x 10 uA from INP while TEST_CLK is high.
+
+After PD falls, the TIA's input clamps let go only once the TIA's own bias mirror is up.
+You should hold BRST high for 50 ns after the release, which is what the specification's wake row assumes.
+
+Production test
+---------------
+
+You run the test with the loop settled at zero input and PD low, with BRST pulsed once.
+Raise TEST_EN, which freezes the loop, then drive TEST_CLK at 10 MHz and step TEST_CODE through 1 to 7.
+The control logic registers the code on each rising edge of TEST_CLK and clears it while TEST_EN is low.
+Read MON - REFMON for each code once it has settled, about 0.8 us after the code changes.
+The steps must be monotonic and at least 3 mV each.
+
+Control logic
+-------------
+
+The logic in ``rtl/bourx_ctrl.sv`` is mapped by Yosys to sky130_fd_sc_hd cells, and ``circuits/ctrl.spice`` is generated from that mapping by ``make ctrl``.
+The receiver benches simulate those cells' transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Function
+   * - PDI, PDIB
+     - PD and its complement
+   * - FAST, FASTB
+     - BRST and not TEST_EN and not PD
+   * - HOLD, HOLDB
+     - TEST_EN and not PD
+   * - STEER0 to STEER2, STEERB0 to STEERB2
+     - code register bit and TEST_CLK and TEST_EN
+
+Performance
+-----------
+
+The figures are listed in the README's table of results, each with the run that made it.
