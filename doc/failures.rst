@@ -31,3 +31,77 @@ Bench vectors filled with a ramp
 Bench vectors lost between analyses
    ``dac_dc`` failed with "no such variable", because each ``op`` or ``ac`` starts a new plot and the earlier vectors drop out of scope.
    The bench now keeps its results in ``set`` variables.
+
+TIA core and bias
+-----------------
+
+TIA load in triode at the slow corners
+   The bandwidth fell to 566 MHz at ss_cold and 774 MHz at ss_hot (``tia_ac``).
+   The input Vgs and the follower's Vgs with body effect put TOP at 1.59 V, which left 0.11 V across the PMOS load.
+   Each follower was moved into its own p-well with its body on its source, the follower was widened, and the input device became low-Vt, which lowered TOP by about 0.1 V.
+
+Transient stalled on the p-well diode
+   ``tia_tran`` stopped with "Timestep too small" with the kit's ``pw2dn`` diode of about 50 fF on each follower's well; at 5 fF it ran, and an ideal 50 fF capacitor ran too.
+   The diode model itself stalls the step control at this area. The junction is an estimated 50 fF capacitor from each follower output to VDD inside ``tia_core``, and the drawn core's extraction will replace it.
+
+Slow wake of the follower sinks
+   The TIA settled 31.8 ns after PD release (``tia_tran``), because the follower-sink mirror gates (about 0.9 pF) were charged by the 25 uA from IB.
+   The mirror was moved to L = 0.25 um at half the width, and it now settles in 16.5 ns.
+
+Slow bias outputs
+   The bias outputs settled 11 to 12 ns after PD release (``bias_dc``), because 25 uA slewed the large PMOS output gates.
+   A 50 uA reference leg and smaller outputs bring this to 4.5 ns.
+
+Noise at ss_hot over the target
+   ``tia_noise`` gave 205 to 214 nA at ss_hot against a 200 nA target, because the input device's gm was too low at 0.5 to 0.58 mA.
+   More load current (0.6 mA in the PMOS and a 1.2 kohm resistor) gives 198 nA.
+
+Follower bodies on one net
+   A net-name slip put both followers' bodies on one floating net, which raised Zt by about 0.8 dB (``tia_ac``).
+   Each body is now tied to its own source.
+
+Auto-zero loop, first cut
+-------------------------
+
+BRST loop holding the data's last bits
+   In ``benches/behavioural/az_acquisition.sp`` a loop whose fast currents stop when BRST falls held up to 39 uA of threshold error at 500 uA, because two equal bits pull the threshold toward a level.
+   The fast currents now decay exponentially with a time constant of about 60 ns, which holds the error within about 21 mV over six burst phases.
+
+Loaded integrator unable to come down
+   With push-only outputs and the min-select, the loaded node could fall only through the common-mode loop, and the wake case held -48 uA (behavioural deck).
+   Each output now pushes on its own node and pulls on the other.
+
+Drift after BRST in the transistor loop
+   The first transistor loop acquired 500 uA in about 45 ns, but the limiter output walked to the rail about 200 ns after BRST, giving 87 bit errors at 500 uA in ``burst`` at tt and offsets of -73 to -242 mV in ``az_tran``.
+   Its push and pull chains decayed at different ratios once FAST fell, so both integrators sagged while the 0.15 uS track path could not correct them. The loop was rebuilt as a symmetrical transconductor, whose common-mode output is zero at every current, with a common-mode control that is switched by FAST and does not decay.
+
+Dead zone lost at ss_cold
+   The fast transconductance at the origin reached 805 uS at ss_cold (``az_ac``), which left 5 deg of phase margin in FAST at 500 uA (``stability``, tt).
+   The clamp that formed the dead zone was referred to VDD through a high-Vt device, whose threshold rises at cold. The rebuilt loop forms the dead zone from resistor level shifts.
+
+Integrator droop at ff_hot
+   A frozen integrator drooped 146 mV in 10 us at ff_hot (``az_tran``), from the off-leakage of wide low-Vt PMOS cascodes at 85 C.
+   The rebuilt loop keeps its output devices small.
+
+Model bins of long devices
+   The netlist failed to load, because pfet_01v8 takes L up to 20 um and pfet_01v8_lvt needs L of 0.35 um or more.
+   Long devices are series stacks, and low-Vt PMOS devices use L = 0.35 um.
+
+Title line read as a device
+   A first line "AZ loop" in an included block file became an XSPICE device, because an included file has no title line.
+   Every block file begins with a comment line.
+
+Receiver benches and measurements
+---------------------------------
+
+Loop probe left driving
+   In the ``stability`` bench the TIA half P at 500 uA read a loop gain of 0.85 and the wrong sign, because the auto-zero loop's 1 V injection source stayed on during the TIA runs and drove the loaded sink's gate.
+   Each run now turns on only its own probe.
+
+Eye taken at the edge of its opening
+   The eye measure returned a sampling delay of 0 for a stream delayed by 0.3 ns, because every delay across the open eye gave the same height and the first one won (``tests/test_signal.py``).
+   It now takes the middle of the widest-open run of delays.
+
+Bench parameter not seen
+   ``signoff`` refused the burst deck because it used iavg inside a B-source without braces.
+   The deck writes ``{iavg}``, which is also what ngspice substitutes at parse time.
