@@ -26,17 +26,17 @@ vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
 
 .control
-save v(xdut.lop) v(xdut.lon) v(inp)
+save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
 tran 20p 620n 0 20p
-write wake_ones.raw v(xdut.lop) v(xdut.lon) v(inp)
+write wake_ones.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
 alterparam phase=1
 reset
-save v(xdut.lop) v(xdut.lon) v(inp)
+save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
 tran 20p 620n 0 20p
-write wake_zeros.raw v(xdut.lop) v(xdut.lon) v(inp)
+write wake_zeros.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
 alterparam final=1
 reset
-save v(xdut.lop) v(xdut.lon) v(inp)
+save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
 tran 20p 300n 0 20p
 write wake_final.raw v(xdut.lop) v(xdut.lon) v(inp)
 .endc

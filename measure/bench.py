@@ -123,6 +123,8 @@ def wake(folder):
         offsets.append(offset * 1e3)
         errors.append(error)
         peaks.append(float(first["v(inp)"].max()))
+        parked = max(float(np.interp(releases[phase] - 1e-9, first["time"], first[node])) for node in ("v(xdut.vgp)", "v(xdut.vgn)"))
+        print(f"wake: integrators at {parked * 1e3:.1f} mV or below just before release")
     say("offset_mv", signal.worst(offsets, "max"))
     say("amplitude_error_pct", signal.worst(errors, "max"))
     say("inp_peak_v", signal.worst(peaks, "max"))

@@ -1,0 +1,78 @@
+# BOURX
+
+BOURX is a 1.25 Gb/s burst-mode optical receiver front end in SKY130 for the receiver of a passive-optical-network unit.
+Photodiode current goes in at INP and limited CML data comes out on OUTP and OUTN, with 2.5 kohm (68 dBohm) or more of differential transimpedance.
+An auto-zero loop removes up to 500 uA of average photocurrent at the TIA inputs, BRST speeds the loop up for burst acquisition, PD powers the receiver down between bursts, and a test mode injects a known current and reads it back on a signal-level monitor.
+It runs from 1.71 to 1.89 V over -40 to 85 C on the kit's 1.8 V devices.
+
+```
+ VPD ─[Iph ∥ 250 fF]─15 Ω─ INP ──┐  tia_core             TOP/TON   la_stage ×3   LOP/LON   cml_buffer
+                                 ├─ 2 halves, Rf, sinks ──────┬──► ─►─►─► ──────┬──────► ───────────► OUTP/OUTN
+        replica 250 fF MIM ─ INN ┘        ▲ VGP/VGN           │                 │
+ test_dac ─► INP                          └──── az_loop ◄─────┼─────────────────┘
+ (code × 10 µA at TEST_CLK)                                   └──► peak_detector ──► MON, REFMON
+ bias ◄─ IBIAS (bench)        ctrl ◄─ PD, BRST, TEST_EN, TEST_CLK, TEST_CODE[2:0]
+```
+
+The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's review in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way in [doc/failures.rst](doc/failures.rst).
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenVAF, the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command.
+Python 3 with NumPy runs the stimuli and measurements, and pytest runs the tests.
+
+This command builds the stimuli, the control logic's transistor netlist and the model, and runs the whole receiver's burst bench at the typical corner:
+
+    make burst
+
+This command installs the packages that the tests use, then runs the tests and the whole sign-off, which is what CI runs:
+
+    bash .ci/run
+
+Its test command is `make check`: the pytest tests, then `signoff run` on each configuration in `signoff/`, then the list of open items.
+
+## Sign-off
+
+`signoff` judges every figure against the limits in `signoff/bourx.limits.toml`, which is a locked copy of the specification's limits, and the blocks' design targets in `signoff/blocks.toml`.
+Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, so a release can't be cut from it.
+
+You can run one bench at one corner while you work, for example `make wake CORNER=ff_hot`, which runs `signoff sim signoff/bourx.toml wake --corner ff_hot`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One block a file, hand-written SPICE on the kit's devices. `bourx.spice` is the top. `ctrl.spice` is generated from `rtl/` by `make ctrl` |
+| `benches/` | ngspice decks of the whole receiver, block benches in `blocks/`, the behavioural acquisition study in `behavioural/`, and `stimuli.py` |
+| `measure/` | The raw-file reader and the figures that the decks' scripts print |
+| `model/` | The Verilog-A receiver model and `extract.py`, which fits it to block simulations at each corner and prints the model's figures |
+| `rtl/`, `tb/`, `flow/` | The control logic, its testbench and reset test, and its stock OpenROAD flow on sky130hd |
+| `signoff/` | The locked limits and corners, the configurations `bourx.toml` and `blocks.toml`, and `pending` |
+| `tests/` | pytest for `measure/`, inputs in `cases/`, planted faults in `faults/` |
+| `doc/` | Datasheet, review table, failure log and plots |
+
+## Benches
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| ac | AC of the whole receiver with the photodiode model, zero average current | zt_dbohm, bw_mhz |
+| noise | `.noise` at zero average current, input-referred, 1 MHz to 1 GHz | in_rms_na |
+| offset | DC sweep of 0 to 500 uA, closed loop | vos_mv |
+| stability | Loop gain of each TIA half at 0 and 500 uA, and of the auto-zero loop in track and BRST at 50 and 500 uA | pm_deg |
+| burst | PRBS7 of 100 uApp at `iavg` after 200 ns at the other extreme and 25.6 ns dark, BRST at each burst start | bit_errors, eye_mv, supply_mw |
+| wake | PD released into a burst, BRST ending after the longest run of ones and, in a second run, of zeros; a third run from the settled point gives the final amplitude | offset_mv, amplitude_error_pct, inp_peak_v |
+| testmode | The tester procedure, codes 1 to 7 | min_step_mv |
+| powerdown | PD high, dark and with 500 uA present | ipd_ua |
+| model | Block simulations at the corner, the fitted Verilog-A model, and its figures | zt_error_db, zt_model_dbohm, lf_cutoff_khz, wander_mv |
+| logic, flow | The logic's testbench and reset test in Icarus on the RTL and the mapped cells; the stock flow with slow and fast corners and a 5% derate | failures, unknown_outputs, setup_slack_ns, hold_slack_ns, violations |
+
+Every corner of `signoff/corners.toml` is run: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C), both with high resistance and capacitance, and ff_hot (1.89 V, 85 C) with low.
+The offset row also runs 12 fixed-seed mismatch samples at each corner.
+The schematics carry junction areas and estimated wire loads, and every bench drives the receiver through real source impedances and edges.
+
+The PRBS stimuli come from `benches/stimuli.py` at build time. The raw files are read by a small reader in `measure/raw.py`, in place of a package.
