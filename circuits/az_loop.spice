@@ -32,15 +32,16 @@ XMREPSW rep_switch PDIB VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 
 
 * gear current, on only while FAST is high
 XMGEARSW gear_supply FASTB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small for low charge
-XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=18 L=1 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16 $ 37.5 uA
-XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=0.5 nf=4 ad=5.437 as=5.437 pd=39.24 ps=39.24 $ unit of the fast tails
+XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4 ad=7.83 as=7.83 pd=55.74 ps=55.74 $ 75 uA
+XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=8 ad=9.062 as=9.062 pd=65.4 ps=65.4 $ unit of the fast tails
 
 * gear gate, joined to the diode during FAST
 * Once FAST falls the gate is discharged at a constant 0.19 uA. Below moderate inversion
 * the fast tails then decay as exp(-t/60 ns), set by nUT*C/I, and end at nothing.
 XMGEARTGN gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
 XMGEARTGP gear_gate FASTB gear_diode VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
-XMGEARDIS gear_gate nt VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ decay current
+XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a 20th of the tails, speeds the decay through strong inversion
+XMGEARDIS gear_gate nt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decay current
 XMGEARHOLD gear_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
@@ -49,8 +50,8 @@ XRINP LOP lop_gate VSS sky130_fd_pr__res_high_po w=0.35 l=4.4 $ 5 kohm hides the
 XRINN LON lon_gate VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
 
 * track pair, 12 nA
-XMTRA load_a lop_gate track_source VSS sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, sigma(dVt) 0.8 mV
-XMTRB load_b lon_gate track_source VSS sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMTRA track_load_a lop_gate track_source VSS sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, sigma(dVt) 0.8 mV
+XMTRB track_load_b lon_gate track_source VSS sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMTRON track_source HOLDB track_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMTROFF VDD HOLD track_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMTRT track_tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=14 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 12 nA, 0.15 uS
@@ -62,39 +63,88 @@ XRSHIFTP LOP shift_p VSS sky130_fd_pr__res_high_po w=0.35 l=15.3 $ 15 kohm, pair
 XRSHIFTN LON shift_n VSS sky130_fd_pr__res_high_po w=0.35 l=15.3
 XRTAPP shift_p tap_p VSS sky130_fd_pr__res_high_po w=0.35 l=17.9 $ 15 kohm, dead-zone offset
 XRTAPN shift_n tap_n VSS sky130_fd_pr__res_high_po w=0.35 l=17.9
+XCSHIFTP LOP shift_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bypass, five times the pair gates, so the shift adds no delay
+XCSHIFTN LON shift_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCTAPP shift_p tap_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCTAPN shift_n tap_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMTAPP tap_p IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 20 uA, not geared so the dead zone holds as the gear decays
 XMTAPN tap_n IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+
+* track loads and copies
+* The track pair has its own small mirrors: at 6 nA a side the shared loads would put a
+* pole below the track crossover.
+XMTLA track_load_a track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so the mirror pole stays above the crossover
+XMTLB track_load_b track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTPUSHP VGP track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTPUSHN VGN track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTCOPYA track_pull_a track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTCOPYB track_pull_b track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTNA track_pull_a track_pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTNB track_pull_b track_pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTPULLP VGP track_pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTPULLN VGN track_pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTLAPD track_load_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+XMTLBPD track_load_b PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+XMTNAPD track_pull_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+XMTNBPD track_pull_b PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
 * fast linear pair, 1.2 uA
 XMLINA load_a shift_p linear_source VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLINB load_b shift_n linear_source VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLINT linear_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=1 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ 15 uS at the origin
+XMLINT linear_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=1 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 15 uS at the origin
 
-* dead-zone pairs, 60 uA tails
-* Each pair is offset by the tap, one by +0.25 V and one by -0.25 V, so their sum is
-* nearly flat within 0.15 V of balance and gives 120 uA a node at the limited swing.
-XMDZ1A load_a shift_p zone1_source VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ wide for weak inversion
-XMDZ1B load_b tap_n zone1_source VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
-XMDZ1T zone1_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 60 uA
-XMDZ2A load_a tap_p zone2_source VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
-XMDZ2B load_b shift_n zone2_source VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.25 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
-XMDZ2T zone2_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* dead-zone pairs, 120 uA tails
+* Each pair is offset by the tap, and only its outer half reaches a load: pair 2 feeds
+* the LOP side once LOP-LON passes +0.3 V, pair 1 the LON side below -0.3 V. Near
+* balance both tails go to VDD, so the loads carry only the linear pair's current.
+XMDZ1A VDD shift_p zone1_source VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ wide for a sharp, weak-inversion edge
+XMDZ1B load_b tap_n zone1_source VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMDZ1T zone1_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9 $ 120 uA
+XMDZ2A load_a tap_p zone2_source VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMDZ2B VDD shift_n zone2_source VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMDZ2T zone2_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
-* shared loads and push copies
+* standing current in the shared loads, 3 uA x gear
+* Keeps the mirror poles well above the fast crossover at every gear level; it is equal
+* in push and pull, so it cancels at both outputs.
+XMSTANDA load_a gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTANDB load_b gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* shared loads and cascoded copies
+* The four copies share one cascode gate, so they see equal drain voltages and the push
+* and pull of each node match at every gear level.
 XMLA load_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 0 to 120 uA
 XMLB load_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMPUSHP VGP load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ copy of the LON side
-XMPUSHN VGN load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ copy of the LOP side
-XMCOPYA pull_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMCOPYB pull_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMPUSHP push_p load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ copy of the LON side
+XMPUSHN push_n load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ copy of the LOP side
+XMCOPYA copy_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMCOPYB copy_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMCASPP VGP cascode_p push_p VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ wide, small Vsg at 120 uA
+XMCASPN VGN cascode_p push_n VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMCASCA pull_a cascode_p copy_a VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMCASCB pull_b cascode_p copy_b VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XMLAPD load_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMLBPD load_b PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
-* pull copies
-XMNA pull_a pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMNB pull_b pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMPULLP VGP pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ copy of the LOP side
-XMPULLN VGN pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ copy of the LON side
+* cascoded pull copies
+* Wide-swing mirrors: both mirror devices sit at the cascode gate less one Vgs, which
+* matches the pull to the copy at any output level.
+XMNA source_a pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 0 to 120 uA; small gate area, so its charge leaves no tail
+XMNB source_b pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMCASNA pull_a cascode_n source_a VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMCASNB pull_b cascode_n source_b VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMPULLP pull_source_p pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ copy of the LOP side
+XMPULLN pull_source_n pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ copy of the LON side
+XMCASNP VGP cascode_n pull_source_p VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMCASNN VGN cascode_n pull_source_n VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+
+* cascode gates, 1.5 uA diodes
+XMVCPFEED cascode_p IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMVCP cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.95 V below VDD
+XMVCPPD cascode_p PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+XMVCNFEED cascode_n pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMVCN cascode_n cascode_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 V
+XMVCNPD cascode_n PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the cascodes so the pulls park the integrators
 
 * park both integrators at VSS in power-down
 XMNAPD pull_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
