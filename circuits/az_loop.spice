@@ -40,7 +40,7 @@ XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=8 ad
 * the fast tails then decay as exp(-t/60 ns), set by nUT*C/I, and end at nothing.
 XMGEARTGN gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
 XMGEARTGP gear_gate FASTB gear_diode VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
-XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a 20th of the tails, speeds the decay through strong inversion
+XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an 80th of the tails, shortens the strong-inversion part of the decay
 XMGEARDIS gear_gate nt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decay current
 XMGEARHOLD gear_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
@@ -104,51 +104,69 @@ XMDZ2A load_a tap_p zone2_source VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=
 XMDZ2B VDD shift_n zone2_source VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XMDZ2T zone2_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
-* standing current in the shared loads, 3 uA x gear
+* standing current in the shared loads, 5 uA x gear
 * Keeps the mirror poles well above the fast crossover at every gear level; it is equal
 * in push and pull, so it cancels at both outputs.
-XMSTANDA load_a gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSTANDB load_b gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTANDA load_a gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=3.3 L=0.5 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+XMSTANDB load_b gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=3.3 L=0.5 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
 
 * shared loads and cascoded copies
 * The four copies share one cascode gate, so they see equal drain voltages and the push
 * and pull of each node match at every gear level.
-XMLA load_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 0 to 120 uA
-XMLB load_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMPUSHP push_p load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ copy of the LON side
-XMPUSHN push_n load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ copy of the LOP side
-XMCOPYA copy_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMCOPYB copy_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMCASPP VGP cascode_p push_p VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ wide, small Vsg at 120 uA
-XMCASPN VGN cascode_p push_n VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMCASCA pull_a cascode_p copy_a VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMCASCB pull_b cascode_p copy_b VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMLA load_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 0 to 120 uA
+XMLB load_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMPUSHP push_p load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ copy of the LON side
+XMPUSHN push_n load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ copy of the LOP side
+XMCOPYA copy_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMCOPYB copy_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMCASPP VGP cascode_p push_p VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ long, so the output level hardly moves the copy
+XMCASPN VGN cascode_p push_n VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74
+XMCASCA pull_a cascode_p copy_a VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74
+XMCASCB pull_b cascode_p copy_b VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74
 XMLAPD load_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMLBPD load_b PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
 * cascoded pull copies
-* Wide-swing mirrors: both mirror devices sit at the cascode gate less one Vgs, which
-* matches the pull to the copy at any output level.
-XMNA source_a pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 0 to 120 uA; small gate area, so its charge leaves no tail
-XMNB source_b pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMCASNA pull_a cascode_n source_a VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMCASNB pull_b cascode_n source_b VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMPULLP pull_source_p pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ copy of the LOP side
-XMPULLN pull_source_n pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ copy of the LON side
-XMCASNP VGP cascode_n pull_source_p VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMCASNN VGN cascode_n pull_source_n VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* Both mirror devices sit at the cascode gate less one Vgs, which matches the pull to the
+* copy at any output level. The diode node is kept small: its lag behind the push side
+* is a common-mode error of about nUT*C/tau while the gear decays.
+XMNA source_a pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0 to 120 uA, 10 fF of gate
+XMNB source_b pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCASNA pull_a cascode_n source_a VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCASNB pull_b cascode_n source_b VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPULLP pull_source_p pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the LOP side
+XMPULLN pull_source_n pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the LON side
+XMCASNP VGP cascode_n pull_source_p VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCASNN VGN cascode_n pull_source_n VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cascode gates, 1.5 uA diodes
+* cascode gates
 XMVCPFEED cascode_p IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMVCP cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.95 V below VDD
+XMVCP cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.35 V below VDD, room for 120 uA in the copies
 XMVCPPD cascode_p PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
-XMVCNFEED cascode_n pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMVCN cascode_n cascode_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 V
+XMVCNFEED cascode_n pb VDD VDD sky130_fd_pr__pfet_01v8 W=1.6 L=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 5 uA, recharges the cascode gates within 15 ns of FAST
+XMVCN cascode_n cascode_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.45 V, low enough for the input cascode at 50 nA
 XMVCNPD cascode_n PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the cascodes so the pulls park the integrators
 
 * park both integrators at VSS in power-down
 XMNAPD pull_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMNBPD pull_b PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+
+* fast mirror gates parked once the gear has run down
+* Below about 0.5 V on the gear gate the fast currents are spent, but the charge on the
+* mirror gates would keep them conducting as 1/t for microseconds, the pull side longer
+* than the push. Parking the gates at the rails ends that tail on both sides at once.
+XMGEARSENSE gear_sense gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips near 0.5 V against 100 nA
+XMGEARSENSELOAD gear_sense pt VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 100 nA
+XMGEARSENSEPD gear_sense PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ frees the mirror gates for the park
+XMGEARRUNN gear_run gear_sense VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGEARRUNP gear_run gear_sense VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGEARSTOPN gear_stop gear_run VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGEARSTOPP gear_stop gear_run VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLAOFF load_a gear_run VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+XMLBOFF load_b gear_run VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+XMNAOFF pull_a gear_stop VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+XMNBOFF pull_b gear_stop VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+XMVCNOFF cascode_n gear_stop VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the pull cascodes, so their sources cannot draw on the integrators
 
 * supply cuts for HOLD
 * Every output device sits above an open switch in HOLD, so a frozen integrator sees two

@@ -52,7 +52,7 @@ set num_threads=1
 foreach level 0 1
   alterparam fast_level=$level
   reset
-  ac dec 20 1k 1g
+  ac dec 20 10 1g
   let gm_us = 1e6*mag(i(vsensep) - i(vsensen))
   meas ac gm_low find gm_us at=1k
 
