@@ -36,12 +36,12 @@ XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=36 L=1 nf=4 ad
 XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=8 ad=9.062 as=9.062 pd=65.4 ps=65.4 $ unit of the fast tails
 
 * gear gate, joined to the diode during FAST
-* Once FAST falls the gate is discharged at a constant 0.19 uA. Below moderate inversion
+* Once FAST falls the gate is discharged at a constant 0.38 uA. Below moderate inversion
 * the fast tails then decay as exp(-t/60 ns), set by nUT*C/I, and end at nothing.
 XMGEARTGN gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
 XMGEARTGP gear_gate FASTB gear_diode VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
 XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an 80th of the tails, shortens the strong-inversion part of the decay
-XMGEARDIS gear_gate nt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ decay current
+XMGEARDIS gear_gate nt VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.38 uA decay current
 XMGEARHOLD gear_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
@@ -49,12 +49,12 @@ XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 a
 XRINP LOP lop_gate VSS sky130_fd_pr__res_high_po w=0.35 l=4.4 $ 5 kohm hides the track gates from the LA
 XRINN LON lon_gate VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
 
-* track pair, 12 nA
+* track pair, 7 nA
 XMTRA track_load_a lop_gate track_source VSS sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, sigma(dVt) 0.8 mV
 XMTRB track_load_b lon_gate track_source VSS sky130_fd_pr__nfet_01v8 W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMTRON track_source HOLDB track_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMTROFF VDD HOLD track_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
-XMTRT track_tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=14 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 12 nA, 0.15 uS
+XMTRT track_tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=14 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 7 nA, 0.12 uS a node
 
 * level shift, 20 uA down a resistor string from each LA output
 * The LA outputs sit on 240 ohm loads, so the string draws only a few mV. The shift
@@ -88,10 +88,10 @@ XMTLBPD track_load_b PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.2
 XMTNAPD track_pull_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMTNBPD track_pull_b PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
-* fast linear pair, 1.2 uA
+* fast linear pair, 0.5 uA
 XMLINA load_a shift_p linear_source VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLINB load_b shift_n linear_source VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLINT linear_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=1 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 15 uS at the origin
+XMLINT linear_source gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=1 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ about 9 uS a node at the origin
 
 * dead-zone pairs, 120 uA tails
 * Each pair is offset by the tap, and only its outer half reaches a load: pair 2 feeds
