@@ -6,14 +6,16 @@
 XMBIAS IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA input diode, long for matching
 XMBIASPD IB PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
-* PMOS reference, 12.5 uA
-XMPBFEED pb IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS reference, 50 uA
+XMPBFEED pb IB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 50 uA, so pb is back within about 8 ns of power-down
+XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ four units of the 12.5 uA reference
 XMPBPD pb PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
-* common-mode fast reference, 12.5 uA
-XMPCFEED pc IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the fast common-mode copies
+* common-mode fast reference, 100 uA
+* The copies on pc hold about 1.1 pF of gate, so after power-down a 12.5 uA reference took
+* about 100 ns to bring them up. At 100 uA they are up within about 15 ns of the bias.
+XMPCFEED pc IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 100 uA, four times IB
+XMPC pc pc VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ a quarter of the 400 uA tail
 XMPCPD pc PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
 * track references, 0.78 uA
@@ -73,16 +75,16 @@ XMTAPN tap_n IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=2 nf=1 ad=0.928 as=0.928
 * track loads and copies
 * The track pair has its own small mirrors: at 6 nA a side the shared loads would put a
 * pole below the track crossover.
-XMTLA track_load_a track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so the mirror pole stays above the crossover
-XMTLB track_load_b track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTPUSHP VGP track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTPUSHN VGN track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTCOPYA track_pull_a track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTCOPYB track_pull_b track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTNA track_pull_a track_pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTNB track_pull_b track_pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTPULLP VGP track_pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTPULLN VGN track_pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTLA track_load_a track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 20 fF a node, so the mirror pole at 3.5 nA sits near 0.8 MHz, above the crossover
+XMTLB track_load_b track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTPUSHP VGP track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTPUSHN VGN track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTCOPYA track_pull_a track_load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTCOPYB track_pull_b track_load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNA track_pull_a track_pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTNB track_pull_b track_pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTPULLP VGP track_pull_a pull_supply VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTPULLN VGN track_pull_b pull_supply VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTLAPD track_load_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMTLBPD track_load_b PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMTNAPD track_pull_a PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge

@@ -77,11 +77,11 @@ Drift after BRST in the transistor loop
 
 Dead zone lost at ss_cold
    The fast transconductance at the origin reached 805 uS at ss_cold (``az_ac``), which left 5 deg of phase margin in FAST at 500 uA (``stability``, tt).
-   The clamp that formed the dead zone was referred to VDD through a high-Vt device, whose threshold rises at cold. The rebuilt loop forms the dead zone from resistor level shifts.
+   The clamp that formed the dead zone was referred to VDD through a high-Vt device, whose threshold rises at cold. The rebuilt loop forms the dead zone from resistor level shifts, and ``az_ac`` gives 13 to 31 uS at the four corners.
 
 Integrator droop at ff_hot
    A frozen integrator drooped 146 mV in 10 us at ff_hot (``az_tran``), from the off-leakage of wide low-Vt PMOS cascodes at 85 C.
-   The rebuilt loop keeps its output devices small.
+   The rebuilt loop cuts the output devices' supplies in HOLD. Its droop is still 2 mV at tt, from the parked low-Vt PMOS copies leaking through their biased cascodes, and this stays open.
 
 Model bins of long devices
    The netlist failed to load, because pfet_01v8 takes L up to 20 um and pfet_01v8_lvt needs L of 0.35 um or more.
@@ -105,3 +105,38 @@ Eye taken at the edge of its opening
 Bench parameter not seen
    ``signoff`` refused the burst deck because it used iavg inside a B-source without braces.
    The deck writes ``{iavg}``, which is also what ngspice substitutes at parse time.
+
+Auto-zero loop, rebuilt
+-----------------------
+
+Offset during the decay from dead-zone loads
+   After FAST the offset drifted by 150 mV in the first symmetrical cut (``az_tran``), because each shared load carried 60 uA of the dead-zone pairs at balance, so a few percent of push and pull mismatch was a common-mode error of microamperes.
+   Only the outer half of each dead-zone pair now feeds a load; the other half goes to VDD.
+
+No headroom for the dead-zone tails at ss_cold
+   Low-Vt followers dropped 0.66 to 0.78 V with body effect, which left 0.10 V across the dead-zone tails at ss_cold.
+   The level shift is now a resistor string straight from the limiter outputs, which sit on 240 ohm loads.
+
+Limit cycle after FAST
+   The limiter output kept swinging +-0.6 V well after FAST ended (``az_tran``), because 30 kohm of level shift and the pairs' gates delayed the 120 uA dead-zone path by about 4 ns.
+   MIM bypass capacitors now sit across the shift resistors, and the dead-zone devices are smaller.
+
+Integrators sagging during the decay
+   Both integrators sagged as the fast currents decayed, first because low-Vt copies at different drain voltages mismatched by 15 to 28 %, then because the pull path's extra node lagged by about C nUT / tau.
+   The copies are cascoded, the pull diode node is cut to about 20 fF, and a gear-sense inverter parks the fast mirrors once the gear has run down.
+
+Cut supplies joining the integrators
+   Cutting the fast mirrors' supplies made the drift worse, because the floating source node was shared by the VGP and VGN devices and joined the two integrators.
+   The mirror gates are parked at the rails instead.
+
+No acquisition after power-down
+   In ``wake`` at tt both integrators stayed within 60 mV of VSS through the whole BRST pulse after release, so the receiver never acquired 500 uA.
+   The fast common-mode copies hold about 1.1 pF of gate on ``pc``, which a 12.5 uA reference took about 100 ns to bring down from VDD. The ``pc`` and ``pb`` references now run at 100 and 50 uA.
+
+Track loop without phase margin
+   The auto-zero loop in track mode had 4 deg of margin at 500 uA and 38 deg at 50 uA (``stability``, tt), because the W = 2 um, L = 4 um track mirrors put their poles near 100 kHz at 3.5 nA, below the 214 kHz crossover.
+   The track mirrors are now W = 1 um, L = 1 um, which gives 68 deg at 50 uA. At 500 uA the margin is still 5 deg with the crossover at 620 kHz, and the loop gain flattens at about 7 between 10 and 50 kHz, which points to a second, non-integrating path that is not found yet. This stays open.
+
+Fast loop at the dead-zone edge
+   In BRST at 500 uA the loop had 14 to 17 deg of margin at a 94 to 103 MHz crossover (``stability``, tt).
+   The 200 uA common-mode pushes and pulls have no cascodes, so their output conductance differs between the loaded and the idle node and leaves a differential error of several microamperes, which parks the operating point on the dead-zone edge where the transconductance is several times too high. Cascoding them is the next step, and this stays open.
