@@ -115,12 +115,12 @@ XMSTANDB load_b gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=3.3 L=0.5 nf=1 ad=0.
 * shared loads and cascoded copies
 * The four copies share one cascode gate, so they see equal drain voltages and the push
 * and pull of each node match at every gear level.
-XMLA load_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 0 to 120 uA
-XMLB load_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMPUSHP push_p load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ copy of the LON side
-XMPUSHN push_n load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ copy of the LOP side
-XMCOPYA copy_a load_a push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMCOPYB copy_b load_b push_supply VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMLA load_a load_a push_supply VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 0 to 120 uA; standard Vt, because parked low-Vt copies leaked enough at ff_hot to float both integrators
+XMLB load_b load_b push_supply VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMPUSHP push_p load_b push_supply VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ copy of the LON side
+XMPUSHN push_n load_a push_supply VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ copy of the LOP side
+XMCOPYA copy_a load_a push_supply VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMCOPYB copy_b load_b push_supply VDD sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMCASPP VGP cascode_p push_p VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ long, so the output level hardly moves the copy
 XMCASPN VGN cascode_p push_n VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74
 XMCASCA pull_a cascode_p copy_a VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=13.05 as=13.05 pd=91.74 ps=91.74
@@ -142,9 +142,11 @@ XMCASNP VGP cascode_n pull_source_p VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf
 XMCASNN VGN cascode_n pull_source_n VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gates
-XMVCPFEED cascode_p IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMVCP cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.35 V below VDD, room for 120 uA in the copies
-XMVCPPD cascode_p PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+* The push cascode gate holds about 2 pF. A diode-connected bias charged it to VDD in
+* power-down and took microseconds to return, so a divider holds it at a quarter of VDD,
+* about 1.35 V below VDD, through power-down as well.
+XRVCPTOP VDD cascode_p VSS sky130_fd_pr__res_high_po w=0.35 l=660 $ 750 kohm, with the lower leg a quarter of VDD
+XRVCPBOT cascode_p VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ 250 kohm, 1.8 uA in all
 XMVCNFEED cascode_n pb VDD VDD sky130_fd_pr__pfet_01v8 W=1.6 L=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 5 uA, recharges the cascode gates within 15 ns of FAST
 XMVCN cascode_n cascode_n VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.45 V, low enough for the input cascode at 50 nA
 XMVCNPD cascode_n PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the cascodes so the pulls park the integrators

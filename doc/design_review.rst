@@ -64,3 +64,13 @@ A finding whose covering run has not passed yet says so.
      - medium
      - Target of 8 mV or more at tt; gain stage set by a ratio of like devices.
      - ``testmode`` bench, every corner (row ``test_mode``)
+   * - 11
+     - With data, the BRST loop follows the last bits: two equal bits pull the threshold toward a level, and if BRST falls there about 45 uA of error is held, 80 to 160 mV at the limiter. A wake bench with one PRBS phase can pass by luck.
+     - high
+     - The fast currents decay exponentially with a time constant of about 60 ns after BRST, so the loop averages the data before it holds. The wake bench runs twice, with BRST ending just after PRBS7's run of seven ones and just after its run of six zeros.
+     - ``wake`` bench (rows ``wake_offset``, ``wake_amplitude``); ``benches/behavioural/az_acquisition.sp`` over six burst phases
+   * - 12
+     - After a long power-down at ff_hot the integrators leak toward VSS, and 30 ns of BRST cannot lift the loaded gate to 0.85 V.
+     - medium
+     - Both integrators are parked at VSS in power-down through the output devices, with no switch on an integrator node, and a 400 uA common-mode stage lifts them while BRST is high. Each wake run holds PD long enough to park them and prints the parked level.
+     - ``wake`` bench; a power-down of milliseconds is not simulated

@@ -131,7 +131,13 @@ Cut supplies joining the integrators
 
 No acquisition after power-down
    In ``wake`` at tt both integrators stayed within 60 mV of VSS through the whole BRST pulse after release, so the receiver never acquired 500 uA.
-   The fast common-mode copies hold about 1.1 pF of gate on ``pc``, which a 12.5 uA reference took about 100 ns to bring down from VDD. The ``pc`` and ``pb`` references now run at 100 and 50 uA.
+   The fast common-mode copies hold about 1.1 pF of gate on ``pc``, which a 12.5 uA reference took about 100 ns to bring down from VDD. The ``pc`` and ``pb`` references now run at 100 and 50 uA, and the integrators then rise together within 20 ns of release.
+   The differential push still did not start, because the push cascode gate (about 2 pF) was charged to VDD in power-down by its own diode and was fed only 1.6 uA, so it needed microseconds to return. A 1 Mohm divider now holds it at a quarter of VDD through power-down.
+   With both fixes the loaded integrator rises at about 14 V/us once the bias is back, 20 ns after release, but it starts from VSS and needs about 0.9 V at 500 uA, so it reaches the level about 470 ns after release (``wake``, tt), against 150 ns. The idle integrator falls to VSS after BRST, because the track references (``pt``, about 3.5 pF fed 0.78 uA) also take microseconds to return. More dead-zone current, a park level nearer the standing level, and a faster track reference are the next steps. This stays open.
+
+Integrators floating at ff_hot
+   At ff_hot the operating point put both integrators at 1.45 V and both inputs at 0.1 V, so the TIA was dead at zero input (``ac``, ff_hot).
+   The parked low-Vt PMOS copies of the fast path leaked more than the 12 nA push of the track common-mode stage can hold. The copies are now standard-Vt, which gives 70.4 dBohm and 1460 MHz at ff_hot. The idle integrator still sinks to 50 mV at ff_hot under load, because the low-Vt NMOS pull cascodes leak against the same 12 nA, and the offset there is 135 mV. This stays open.
 
 Track loop without phase margin
    The auto-zero loop in track mode had 4 deg of margin at 500 uA and 38 deg at 50 uA (``stability``, tt), because the W = 2 um, L = 4 um track mirrors put their poles near 100 kHz at 3.5 nA, below the 214 kHz crossover.
