@@ -17,12 +17,15 @@ Three resistively loaded NMOS pairs at 1.5, 2 and 2.5 mA limit the signal, and a
 A one (light) drives OUTP above OUTN.
 
 The auto-zero loop senses LOP - LON at the last limiter stage.
-Its transconductor charges two 10 pF MIM integrators, whose voltages drive the gates of two degenerated injection sinks at INP and INN.
+Its transconductor is a symmetrical OTA whose push and pull copies charge two 10 pF MIM integrators, and the integrator voltages drive the gates of two degenerated injection sinks at INP and INN.
 When LOP - LON is negative on average, the INP sink's gate rises and sinks more current.
-A min-select common-mode control holds the lower of the two gates at the level of a replica sink carrying a small standing current, so only the loaded side moves.
-In track mode the loop's low-frequency cutoff lies in the hundreds of kilohertz.
-While BRST is high the transconductor's currents are raised about a hundredfold, and a dead-zone stage adds a large current once the limiter swings, so the loop acquires a new burst level within tens of nanoseconds.
-After BRST falls the fast currents decay with a time constant of about 60 ns, so the loop averages the data before it holds.
+A min-select common-mode control holds the lower of the two gates at the level of a quarter-size replica sink carrying 2 uA, so only the loaded side moves and the idle sink keeps a standing current of about 8 uA.
+
+In track mode a 7 nA pair sets a transconductance near 0.12 uS a node.
+While BRST is high a fast linear pair and two dead-zone pairs join it. The dead-zone pairs see the limiter outputs through 0.3 V resistor level shifts, so they add nothing near balance and about 120 uA a node once the limiter swings, and a 400 uA common-mode stage moves both integrators together.
+After BRST falls the fast currents decay with a time constant of about 60 ns, so the loop averages the data before it holds, and the common-mode stage stops at once.
+TEST_EN cuts the supplies of every output device, which freezes both integrators.
+In power-down both integrators are pulled to VSS through the output devices, and no switch touches an integrator node.
 
 Ports
 -----
