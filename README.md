@@ -18,7 +18,36 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), in the sign-off run of 2026-12-20: `make check` on a clean clone, with `signoff run signoff/bourx.toml`. The worst corner is the one nearest to failing, and "open" rows stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|
+| transimpedance, dBohm at 100 MHz | ≥ 68 | 71.1 | 69.8 (ss_cold) | met |
+| bandwidth, MHz | ≥ 650 | 1414 | 478 (ss_cold) | open |
+| noise, nA rms, 1 MHz to 1 GHz | ≤ 350 | 219 | 237 (ss_hot) | met |
+| offset, mV, 0 to 500 uA | ≤ 40 | 7.2 | 135 (ff_hot) | open |
+| offset_mismatch, mV, 12 samples a corner | ≤ 40 | 39.0 | 514 (ff_hot, sample 10) | open |
+| wake_offset, mV | ≤ 40 | 515 (500 uA) | 583 (ss_hot, 500 uA) | open |
+| wake_amplitude, % | ≤ 10 | 100 (500 uA) | 100 (ss_cold, 500 uA) | open |
+| test_mode, smallest step, mV | ≥ 3 | 7.9 | -0.002 (ss_cold) | open |
+| receiver_typical, bit errors at tt | 0 | 0 at 50 and 500 uA | — | met |
+| receiver, eye at the CML output, mV | ≥ 200 | 445 (500 uA) | -46.5 (ss_hot, 50 uA) | open |
+| power, mW at tt | ≤ 65 | 34.1 (500 uA) | — | met |
+| stability, smallest phase margin, deg | ≥ 45 | 4.6 | -35.8 (ss_cold) | open |
+| model_agreement, dB, model against transistors | ≤ 1 | 0.05 | 0.08 (ss_cold) | met (model) |
+| model_transimpedance, dBohm, model | ≥ 68 | 71.1 | 69.8 (ss_cold) | met (model) |
+| lf_cutoff, kHz, model (stretch) | ≤ 500 | 562 | 631 (ss_cold) | missed, stretch |
+| powerdown_current, uA at ff_hot (stretch) | ≤ 20 | — | 666 (ff_hot) | missed, stretch |
+| logic_bench, failures | 0 | 0 | — | met |
+| logic_reset, unknown outputs | 0 | 0 | — | met |
+| flow_setup, ns, slow and fast with 5% derate | ≥ 0 | 27.8 | — | met |
+| flow_hold, ns | ≥ 0 | 18.8 | — | met |
+| flow_violations | 0 | 0 | — | met |
+
+The receiver receives a PRBS7 burst with no bit error at tt at both average levels, after a burst at the other extreme. The auto-zero loop is its weak part. Its track and BRST loops lack phase margin at 500 uA, it does not reach 500 uA within 150 ns of a power-down release, and at ff_hot its idle integrator leaks away. `doc/failures.rst` records the attempts so far.
+
+The block configuration `signoff/blocks.toml` holds the blocks' own design targets. All are met at every corner except the frozen integrator's droop, which is 42.7 mV at ff_hot against 1 mV.
+
 
 ## Set-up
 
