@@ -146,3 +146,20 @@ Track loop without phase margin
 Fast loop at the dead-zone edge
    In BRST at 500 uA the loop had 14 to 17 deg of margin at a 94 to 103 MHz crossover (``stability``, tt).
    The 200 uA common-mode pushes and pulls have no cascodes, so their output conductance differs between the loaded and the idle node and leaves a differential error of several microamperes, which parks the operating point on the dead-zone edge where the transconductance is several times too high. Cascoding them is the next step, and this stays open.
+
+Open failures of the sign-off run
+---------------------------------
+
+These were met in the sign-off run of 2026-12-20, and their causes are not found yet.
+
+Receiver bandwidth at ss_cold
+   The whole receiver gives 478 MHz at ss_cold (``ac``), where the TIA block bench gives 1225 MHz at the same corner. The receiver's operating point at ss_cold has not been compared with the block bench's.
+
+Monitor steps at the slow corners
+   The smallest monitor step is -0.002 mV at ss_cold and 0.46 mV at ss_hot (``testmode``), against 12.5 and 7.6 mV in the monitor's block bench. The frozen loop's state at those corners is the first suspect, because the block bench drives the monitor from an ideal TIA level.
+
+Eye at ss_hot and 50 uA
+   ``burst`` gives 88 bit errors and an eye of -46.5 mV at ss_hot and 50 uA, after a first burst at 500 uA, while 500 uA at the same corner gives 491 mV.
+
+Power-down current
+   ``powerdown`` reads 666 uA at ff_hot, dark and lit alike, against the 20 uA stretch row, while the bias block alone draws under 1 nA with PD high (``bias_dc``). Some block keeps a path from VDD in power-down.

@@ -55,7 +55,7 @@ def eye(runs, out, iavg):
         axis.plot((time[window] - left) * 1e12, volts[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
     axis.set_xlabel("time (ps)")
     axis.set_ylabel("OUTP - OUTN (mV)")
-    axis.set_title(f"Eye at tt, {float(iavg) * 1e6:.0f} uA average, from 150 ns after burst start")
+    axis.set_title(f"Eye at tt, {float(iavg) * 1e6:.0f} uA average")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     name = f"eye_{float(iavg) * 1e6:.0f}ua.png"
@@ -86,9 +86,8 @@ def main():
     arguments = parser.parse_args()
     runs, out = pathlib.Path(arguments.runs), pathlib.Path(arguments.out)
     transimpedance(runs, out)
-    for iavg in ("5e-05", "0.0005"):
-        eye(runs, out, iavg)
-        wake(runs, out, iavg)
+    eye(runs, out, "0.0005")
+    wake(runs, out, "0.0005")
 
 
 if __name__ == "__main__":

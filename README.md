@@ -46,6 +46,11 @@ All figures are from the schematic (no layout is drawn yet), in the sign-off run
 
 The receiver receives a PRBS7 burst with no bit error at tt at both average levels, after a burst at the other extreme. The auto-zero loop is its weak part. Its track and BRST loops lack phase margin at 500 uA, it does not reach 500 uA within 150 ns of a power-down release, and at ff_hot its idle integrator leaks away. `doc/failures.rst` records the attempts so far.
 
+![Transimpedance at the four corners](doc/transimpedance.png)
+![Eye at tt, 500 uA](doc/eye_500ua.png)
+
+The plots come from the same run, drawn by `python3 doc/plots.py build/signoff/bourx/spec`.
+
 The block configuration `signoff/blocks.toml` holds the blocks' own design targets. All are met at every corner except the frozen integrator's droop, which is 42.7 mV at ff_hot against 1 mV.
 
 
