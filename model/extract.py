@@ -16,17 +16,21 @@ from measure import raw, signal  # noqa: E402
 BIT_S = 0.8e-9
 
 
-def run_deck(folder, name, body):
-    """Write a deck with the corner's header and the cells' netlist, run it, and return the log."""
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+def ngspice(folder, name, text):
+    """Run one deck in the folder and return its log; any ngspice error fails the extraction."""
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* model extraction: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    print(f"model: simulating {name}", flush=True)
+    deck.write_text(f"* {name}\n{text}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
         raise signal.MeasureError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return done.stdout
+
+
+def run_deck(folder, name, body):
+    """Simulate the transistor blocks with the corner's header and the cells' netlist."""
+    print(f"model: simulating {name}", flush=True)
+    return ngspice(folder, name, f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{body}")
 
 
 FRONT_END = """
@@ -301,13 +305,9 @@ write model_wander.raw v(inj) v(lo)
 
 
 def run_model(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n{text}\n.end\n")
+    """Simulate the Verilog-A model."""
     print(f"model: running the model, {name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", done.stdout + done.stderr):
-        raise signal.MeasureError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+    ngspice(folder, name, text)
 
 
 def _prbs(count):
