@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 from . import raw, signal
-from benches import stimuli
+
+STIMULI = pathlib.Path("build/stimuli")
 
 BIT_S = 0.8e-9
 WINDOW_BITS = 127
@@ -33,14 +34,43 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def bits_of(name):
-    path = pathlib.Path("build/stimuli") / f"{name}_bits.txt"
+def bits_of(name, folder=STIMULI):
+    path = pathlib.Path(folder) / f"{name}_bits.txt"
     if not path.is_file():
         raise signal.MeasureError(f"{path} is missing: run benches/stimuli.py first")
     text = path.read_text().strip()
     if not text or set(text) - {"0", "1"}:
         raise signal.MeasureError(f"{path} is not a bit string")
     return np.array([char == "1" for char in text])
+
+
+def wake_releases(folder=STIMULI):
+    """PD release times of the two wake runs, from the parameters that the deck includes."""
+    path = pathlib.Path(folder) / "wake_phases.inc"
+    if not path.is_file():
+        raise signal.MeasureError(f"{path} is missing: run benches/stimuli.py first")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        name, equals, value = words[-1].partition("=")
+        if len(words) != 2 or words[0].lower() != ".param" or not equals:
+            raise signal.MeasureError(f"{path} line {number} is not a .param line: {line[:60]!r}")
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise signal.MeasureError(f"{path} line {number} has no number: {line[:60]!r}") from None
+    releases = {}
+    for phase in ("ones", "zeros"):
+        release = values.get(f"release_{phase}")
+        if release is None:
+            raise signal.MeasureError(f"{path} gives no release_{phase}")
+        if not np.isfinite(release) or release <= 0:
+            raise signal.MeasureError(f"{path} gives release_{phase} = {release}, not a time in the run")
+        releases[phase] = release
+    return releases
 
 
 def corner_vdd():
@@ -102,7 +132,7 @@ def burst(folder):
 
 def wake(folder):
     bits = bits_of("wake")
-    releases = stimuli.wake_releases(bits)
+    releases = wake_releases()
     final = raw.read(folder / "wake_final.raw", "tran")
 
     # a one drives LOP down, so the data reads on LON - LOP
