@@ -24,6 +24,9 @@ WAKE_JUDGED_AFTER_S = 150e-9
 WAKE_WINDOW_COUNT = 3
 WAKE_FINAL_FROM_BIT = 188
 
+# stability bench: the loop gains in the order that the deck writes them
+LOOPS = ["tia_p_0", "tia_n_0", "tia_p_500u", "tia_n_500u", "az_track_50u", "az_track_500u", "az_fast_50u", "az_fast_500u"]
+
 # test mode: codes 1 to 7 from 1 us, 1.2 us each, read over the last 0.4 us of each
 CODE_START_S, CODE_S, CODE_READ_S = 1.0e-6, 1.2e-6, 0.4e-6
 
@@ -100,19 +103,24 @@ def ac(folder):
 
 
 def stability(folder):
-    margins = []
-    for path in sorted(folder.glob("stability_*.raw")):
-        plot = raw.read(path, "ac")
+    expected = {f"stability_{loop}.raw" for loop in LOOPS}
+    unknown = sorted(path.name for path in folder.glob("stability_*.raw") if path.name not in expected)
+    if unknown:
+        raise signal.MeasureError(f"{', '.join(unknown)} is not one of the loops measured here")
+    margins, crossovers = [], []
+    for loop in LOOPS:
+        plot = raw.read(folder / f"stability_{loop}.raw", "ac")
         returned, injected = (plot.vectors.get(name, plot.vectors.get(f"v({name})")) for name in ("returned", "injected"))
         if returned is None or injected is None:
-            raise signal.MeasureError(f"{path.name} should hold the vectors returned and injected")
+            raise signal.MeasureError(f"stability_{loop}.raw should hold the vectors returned and injected")
         margin, crossing = signal.phase_margin(plot["frequency"].real, -returned / injected)
-        print(f"stability: {path.stem}: crossover {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
+        print(f"stability: {loop}: crossover {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
         margins.append(margin)
-    if len(margins) < 8:
-        raise signal.MeasureError(f"only {len(margins)} of 8 loop gains were written")
+        crossovers.append(crossing / 1e6)
     for margin in margins:
         say("pm_deg", margin)
+    for crossover in crossovers:
+        say("crossover_mhz", crossover)
 
 
 def burst(folder):

@@ -1,7 +1,114 @@
+import numpy as np
 import pytest
 
 from benches import stimuli
-from measure import bench, signal
+from measure import bench, raw, signal
+
+
+def write_raw(path, plotname, names, columns, complex_values=False):
+    """A binary raw file in ngspice's layout, with the first vector as the scale."""
+    header = [
+        "Title: test case",
+        "Date: none",
+        f"Plotname: {plotname}",
+        f"Flags: {'complex' if complex_values else 'real'}",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(columns[0])}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.column_stack([np.asarray(column, complex) for column in columns])
+    if complex_values:
+        interleaved = np.empty((len(table), 2 * len(names)))
+        interleaved[:, 0::2], interleaved[:, 1::2] = table.real, table.imag
+        table = interleaved
+    else:
+        table = table.real
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def integrator(frequency, unity, pole):
+    s = 2j * np.pi * frequency
+    return (2 * np.pi * unity) / s / (1 + s / (2 * np.pi * pole))
+
+
+def expected_loop(unity, pole):
+    """Crossover and phase margin of an integrator with one pole, in closed form."""
+    ratio = (pole / unity) ** 2
+    crossover = unity * np.sqrt((-ratio + np.sqrt(ratio ** 2 + 4 * ratio)) / 2)
+    return crossover, 90 - np.degrees(np.arctan(crossover / pole))
+
+
+def stability_cases(folder):
+    """Eight loops of known crossover: the k-th crosses near k MHz, with a pole at or above it."""
+    frequency = np.logspace(0, 10, 1001)
+    answers = []
+    for index, loop in enumerate(bench.LOOPS):
+        unity = (index + 1) * 1e6
+        pole = unity if index % 2 == 0 else 10 * unity
+        returned = -integrator(frequency, unity, pole)
+        write_raw(folder / f"stability_{loop}.raw", "AC Analysis", ["frequency", "returned", "injected"],
+                  [frequency, returned, np.ones_like(frequency)], complex_values=True)
+        answers.append(expected_loop(unity, pole))
+    return answers
+
+
+def printed(output, name):
+    return [float(line.split("=")[1]) for line in output.splitlines() if line.startswith(f"{name} =")]
+
+
+def test_written_raw_reads_back(tmp_path):
+    frequency = np.logspace(3, 6, 7)
+    write_raw(tmp_path / "loop.raw", "AC Analysis", ["frequency", "returned"], [frequency, 1j * frequency], True)
+    plot = raw.read(tmp_path / "loop.raw", "ac")
+    assert np.allclose(plot["frequency"].real, frequency)
+    assert np.allclose(plot["returned"], 1j * frequency)
+
+
+def test_stability_prints_each_crossover_in_loop_order(tmp_path, capsys):
+    answers = stability_cases(tmp_path)
+    print("stability: eight known loops written")
+    bench.stability(tmp_path)
+    output = capsys.readouterr().out
+    crossovers, margins = printed(output, "crossover_mhz"), printed(output, "pm_deg")
+    assert len(crossovers) == len(margins) == 8
+    for (crossover, margin), read_crossover, read_margin in zip(answers, crossovers, margins):
+        assert read_crossover == pytest.approx(crossover / 1e6, rel=0.01)
+        assert read_margin == pytest.approx(margin, abs=0.5)
+    assert margins[0] == pytest.approx(51.8, abs=0.5)
+    assert crossovers[0] == pytest.approx(0.786, rel=0.01)
+
+
+def test_stability_of_positive_feedback_reads_negative(tmp_path, capsys):
+    stability_cases(tmp_path)
+    frequency = np.logspace(0, 10, 1001)
+    write_raw(tmp_path / "stability_az_fast_500u.raw", "AC Analysis", ["frequency", "returned", "injected"],
+              [frequency, integrator(frequency, 8e6, 80e6), np.ones_like(frequency)], complex_values=True)
+    bench.stability(tmp_path)
+    margins = printed(capsys.readouterr().out, "pm_deg")
+    assert margins[-1] < 0
+
+
+def test_stability_with_a_loop_missing_fails(tmp_path):
+    stability_cases(tmp_path)
+    (tmp_path / "stability_az_track_50u.raw").unlink()
+    with pytest.raises(raw.RawError):
+        bench.stability(tmp_path)
+
+
+def test_stability_with_an_unknown_loop_fails(tmp_path):
+    stability_cases(tmp_path)
+    (tmp_path / "stability_az_cm.raw").write_bytes((tmp_path / "stability_tia_p_0.raw").read_bytes())
+    with pytest.raises(signal.MeasureError):
+        bench.stability(tmp_path)
+
+
+def test_stability_with_a_truncated_loop_fails(tmp_path):
+    stability_cases(tmp_path)
+    path = tmp_path / "stability_tia_n_500u.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(raw.RawError):
+        bench.stability(tmp_path)
 
 
 def test_wake_releases_match_the_stimuli(tmp_path):
