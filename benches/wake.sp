@@ -4,20 +4,24 @@ BOURX wake from power-down into a burst
 .include ../build/stimuli/wake_data.inc
 .include ../build/stimuli/wake_phases.inc
 
-* first runs: PD raised at 20 ns, burst from 40 ns, BRST from 10 ns before release to 50 ns after,
+* first runs: settled at 550 uA - iavg from the operating point, PD raised at 20 ns as that light ends,
+* the burst at iavg from 40 ns, about 340 ns of park, then BRST from 10 ns before release to 50 ns after,
 * released so that BRST ends just after the longest run of ones (phase 0) or of zeros (phase 1)
 * final run: PD low and the burst present from the operating point on
 .param iavg=50u
+.param ifirst={550u - iavg}
 .param final=0
 .param phase=0
 .param release={phase < 0.5 ? release_ones : release_zeros}
-vpd_shape pd_shape 0 pwl(0 0 20n 0 20.1n {vdd} {release} {vdd} {release + 0.1n} 0)
+vpd_shape pd_shape 0 pwl(0 0 {pd_raise} 0 {pd_raise + 0.1n} {vdd} {release} {vdd} {release + 0.1n} 0)
 vbrst_shape brst_shape 0 pwl(0 0 {release - 10n} 0 {release - 9.9n} {vdd} {release + 50n} {vdd} {release + 50.1n} 0)
-venv env_shape 0 pwl(0 0 40n 0 40.5n 1)
+vfirst first_shape 0 pwl(0 1 {pd_raise} 1 {pd_raise + 0.5n} 0)
+venv env_shape 0 pwl(0 0 {pd_raise + 20n} 0 {pd_raise + 20.5n} 1)
 vmod mod_shape 0 pwl(0 0 2n 0 2.1n 1)
 bpd_drive pd_drive 0 v = (1 - {final}) * v(pd_shape)
 bbrst_drive brst_drive 0 v = (1 - {final}) * v(brst_shape)
-biph vpd pda i = ({final} + (1 - {final}) * v(env_shape)) * ({iavg} + 100u * (v(data) - 0.5) * ((1 - {final}) + {final} * v(mod_shape)))
+biph vpd pda i = (1 - {final}) * v(first_shape) * {ifirst}
++ + ({final} + (1 - {final}) * v(env_shape)) * ({iavg} + 100u * (v(data) - 0.5) * ((1 - {final}) + {final} * v(mod_shape)))
 
 vtest_en_drive test_en_drive 0 0
 vtest_clk_drive test_clk_drive 0 0
@@ -26,19 +30,19 @@ vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
 
 .control
-save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
-tran 20p 620n 0 20p
-write wake_ones.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
+save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
+tran 20p 830n 0 20p
+write wake_ones.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 alterparam phase=1
 reset
-save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
-tran 20p 620n 0 20p
-write wake_zeros.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
+save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
+tran 20p 830n 0 20p
+write wake_zeros.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 alterparam final=1
 reset
-save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn)
+save v(xdut.lop) v(xdut.lon)
 tran 20p 300n 0 20p
-write wake_final.raw v(xdut.lop) v(xdut.lon) v(inp)
+write wake_final.raw v(xdut.lop) v(xdut.lon)
 .endc
 
 .end

@@ -23,6 +23,7 @@ BURST_JUDGED_BITS = 300
 WAKE_JUDGED_AFTER_S = 150e-9
 WAKE_WINDOW_COUNT = 3
 WAKE_FINAL_FROM_BIT = 188
+WAKE_PARK_READ_S = 1e-9
 
 # stability bench: the loop gains in the order that the deck writes them
 LOOPS = ["tia_p_0", "tia_n_0", "tia_p_500u", "tia_n_500u", "az_track_50u", "az_track_500u", "az_fast_50u", "az_fast_500u"]
@@ -74,6 +75,16 @@ def wake_releases(folder=STIMULI):
             raise signal.MeasureError(f"{path} gives release_{phase} = {release}, not a time in the run")
         releases[phase] = release
     return releases
+
+
+def park_levels(plot, release_s):
+    """Each integrator against the replica level just before PD falls, in mV."""
+    time = plot["time"]
+    at = release_s - WAKE_PARK_READ_S
+    if at <= time[0] or at > time[-1]:
+        raise signal.MeasureError(f"the park is read at {at * 1e9:.1f} ns, outside the run")
+    replica = float(np.interp(at, time, plot["v(xdut.xaz.vref)"]))
+    return {side: (float(np.interp(at, time, plot[f"v(xdut.{side})"])) - replica) * 1e3 for side in ("vgp", "vgn")}
 
 
 def corner_vdd():
@@ -150,7 +161,7 @@ def wake(folder):
     _, amplitude = signal.window_levels(final["time"], final_data, chosen, WAKE_FINAL_FROM_BIT * BIT_S + delay, BIT_S)
     print(f"wake: final amplitude {amplitude * 1e3:.1f} mV, latency {delay * 1e12:.0f} ps")
 
-    offsets, errors, peaks = [], [], []
+    offsets, errors, peaks, parks = [], [], [], []
     for phase in ("ones", "zeros"):
         first = raw.read(folder / f"wake_{phase}.raw", "tran")
         first_data = first["v(xdut.lon)"] - first["v(xdut.lop)"]
@@ -161,11 +172,15 @@ def wake(folder):
         offsets.append(offset * 1e3)
         errors.append(error)
         peaks.append(float(first["v(inp)"].max()))
-        parked = max(float(np.interp(releases[phase] - 1e-9, first["time"], first[node])) for node in ("v(xdut.vgp)", "v(xdut.vgn)"))
-        print(f"wake: integrators at {parked * 1e3:.1f} mV or below just before release")
+        park = park_levels(first, releases[phase])
+        print(f"wake: parked against the replica before release after the longest run of {phase}, VGP {park['vgp']:.1f} mV, VGN {park['vgn']:.1f} mV")
+        parks.append(park)
     say("offset_mv", signal.worst(offsets, "max"))
     say("amplitude_error_pct", signal.worst(errors, "max"))
     say("inp_peak_v", signal.worst(peaks, "max"))
+    for park in parks:
+        say("park_vgp_mv", park["vgp"])
+        say("park_vgn_mv", park["vgn"])
 
 
 def testmode(folder):

@@ -117,6 +117,7 @@ def test_wake_releases_match_the_stimuli(tmp_path):
     releases = bench.wake_releases(tmp_path)
     for phase, value in stimuli.wake_releases(bits).items():
         assert releases[phase] == pytest.approx(value, rel=1e-6)
+    assert min(releases.values()) > stimuli.WAKE_PD_RAISE_S + stimuli.WAKE_PARK_S - stimuli.BIT_S
 
 
 def test_wake_releases_of_a_known_file(tmp_path):
@@ -140,3 +141,34 @@ def test_wake_releases_garbled_file_fails(tmp_path, text):
     (tmp_path / "wake_phases.inc").write_text(text)
     with pytest.raises(signal.MeasureError):
         bench.wake_releases(tmp_path)
+
+
+def park_plot(release, vectors=("time", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.xaz.vref)")):
+    """Integrators that settle 50 mV above and 20 mV below a 0.3 V replica, then jump at release."""
+    time = np.linspace(0, 500e-9, 5001)
+    settled = 1 - np.exp(-time / 50e-9)
+    after = time >= release
+    values = {
+        "time": time,
+        "v(xdut.vgp)": np.where(after, 0.8, 0.30 + 0.05 * settled),
+        "v(xdut.vgn)": np.where(after, 0.1, 0.30 - 0.02 * settled),
+        "v(xdut.xaz.vref)": np.full_like(time, 0.30),
+    }
+    return raw.Plot("test case", "Transient Analysis", False, {name: values[name] for name in vectors})
+
+
+def test_park_levels_against_the_replica():
+    park = bench.park_levels(park_plot(356.8e-9), 356.8e-9)
+    assert park["vgp"] == pytest.approx(50.0, abs=0.5)
+    assert park["vgn"] == pytest.approx(-20.0, abs=0.5)
+
+
+def test_park_levels_without_the_replica_fail():
+    plot = park_plot(356.8e-9, vectors=("time", "v(xdut.vgp)", "v(xdut.vgn)"))
+    with pytest.raises(raw.RawError):
+        bench.park_levels(plot, 356.8e-9)
+
+
+def test_park_levels_outside_the_run_fail():
+    with pytest.raises(signal.MeasureError):
+        bench.park_levels(park_plot(356.8e-9), 600e-9)
