@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 BENCHES := ac noise offset stability burst wake testmode powerdown
 CORNER ?= tt
 
-.PHONY: all build stimuli ctrl model test signoff check pending logic flow $(BENCHES)
+.PHONY: all build stimuli ctrl model test signoff check pending logic flow crossings $(BENCHES)
 
 all: build
 
@@ -58,6 +58,10 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 check: build test signoff
+
+# each block's shortest bench at the corner crossings, outside CI; rewrites doc/crossings.rst
+crossings: build
+	$(PYTHON) benches/crossings.py
 
 # one receiver bench at one corner, e.g. make burst CORNER=ss_hot
 $(BENCHES): build
