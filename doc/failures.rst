@@ -106,6 +106,23 @@ Bench parameter not seen
    ``signoff`` refused the burst deck because it used iavg inside a B-source without braces.
    The deck writes ``{iavg}``, which is also what ngspice substitutes at parse time.
 
+Loop margins in file-name order
+   The ``stability`` post script read the loop gains in the order of their file names, so pm_deg came out with the BRST loops first, and it only counted eight files, so a renamed or extra loop gain would have been judged unread.
+   It now reads the eight loops by name in the deck's order, fails on a missing or unknown one, and prints each loop's crossover_mhz in the same order as its pm_deg.
+
+Release times computed twice
+   The ``wake`` post script imported the stimulus generator and recomputed the PD release times from the bits, so it agreed with the deck only while both calls did.
+   It now reads the release times from the parameter file that the deck includes, and a missing or garbled file fails the run.
+
+Wake park taken from zero input
+   The ``wake`` bench raised PD from the operating point at zero input, so the integrators never had to park from a loaded level, and the park after a 500 uA burst was not simulated.
+   Each wake run now starts settled at 550 uA less iavg, holds PD for about 340 ns and prints park_vgp_mv and park_vgn_mv against the replica level just before release.
+   On the current loop both integrators park at -623 mV from the replica at tt and both levels of iavg (``wake``, 2026-12-20, schematic), because they are pulled to VSS while the replica sits at 0.66 V in power-down against 0.58 V in operation. This stays open for the loop.
+
+Block stand-ins keyed on the supply
+   At the corner crossings the ``la_ac`` and ``pk_tran`` benches took their TIA output level from the supply alone, so slow and cold at 1.89 V was fed the fast and hot level of 0.95 V, where the TIA block gives 1.53 V (``tia_ac``), and the first limiter tail sat at 0.12 V.
+   Their figures at the crossings therefore do not show those corners. The stand-in level must follow the process and temperature as well, and this stays open.
+
 Auto-zero loop, rebuilt
 -----------------------
 
