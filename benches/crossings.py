@@ -48,10 +48,10 @@ def simulate(bench, corner, out_root):
     shutil.rmtree(folder, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
     try:
-        done = subprocess.run(command, capture_output=True, text=True)
+        done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         return None, [f"signoff sim could not be started: {error}"]
-    return done.returncode, (done.stdout + done.stderr).splitlines()
+    return done.returncode, done.stdout.splitlines()
 
 
 def outcome(status):

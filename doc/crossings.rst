@@ -5,7 +5,7 @@ The blocks are judged at four sign-off corners that pair slow devices with low s
 The specification's ranges also allow the crossings below, so each block's shortest bench is run once at each of them, outside CI.
 ``signoff sim`` judges every figure against the block's design rows, and its lines are copied here as it printed them, failures included.
 
-You can repeat the run with ``make crossings``, which rewrites this page. The figures below are from the run of 2026-12-20, on the schematic.
+You can repeat the run with ``make crossings``, which rewrites this page. The figures below are from the run of 2026-12-21, on the schematic.
 
 Corners
 -------
