@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 from . import raw, signal
-from benches import stimuli
+
+STIMULI = pathlib.Path("build/stimuli")
 
 BIT_S = 0.8e-9
 WINDOW_BITS = 127
@@ -22,6 +23,10 @@ BURST_JUDGED_BITS = 300
 WAKE_JUDGED_AFTER_S = 150e-9
 WAKE_WINDOW_COUNT = 3
 WAKE_FINAL_FROM_BIT = 188
+WAKE_PARK_READ_S = 1e-9
+
+# stability bench: the loop gains in the order that the deck writes them
+LOOPS = ["tia_p_0", "tia_n_0", "tia_p_500u", "tia_n_500u", "az_track_50u", "az_track_500u", "az_fast_50u", "az_fast_500u"]
 
 # test mode: codes 1 to 7 from 1 us, 1.2 us each, read over the last 0.4 us of each
 CODE_START_S, CODE_S, CODE_READ_S = 1.0e-6, 1.2e-6, 0.4e-6
@@ -33,14 +38,53 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def bits_of(name):
-    path = pathlib.Path("build/stimuli") / f"{name}_bits.txt"
+def bits_of(name, folder=STIMULI):
+    path = pathlib.Path(folder) / f"{name}_bits.txt"
     if not path.is_file():
         raise signal.MeasureError(f"{path} is missing: run benches/stimuli.py first")
     text = path.read_text().strip()
     if not text or set(text) - {"0", "1"}:
         raise signal.MeasureError(f"{path} is not a bit string")
     return np.array([char == "1" for char in text])
+
+
+def wake_releases(folder=STIMULI):
+    """PD release times of the two wake runs, from the parameters that the deck includes."""
+    path = pathlib.Path(folder) / "wake_phases.inc"
+    if not path.is_file():
+        raise signal.MeasureError(f"{path} is missing: run benches/stimuli.py first")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        name, equals, value = words[-1].partition("=")
+        if len(words) != 2 or words[0].lower() != ".param" or not equals:
+            raise signal.MeasureError(f"{path} line {number} is not a .param line: {line[:60]!r}")
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise signal.MeasureError(f"{path} line {number} has no number: {line[:60]!r}") from None
+    releases = {}
+    for phase in ("ones", "zeros"):
+        release = values.get(f"release_{phase}")
+        if release is None:
+            raise signal.MeasureError(f"{path} gives no release_{phase}")
+        if not np.isfinite(release) or release <= 0:
+            raise signal.MeasureError(f"{path} gives release_{phase} = {release}, not a time in the run")
+        releases[phase] = release
+    return releases
+
+
+def park_levels(plot, release_s):
+    """Each integrator against the replica level just before PD falls, in mV."""
+    time = plot["time"]
+    at = release_s - WAKE_PARK_READ_S
+    if at <= time[0] or at > time[-1]:
+        raise signal.MeasureError(f"the park is read at {at * 1e9:.1f} ns, outside the run")
+    replica = float(np.interp(at, time, plot["v(xdut.xaz.vref)"]))
+    return {side: (float(np.interp(at, time, plot[f"v(xdut.{side})"])) - replica) * 1e3 for side in ("vgp", "vgn")}
 
 
 def corner_vdd():
@@ -70,19 +114,24 @@ def ac(folder):
 
 
 def stability(folder):
-    margins = []
-    for path in sorted(folder.glob("stability_*.raw")):
-        plot = raw.read(path, "ac")
+    expected = {f"stability_{loop}.raw" for loop in LOOPS}
+    unknown = sorted(path.name for path in folder.glob("stability_*.raw") if path.name not in expected)
+    if unknown:
+        raise signal.MeasureError(f"{', '.join(unknown)} is not one of the loops measured here")
+    margins, crossovers = [], []
+    for loop in LOOPS:
+        plot = raw.read(folder / f"stability_{loop}.raw", "ac")
         returned, injected = (plot.vectors.get(name, plot.vectors.get(f"v({name})")) for name in ("returned", "injected"))
         if returned is None or injected is None:
-            raise signal.MeasureError(f"{path.name} should hold the vectors returned and injected")
+            raise signal.MeasureError(f"stability_{loop}.raw should hold the vectors returned and injected")
         margin, crossing = signal.phase_margin(plot["frequency"].real, -returned / injected)
-        print(f"stability: {path.stem}: crossover {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
+        print(f"stability: {loop}: crossover {crossing / 1e6:.3f} MHz, margin {margin:.1f} deg")
         margins.append(margin)
-    if len(margins) < 8:
-        raise signal.MeasureError(f"only {len(margins)} of 8 loop gains were written")
+        crossovers.append(crossing / 1e6)
     for margin in margins:
         say("pm_deg", margin)
+    for crossover in crossovers:
+        say("crossover_mhz", crossover)
 
 
 def burst(folder):
@@ -102,7 +151,7 @@ def burst(folder):
 
 def wake(folder):
     bits = bits_of("wake")
-    releases = stimuli.wake_releases(bits)
+    releases = wake_releases()
     final = raw.read(folder / "wake_final.raw", "tran")
 
     # a one drives LOP down, so the data reads on LON - LOP
@@ -112,7 +161,7 @@ def wake(folder):
     _, amplitude = signal.window_levels(final["time"], final_data, chosen, WAKE_FINAL_FROM_BIT * BIT_S + delay, BIT_S)
     print(f"wake: final amplitude {amplitude * 1e3:.1f} mV, latency {delay * 1e12:.0f} ps")
 
-    offsets, errors, peaks = [], [], []
+    offsets, errors, peaks, parks = [], [], [], []
     for phase in ("ones", "zeros"):
         first = raw.read(folder / f"wake_{phase}.raw", "tran")
         first_data = first["v(xdut.lon)"] - first["v(xdut.lop)"]
@@ -123,11 +172,15 @@ def wake(folder):
         offsets.append(offset * 1e3)
         errors.append(error)
         peaks.append(float(first["v(inp)"].max()))
-        parked = max(float(np.interp(releases[phase] - 1e-9, first["time"], first[node])) for node in ("v(xdut.vgp)", "v(xdut.vgn)"))
-        print(f"wake: integrators at {parked * 1e3:.1f} mV or below just before release")
+        park = park_levels(first, releases[phase])
+        print(f"wake: parked against the replica before release after the longest run of {phase}, VGP {park['vgp']:.1f} mV, VGN {park['vgn']:.1f} mV")
+        parks.append(park)
     say("offset_mv", signal.worst(offsets, "max"))
     say("amplitude_error_pct", signal.worst(errors, "max"))
     say("inp_peak_v", signal.worst(peaks, "max"))
+    for park in parks:
+        say("park_vgp_mv", park["vgp"])
+        say("park_vgn_mv", park["vgn"])
 
 
 def testmode(folder):
