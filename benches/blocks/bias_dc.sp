@@ -25,6 +25,8 @@ VDAC dac 0 0.7
 XBIAS ibias pdi pdib tia la1 la2 la3 cml az pk dac vdd 0 bias
 
 .control
+set num_threads=1
+
 op
 let i_tia_ua = i(vtia)*1e6
 let i_la1_ua = i(vla1)*1e6

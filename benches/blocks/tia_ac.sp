@@ -57,6 +57,8 @@ XTIA inp inn top ton vgp vgn ib_tia pdi pdib vcore 0 tia_core
 IINJ xtia.fp xtia.xrfp.rb dc 0 ac 0
 
 .control
+set num_threads=1
+
 op
 
 * Headroom and supply at the operating point

@@ -52,6 +52,8 @@ CTON ton 0 35f
 XTIA inp inn top ton vgp vgn ib_tia pdi pdib vdd 0 tia_core
 
 .control
+set num_threads=1
+
 op
 noise v(top,ton) iph dec 50 1meg 1g 1
 setplot noise2

@@ -69,6 +69,8 @@ CGPA vgpa 0 10p
 CGNA vgna 0 10p
 
 .control
+set num_threads=1
+
 tran 20p 300n
 
 * Wake: clamp level in power-down, input peak and settling after release
