@@ -15,6 +15,14 @@ vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
 
 .control
+set num_threads=1
+
+* TIA output level at zero light
+op
+let top_zero_v = v(xdut.top)
+print top_zero_v
+
+* transimpedance from the photodiode current
 save v(xdut.top) v(xdut.ton)
 ac dec 50 1meg 10g
 write ac.raw v(xdut.top) v(xdut.ton)
