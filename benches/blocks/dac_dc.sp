@@ -25,9 +25,11 @@ RS2B S2BD S2B 100
 XDAC OUT S0 S0B S1 S1B S2 S2B IB VDD 0 test_dac
 
 .control
+set num_threads=1
 op
 set high = "$&v(VDD)"
 set worst = 0
+set off_worst = 0
 foreach level 0.5 0.8
   alter VOUT dc = $level
   foreach code 0 1 2 3 4 5 6 7
@@ -48,27 +50,37 @@ foreach level 0.5 0.8
     alter VS2B dc = $&s2b
     op
 
-    * Compare the current sunk from OUT per code step with 10 uA
-    let sink_ua = -i(VOUT) * 1e6
+    * Compare the current driven into OUT per code step with 10 uA
+    let source_ua = i(VOUT) * 1e6
     if $code > 0
-      let error_pct = abs(sink_ua / $code - 10) / 10 * 100
+      let error_pct = abs(source_ua / $code - 10) / 10 * 100
       if error_pct > $worst
         set worst = "$&error_pct"
       end
     end
     if $level = 0.5
-      echo "i_0v5_code$code = $&sink_ua"
+      echo "i_0v5_code$code = $&source_ua"
     else
-      echo "i_0v8_code$code = $&sink_ua"
+      echo "i_0v8_code$code = $&source_ua"
+    end
+
+    * Keep the largest current into OUT with no cell steered
+    if $code = 0
+      let leak_na = abs(source_ua) * 1000
+      if leak_na > $off_worst
+        set off_worst = "$&leak_na"
+      end
     end
   end
 end
 echo "lsb_error_pct = $worst"
+echo "off_na = $off_worst"
 
 * Capacitance on OUT with every cell steered to it, then with none
 ac lin 1 100e6 100e6
 let cout_on = -imag(i(VOUT)) / (2 * pi * 100e6) * 1e15
 echo "cout_on_ff = $&cout_on"
+set cout_on = "$&cout_on"
 foreach source VS0 VS1 VS2
   alter $source dc = 0
 end
@@ -78,5 +90,21 @@ end
 ac lin 1 100e6 100e6
 let cout_off = -imag(i(VOUT)) / (2 * pi * 100e6) * 1e15
 echo "cout_off_ff = $&cout_off"
+let cout_max_ff = max($cout_on, cout_off)
+echo "cout_max_ff = $&cout_max_ff"
+
+* Stop the reference, as in power-down, with every cell steered
+alter IB dc = 0
+foreach source VS0 VS1 VS2
+  alter $source dc = $high
+end
+foreach source VS0B VS1B VS2B
+  alter $source dc = 0
+end
+op
+let ipd_na = -i(VDD) * 1e9
+let out_pd_na = i(VOUT) * 1e9
+echo "ipd_na = $&ipd_na"
+echo "out_pd_na = $&out_pd_na"
 .endc
 .end

@@ -5,8 +5,8 @@ Signal-level monitor in test mode
 VDD VDD 0 {vdd}
 IB VDD IB 25u
 
-* TIA output level: 0.95 V fast and hot, 1.45 V slow and cold
-BCM CM 0 V = {vdd} > 1.85 ? 0.95 : ({vdd} < 1.75 ? (temper < 0 ? 1.45 : 1.3) : 1.2)
+* TIA output level at zero light, from tia_ac: 1.13 V fast and hot, 1.43 V slow and cold
+BCM CM 0 V = {vdd} > 1.85 ? 1.13 : ({vdd} < 1.75 ? (temper < 0 ? 1.43 : 1.33) : 1.29)
 
 * TIA output step per code: 10 uA times Zt, lowest at fast and hot
 BSTEP STEP 0 V = {vdd} > 1.85 ? 25m : ({vdd} < 1.75 ? 30m : 36m)
@@ -16,8 +16,9 @@ VCLK CLK 0 PULSE(0 1 0 1n 1n 49n 100n)
 VCODE CODE 0 PWL(0 1 1.2u 1 1.201u 2 2.4u 2 2.401u 3 3.6u 3 3.601u 4
 + 4.8u 4 4.801u 5 6u 5 6.001u 6 7.2u 6 7.201u 7)
 
-* TIA stand-in: only the INP half sees the injector, 600 ohm per side
-BTOP SP 0 V = v(CM) + v(CODE) * v(STEP) * v(CLK)
+* TIA stand-in: only the INP half sees the injector, whose current enters INP
+* like photocurrent and pulls TOP down; 600 ohm per side
+BTOP SP 0 V = v(CM) - v(CODE) * v(STEP) * v(CLK)
 VAC SP SPAC DC 0 AC 1
 RSP SPAC TOP 600
 RSN CM TON 600
@@ -29,6 +30,8 @@ CMON MON 0 2p
 CREF REFMON 0 2p
 
 .control
+set num_threads=1
+
 * Input capacitance on TOP at 100 MHz
 ac lin 1 100e6 100e6
 let cin = imag((v(SPAC) - v(TOP)) / 600 / v(TOP)) / (2 * pi * 100e6) * 1e15
