@@ -14,7 +14,7 @@ XMB2S VBP PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 * Cascode gate
 XMB3 VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the reference current into the cascode stack
 XMB4 VCAS VCAS XCAS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode replica
-XMB5 XCAS XCAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input device replica at twice its density
+XMB5 XCAS XCAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input device replica; holds the input device's Vds at 0.5 to 0.7 V
 XMB3S VCAS PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, holds the unbiased gate at VSS
 
 * Input clamp gate
@@ -29,8 +29,8 @@ XM2P TOP VCAS DP VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7
 
 * Half P: load
 * Open the load resistor and hold TOP low in power-down, so the follower cannot turn on.
-XM3P TOP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.18 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ about 0.15 mA; the resistor carries the rest, which keeps TOP low at ss_cold
-XRLP TOP SP VSS sky130_fd_pr__res_high_po w=1.41 l=2.6 $ 0.85 kOhm sets the gain near 10 and damps the loop to under 1 dB of peaking
+XM3P TOP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.18 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ about 0.1 mA; the resistor carries the rest, which keeps TOP low at ss_cold
+XRLP TOP SP VSS sky130_fd_pr__res_high_po w=1.41 l=2.6 $ 0.88 kOhm; the lower gain damps the loop to under 1 dB of peaking
 XM4P SP PDI VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 70 ohm in series with the load resistor
 XM5P TOP PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the node in power-down
 
@@ -61,8 +61,8 @@ XM1N DN INN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 
 XM2N TON VCAS DN VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ sized as the input device so its Miller factor is about 2
 
 * Half N: load
-XM3N TON VBP VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.18 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ about 0.15 mA; the resistor carries the rest, which keeps TOP low at ss_cold
-XRLN TON SN VSS sky130_fd_pr__res_high_po w=1.41 l=2.6 $ 0.85 kOhm sets the gain near 10 and damps the loop to under 1 dB of peaking
+XM3N TON VBP VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.18 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ about 0.1 mA; the resistor carries the rest, which keeps TOP low at ss_cold
+XRLN TON SN VSS sky130_fd_pr__res_high_po w=1.41 l=2.6 $ 0.88 kOhm; the lower gain damps the loop to under 1 dB of peaking
 XM4N SN PDI VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 70 ohm in series with the load resistor
 XM5N TON PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only holds the node in power-down
 

@@ -32,6 +32,18 @@ Bench vectors lost between analyses
    ``dac_dc`` failed with "no such variable", because each ``op`` or ``ac`` starts a new plot and the earlier vectors drop out of scope.
    The bench now keeps its results in ``set`` variables.
 
+Injector sinking from INP
+   The first injector was an NMOS DAC that sank its code current from INP. That lifts TOP by the code current times Rf, about 0.28 V at code 7 at ss_cold, where the TIA load had only tens of millivolts of room, and its steered cells put 12.4 fF on INP at tt and 18.1 fF at ff_hot (``dac_dc``, 2026-12-20, schematic).
+   The cells now steer into a cascoded PMOS mirror whose output drives INP, so the code current enters like photocurrent and moves TOP down, and INP sees only the drain of the mirror's output cascode, 2.6 to 4.9 fF in both states.
+
+Folding mirror short of 70 uA at ss_cold
+   A first mirror of standard-Vt W = 4 um, L = 0.5 um devices delivered only 35.6 uA at code 7 at ss_cold and 44 uA at tt (``dac_dc``, 2026-12-20, schematic copy).
+   A standard-Vt PMOS needs 1.2 to 1.4 V of Vsg for 70 uA at ss_cold, so the fold node fell onto the NMOS cells. The mirror devices are W = 16 um, L = 0.25 um, which leaves the fold node at 0.50 V at code 7 and ss_cold.
+
+Low-Vt folding mirror
+   Low-Vt mirror devices need only 0.1 to 0.25 V of Vsg for 5 uA at ff_hot, so a gate at VDD would not hold them off, and with low-Vt cascodes the capacitance on OUT with no cell steered rose to 8 to 15 fF at ss_hot and 19 fF at ff_hot, with OUT at 0.8 V (``dac_dc``, 2026-12-20, schematic copy). The low-Vt cascode turned on from INP once INP rose above its gate plus Vt, which showed its source node on INP.
+   Every mirror device is now standard-Vt, with the cascode gate from a standard-Vt diode. The current into INP with no cell steered is at most 11 pA (ff_hot) and the capacitance at most 4.9 fF (ss_hot).
+
 TIA core and bias
 -----------------
 
@@ -59,6 +71,18 @@ Noise at ss_hot over the target
 Follower bodies on one net
    A net-name slip put both followers' bodies on one floating net, which raised Zt by about 0.8 dB (``tia_ac``).
    Each body is now tied to its own source.
+
+TIA output above 1.45 V at ss_cold
+   ``tia_ac`` put TOP at 1.521 V at ss_cold with the idle sinks at their standing current of 8.2 uA, which left the PMOS load 35 mV above its Vdsat (2026-12-20, schematic).
+   The low-Vt input device and follower both ran near 12 uA/um, and at -40 C their Vt is 0.65 to 0.67 V, so each Vgs was 0.74 to 0.75 V.
+   The follower was widened to 192 um at 0.65 mA, which lowered TOP by about 55 mV. The load PMOS was narrowed to 32 um and its reference cut to 37 uA, so the load resistor carries most of the input current, which runs at 0.34 mA at ss_cold and 0.65 mA at tt. This lowered TOP by about 40 mV more, to 1.429 V, with 163 mV of load margin.
+   The lower input current raises the noise at ss_hot from 198 to 208 nA (``tia_noise``), because the input devices now make about half of the noise power.
+   The overload clamp across Rf was narrowed from 5 to 2 um, because its gate is on INP. This takes 10 to 12 fF off the input, and INP under 550 uA of overload rises from 1.08 to 1.32 V at ss_cold (``tia_tran``).
+
+Peaking with the wide follower
+   With the 192 um follower the transimpedance peaked by 1.9 to 2.1 dB at every corner, with 56 to 57 deg of loop margin (``tia_ac``, 2026-12-20, schematic).
+   The follower's gate and its p-well junction load TOP and the Rf end, which brought the second pole of the loop closer to its crossover at a loop gain of about 18.
+   The load resistor was shortened from 1.2 to 0.88 kohm, which lowers the loop gain to 15 to 17 and raises the pole at TOP. The peaking is now 0.33 to 0.74 dB and the margin 67.5 to 70.5 deg.
 
 Auto-zero loop, first cut
 -------------------------
