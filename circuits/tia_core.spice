@@ -46,7 +46,7 @@ CW1P INP VSS 6f $ wire estimate, Rf end to gate, sink and clamp
 CW2P TOP VSS 5f $ wire estimate, cascode to load and follower
 CW3P FP VSS 4f $ wire estimate, follower to Rf and sink
 CJP FP VDD 150f $ p-well to deep n-well junction estimate, scaled with the follower
-XM8P INP INP FP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off within 0.2 V, takes 550 uA below 1.2 V; small, as its gate is on the input
+XM8P INP INP FP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off within 0.2 V, holds INP under 1.35 V at 550 uA; small, as its gate is on the input
 
 * Half P: power-down clamp
 XM9P INP CLAMP VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 65 ohm at full gate drive
@@ -74,7 +74,7 @@ CW1N INN VSS 6f $ wire estimate, Rf end to gate, sink and clamp
 CW2N TON VSS 5f $ wire estimate, cascode to load and follower
 CW3N FN VSS 4f $ wire estimate, follower to Rf and sink
 CJN FN VDD 150f $ p-well to deep n-well junction estimate, scaled with the follower
-XM8N INN INN FN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off within 0.2 V, takes 550 uA below 1.2 V; small, as its gate is on the input
+XM8N INN INN FN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off within 0.2 V, holds INP under 1.35 V at 550 uA; small, as its gate is on the input
 
 * Half N: power-down clamp
 XM9N INN CLAMP VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 65 ohm at full gate drive
