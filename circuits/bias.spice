@@ -5,6 +5,7 @@
 * Reference diode
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 50 uA at 6 uA/um; long for matching
 XMN0S IBIAS PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, only discharges the diode gate
+
 * NMOS legs
 XMN1 VP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 50 uA into the PMOS reference
 XMN2 VPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 25 uA into the cascode bias diode
@@ -19,6 +20,7 @@ XMC0 VP VPC X0 VDD sky130_fd_pr__pfet_01v8 W=12 L=0.25 nf=2 ad=1.74 as=3.48 pd=1
 * Power down
 XMP0S VP PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, holds the unbiased gate at VDD
 XMPBS VPC PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, holds the unbiased gate at VDD
+
 * Outputs
 * Keep the output gates small: 50 uA must swing VP from VDD within a few ns of release.
 XMP1 X1 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 25 uA at 4 uA/um
@@ -37,4 +39,5 @@ XMP7 X7 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12
 XMC7 IB_PK VPC X7 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMC1
 XMP8 X8 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMP1
 XMC8 IB_DAC VPC X8 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMC1
+
 .ends bias
