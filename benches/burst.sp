@@ -20,6 +20,7 @@ vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
 
 .control
+set num_threads=1
 save v(outp) v(outn) i(vsupply) v(xdut.lop) v(xdut.lon)
 tran 20p 630n 0 20p
 write burst.raw v(outp) v(outn) i(vsupply) v(xdut.lop) v(xdut.lon)

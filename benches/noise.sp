@@ -15,6 +15,7 @@ vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
 
 .control
+set num_threads=1
 noise v(xdut.top, xdut.ton) iph dec 20 1meg 1g
 setplot noise2
 let in_rms_na = inoise_total * 1e9

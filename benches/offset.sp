@@ -15,6 +15,7 @@ vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
 
 .control
+set num_threads=1
 save v(xdut.lop) v(xdut.lon)
 dc iph 0 500u 50u
 let vos = abs(v(xdut.lop) - v(xdut.lon))

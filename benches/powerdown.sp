@@ -14,6 +14,7 @@ vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
 
 .control
+set num_threads=1
 save i(vsupply) v(inp)
 tran 0.1n 200n
 write powerdown_dark.raw i(vsupply) v(inp)

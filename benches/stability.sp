@@ -60,6 +60,7 @@ cinject inject vgp_sink 1
 vinject inject 0 dc 0 ac 0
 
 .control
+set num_threads=1
 * TIA half P at 0: a current of 1/Rhead across the head of Rf equals a 1 V series source there
 alterparam fast = 0
 alterparam iavg = 0

@@ -16,6 +16,7 @@ bcode1_drive code1_drive 0 v = {vdd} * v(code1_unit)
 bcode2_drive code2_drive 0 v = {vdd} * v(code2_unit)
 
 .control
+set num_threads=1
 save v(mon) v(refmon)
 tran 0.2n 9.4u 0 0.2n
 write testmode.raw v(mon) v(refmon)

@@ -30,6 +30,7 @@ vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
 
 .control
+set num_threads=1
 save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 tran 20p 830n 0 20p
 write wake_ones.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)

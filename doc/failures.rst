@@ -145,7 +145,8 @@ Wake park taken from zero input
 
 Block stand-ins keyed on the supply
    At the corner crossings the ``la_ac`` and ``pk_tran`` benches took their TIA output level from the supply alone, so slow and cold at 1.89 V was fed the fast and hot level of 0.95 V, where the TIA block gives 1.53 V (``tia_ac``), and the first limiter tail sat at 0.12 V.
-   Their figures at the crossings therefore do not show those corners. The stand-in level must follow the process and temperature as well, and this stays open.
+   Their figures at the crossings therefore did not show those corners.
+   The stand-in level of ``la_ac``, ``la_tran`` and ``pk_tran`` now comes from a dark TIA core with its bias at the same corner (``benches/blocks/tia_level.inc``).
 
 Auto-zero loop, rebuilt
 -----------------------

@@ -9,8 +9,9 @@ IB2 VDD IB2 25u
 IB3 VDD IB3 25u
 IBC VDD IBC 25u
 
-* TIA output level: 0.95 V fast and hot, 1.45 V slow and cold
-BCM CM 0 V = {vdd} > 1.85 ? 0.95 : ({vdd} < 1.75 ? (temper < 0 ? 1.45 : 1.3) : 1.2)
+* TIA output level at zero light, from a dark TIA core at the corner
+.include tia_level.inc
+BCM CM 0 V = v(lvl_top)
 
 * TIA stand-in, 600 ohm per side
 VSP SP CM DC 0 AC 0.5
@@ -34,6 +35,7 @@ CPP OUTP 0 200f
 CPN OUTN 0 200f
 
 .control
+set num_threads=1
 * Tail headroom of each stage
 op
 echo "tail1_v = $&v(X1.TAIL)"

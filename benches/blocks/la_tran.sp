@@ -5,8 +5,9 @@ Limiting amplifier and CML buffer with data
 * Supply
 VDD VDD 0 {vdd}
 
-* TIA output level: 0.95 V fast and hot, 1.45 V slow and cold
-BCM CM 0 V = {vdd} > 1.85 ? 0.95 : ({vdd} < 1.75 ? (temper < 0 ? 1.45 : 1.3) : 1.2)
+* TIA output level at zero light, from a dark TIA core at the corner
+.include tia_level.inc
+BCM CM 0 V = v(lvl_top)
 
 * Pattern of 0101 and 0011 at 1.25 Gb/s, 60 ps edges, unit amplitude
 VPAT PAT 0 PWL(
@@ -64,6 +65,7 @@ CPPL OUTPL 0 200f
 CPNL OUTNL 0 200f
 
 .control
+set num_threads=1
 save v(LOPS) v(OUTPS) v(OUTNS) v(LOPL) v(OUTPL) v(OUTNL)
 tran 2p 38.6n 0 5p
 set transient = $curplot

@@ -5,8 +5,9 @@ Signal-level monitor in test mode
 VDD VDD 0 {vdd}
 IB VDD IB 25u
 
-* TIA output level at zero light, from tia_ac: 1.13 V fast and hot, 1.43 V slow and cold
-BCM CM 0 V = {vdd} > 1.85 ? 1.13 : ({vdd} < 1.75 ? (temper < 0 ? 1.43 : 1.33) : 1.29)
+* TIA output level at zero light, from a dark TIA core at the corner
+.include tia_level.inc
+BCM CM 0 V = v(lvl_top)
 
 * TIA output step per code: 10 uA times Zt, lowest at fast and hot
 BSTEP STEP 0 V = {vdd} > 1.85 ? 25m : ({vdd} < 1.75 ? 30m : 36m)

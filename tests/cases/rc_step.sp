@@ -3,6 +3,7 @@ v1 in 0 pwl(0 0 1n 0 1.01n 1) ac 1
 r1 in out 1k
 c1 out 0 2p
 .control
+set num_threads=1
 set filetype=binary
 tran 10p 20n
 write rc_step_binary.raw v(out) v(in)
