@@ -147,6 +147,45 @@ Fast loop at the dead-zone edge
    In BRST at 500 uA the loop had 14 to 17 deg of margin at a 94 to 103 MHz crossover (``stability``, tt).
    The 200 uA common-mode pushes and pulls have no cascodes, so their output conductance differs between the loaded and the idle node and leaves a differential error of several microamperes, which parks the operating point on the dead-zone edge where the transconductance is several times too high. Cascoding them is the next step, and this stays open.
 
+Auto-zero loop, third design
+----------------------------
+
+The third loop pulls both integrators from a small track pair and holds the lower gate at the replica level with a common push, and its fast path acts on VGP alone, because only INP carries photocurrent.
+Its figures are from the schematic on 2026-12-21, at the bench and corner each entry names.
+
+Operating point lost at the slow corners
+   ``az_ac`` and ``stability`` at ss_cold, and ``az_ac`` at ss_hot, ended in "Transient op failed, timestep too small" with every node at NaN.
+   Bisecting the loop traced it to the track tail, four W = 0.42 um, L = 20 um devices in series on IB. A single L = 14 um tail of 130 nA on IB, with the pulls a fourteenth of their mirror, converges at every corner.
+
+Held gate high with a PMOS hold pair
+   A PMOS pair on VGP, VGN and vref with one tail held the idle gate 19 to 21 mV above the replica at tt (receiver operating point), from the short pair's drain-voltage dependence. At L = 0.5 um it came within 2 mV, but in BRST at ss_cold its tail kept 7 mV of headroom and carried 2.6 uA of 125 uA, because a standard PMOS needs about 1 V of gate drive at the 0.6 V replica level.
+   The hold now compares common-source NMOS copies of the replica sink, one on each gate and one on vref, with no tail.
+
+Track pair in triode while geared
+   In BRST the standard-Vt PMOS loads left the track pair 0.09 V across it at 9 uA (receiver operating point, tt), and ``az_ac`` read 6 uS at the origin.
+   The loads that touch no integrator node are now low-Vt.
+
+Fast mirrors leaking into VGP at ff_hot
+   Attempt 1 on the offset row gave 468 mV at ff_hot (``offset``), and 11 of its 12 mismatch samples failed. With no current the fast mirror gates floated, and the geared tails' leakage reached VGP through them as 229 nA of push against 169 nA of pull.
+   A gear sense now parks the fast mirrors at the rails once the geared tails are below about 2 uA, and attempt 2 gives 6.6 mV at ff_hot.
+
+Track crossover too high
+   The track loop crossed at 612 kHz at tt and 500 uA (``stability``), against 500 kHz. Pull copies of W = 0.5 um carried about twice their share of a W = 3.5 um diode, and a diode of seven fingers drawn like the pull still gave 646 kHz.
+   The diode is now fourteen such fingers, which gives 239 kHz.
+
+Mismatch offset at ff_hot
+   Attempt 2 on the offset_mismatch row gave 41.1 mV at ff_hot sample 9 (``offset``).
+   Attempt 3 enlarged the track pair to W = 4 um, L = 2 um, the low-Vt loads to W = 8 um, L = 1 um and the push copies to L = 2 um, which gives 22.3 mV at ff_hot and 19.8 to 24.8 mV at the other corners.
+
+No phase margin in BRST from the dead zone's tail
+   Attempt 1 on the stability row gave 11.6 deg, and -0.5 deg once the track path was resized, in BRST at 500 uA at tt, crossing near 31 MHz (``stability``). At balance the dead-zone pairs' outer halves still conduct, about 30 nA by estimate at tt and 0.9 uA measured at ff_hot, through mirrors of about 100 fF. Widening the dead zone cut the crossover from 31 to 7 MHz, so that slow path, not the linear pair, had set the loop gain.
+   Attempt 2 widened the dead zone to 0.4 V (38.2 deg at ss_hot) and then 0.45 V (78.2 deg at ss_hot). In ``wake`` at tt and 500 uA the limiter's 0.5 V swing then drove only about 70 uA, and VGP stopped at 0.934 V against 0.970 V once the gear had run down.
+   Attempt 3 kept the 0.3 V dead zone and subtracted 3 uA ahead of each fast NMOS diode. That gave 83.1 deg at ss_hot but -19.9 deg at ff_hot, because the low-Vt copies' output conductance lifted the outer current above the threshold. With 12 uA subtracted every loop gain has 61.8 deg or more at all four corners.
+
+Gear sense tripping early
+   With the sense device a tenth of a unit against a 0.5 uA load, the fast path was parked while its tails still carried about 50 uA, which shortened the acquisition in ``wake`` at tt and 500 uA.
+   The sense device is now 2.5 units.
+
 Open failures of the sign-off run
 ---------------------------------
 
