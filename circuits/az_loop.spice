@@ -68,15 +68,15 @@ XRSHIFTN LON shift_n VSS sky130_fd_pr__res_high_po w=0.35 l=30.6
 XMSHIFTP shift_p IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 10 uA, not geared so the dead zone holds as the gear decays
 XMSHIFTN shift_n IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* dead-zone pairs, 150 uA tails
+* dead-zone pairs, 220 uA tails
 * Only the outer half of each pair reaches VGP: pair P pulls it once LOP - LON passes
 * 0.3 V, pair N pushes it below -0.3 V. Near balance both tails go to VDD.
 XMDZPA fast_load_a shift_p zone_p VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ sharp edge at 150 uA
 XMDZPB VDD LON zone_p VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMDZPT zone_p gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=6.96 pd=45.16 ps=54.16 $ ten units, 150 uA
+XMDZPT zone_p gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=12 ad=8.7 as=9.86 pd=67.74 ps=76.74 $ fifteen units, 220 uA at tt and about 150 uA at ss_cold
 XMDZNA fast_load_b shift_n zone_n VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XMDZNB VDD LOP zone_n VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMDZNT zone_n gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=6.96 pd=45.16 ps=54.16
+XMDZNT zone_n gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=12 ad=8.7 as=9.86 pd=67.74 ps=76.74
 
 * fast pull and push on VGP
 * Only INP carries photocurrent, so VGN is always the idle side and the fast path leaves it
