@@ -186,6 +186,29 @@ Gear sense tripping early
    With the sense device a tenth of a unit against a 0.5 uA load, the fast path was parked while its tails still carried about 50 uA, which shortened the acquisition in ``wake`` at tt and 500 uA.
    The sense device is now 2.5 units.
 
+Wake offset at ss_cold
+   Attempt 1 on the wake_offset row with 150 uA dead-zone tails gave 41.0 mV at ss_cold and 500 uA (``wake``), because VGP reached its level only about 150 ns after release, as the first window opened.
+   Attempt 2 widened the tails to fifteen units, 220 uA at tt, which gives 28.3 mV there.
+
+The rows that the loop's rules bind stand as follows, each at its worst corner and level. Figures marked A are from the design before the dead-zone tails were widened, which changed only the geared path, and figures marked B from the design as committed.
+
+=========================  ==========  =============================  ==========  =====
+Row                        Bench       Corners and levels             Figure      Limit
+=========================  ==========  =============================  ==========  =====
+stability                  stability   every corner (B)               61.8 deg    45
+offset                     offset      ff_hot (B), others (A)         5.2 mV      40
+offset_mismatch            offset      ff_hot (B), others (A)         24.8 mV     40
+wake_offset                wake        tt 50 and 500 uA (B)           13.2 mV     40
+wake_offset                wake        ss_cold 500 uA (B)             28.3 mV     40
+wake_amplitude             wake        tt and ss_cold (B)             1.4 %       10
+receiver                   burst       ss_hot 50 uA (B)               492 mV      200
+receiver                   burst       tt 50 and 500 uA (A)           445 mV      200
+receiver_typical           burst       tt 50 and 500 uA (A)           0 errors    0
+powerdown_current          powerdown   ff_hot (B), tt (A)             5.7 uA      20
+az_hold_droop              az_tran     ff_hot (B)                     0.05 mV     1
+az_held_gate               az_hold     every corner, A and B          3.9 mV      10
+=========================  ==========  =============================  ==========  =====
+
 Open failures of the sign-off run
 ---------------------------------
 
