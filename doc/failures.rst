@@ -207,6 +207,7 @@ receiver_typical           burst       tt 50 and 500 uA (A)           0 errors  
 powerdown_current          powerdown   ff_hot (B), tt (A)             5.7 uA      20
 az_hold_droop              az_tran     ff_hot (B)                     0.05 mV     1
 az_held_gate               az_hold     every corner, A and B          3.9 mV      10
+test_mode                  testmode    ss_cold (B)                    13.8 mV     3
 =========================  ==========  =============================  ==========  =====
 
 Open failures of the sign-off run
