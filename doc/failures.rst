@@ -199,12 +199,12 @@ stability                  stability   every corner (B)               61.8 deg  
 offset                     offset      ff_hot (B), others (A)         5.2 mV      40
 offset_mismatch            offset      ff_hot (B), others (A)         24.8 mV     40
 wake_offset                wake        tt 50 and 500 uA (B)           13.2 mV     40
-wake_offset                wake        ss_cold 500 uA (B)             28.3 mV     40
-wake_amplitude             wake        tt and ss_cold (B)             1.4 %       10
+wake_offset                wake        ss_cold 50 and 500 uA (B)      34.3 mV     40
+wake_amplitude             wake        tt and ss_cold (B)             1.7 %       10
 receiver                   burst       ss_hot 50 uA (B)               492 mV      200
 receiver                   burst       tt 50 and 500 uA (A)           445 mV      200
 receiver_typical           burst       tt 50 and 500 uA (A)           0 errors    0
-powerdown_current          powerdown   ff_hot (B), tt (A)             5.7 uA      20
+powerdown_current          powerdown   ff_hot and tt (B)              5.7 uA      20
 az_hold_droop              az_tran     ff_hot (B)                     0.05 mV     1
 az_held_gate               az_hold     every corner, A and B          3.9 mV      10
 test_mode                  testmode    ss_cold (B)                    13.8 mV     3
