@@ -103,10 +103,10 @@ ss_cold_high_supply
 
    ::
 
-      tia_ac ss_cold_high_supply: inp_dc_v=0.76911, top_dc_v=1.5334, load_margin_mv=195.19, core_ma=3.3991, zt_dbohm=72.028, zt_ref=72.005, zt_max=73.063, bw_hz=1.5837e+09, peaking_db=1.0577, bw_mhz=1583.7, cin_f=1.2853e-13, cin_ff=128.53, loop_dc=20.514, f_unity=7.1782e+08, ph_unity=-118.08, pm_deg=61.924
-      row tia_loop_margin, met on the schematic: 61.9242 deg (at least 45) at ss_cold_high_supply
-      row tia_input_capacitance, met on the schematic: 128.5284 fF (at most 150) at ss_cold_high_supply
-      row tia_load_headroom, met on the schematic: 195.1884 mV (at least 0) at ss_cold_high_supply
+      tia_ac ss_cold_high_supply: inp_dc_v=0.74189, top_dc_v=1.4436, load_margin_mv=320.52, core_ma=2.4542, zt_dbohm=71.765, zt_ref=71.74, zt_max=72.783, bw_hz=1.406e+09, peaking_db=1.043, bw_mhz=1406, cin_f=1.0939e-13, cin_ff=109.39, loop_dc=18.189, f_unity=6.569e+08, ph_unity=-116.03, pm_deg=63.973
+      row tia_loop_margin, met on the schematic: 63.9726 deg (at least 45) at ss_cold_high_supply
+      row tia_input_capacitance, met on the schematic: 109.392 fF (at most 150) at ss_cold_high_supply
+      row tia_load_headroom, met on the schematic: 320.5179 mV (at least 0) at ss_cold_high_supply
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -114,10 +114,10 @@ ff_hot_low_supply
 
    ::
 
-      tia_ac ff_hot_low_supply: inp_dc_v=0.65817, top_dc_v=1.2278, load_margin_mv=272.43, core_ma=3.8032, zt_dbohm=70.267, zt_ref=70.268, zt_max=70.279, bw_hz=1.379e+09, peaking_db=0.01177, bw_mhz=1379, cin_f=1.3419e-13, cin_ff=134.19, loop_dc=16.33, f_unity=6.2155e+08, ph_unity=-105.6, pm_deg=74.401
-      row tia_loop_margin, met on the schematic: 74.4007 deg (at least 45) at ff_hot_low_supply
-      row tia_input_capacitance, met on the schematic: 134.1877 fF (at most 150) at ff_hot_low_supply
-      row tia_load_headroom, met on the schematic: 272.4338 mV (at least 0) at ff_hot_low_supply
+      tia_ac ff_hot_low_supply: inp_dc_v=0.63554, top_dc_v=1.1207, load_margin_mv=411.48, core_ma=2.9641, zt_dbohm=70.171, zt_ref=70.152, zt_max=70.45, bw_hz=1.4368e+09, peaking_db=0.29807, bw_mhz=1436.8, cin_f=1.2997e-13, cin_ff=129.97, loop_dc=15.734, f_unity=6.0711e+08, ph_unity=-107.03, pm_deg=72.967
+      row tia_loop_margin, met on the schematic: 72.9669 deg (at least 45) at ff_hot_low_supply
+      row tia_input_capacitance, met on the schematic: 129.9698 fF (at most 150) at ff_hot_low_supply
+      row tia_load_headroom, met on the schematic: 411.483 mV (at least 0) at ff_hot_low_supply
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -125,10 +125,10 @@ ss_low_rc
 
    ::
 
-      tia_ac ss_low_rc: inp_dc_v=0.75479, top_dc_v=1.5171, load_margin_mv=39.211, core_ma=2.9898, zt_dbohm=69.152, zt_ref=69.144, zt_max=69.265, bw_hz=1.4989e+09, peaking_db=0.12042, bw_mhz=1498.9, cin_f=1.1756e-13, cin_ff=117.56, loop_dc=16.549, f_unity=6.7682e+08, ph_unity=-108.1, pm_deg=71.903
-      row tia_loop_margin, met on the schematic: 71.9035 deg (at least 45) at ss_low_rc
-      row tia_input_capacitance, met on the schematic: 117.5646 fF (at most 150) at ss_low_rc
-      row tia_load_headroom, met on the schematic: 39.21078 mV (at least 0) at ss_low_rc
+      tia_ac ss_low_rc: inp_dc_v=0.73036, top_dc_v=1.4307, load_margin_mv=160.61, core_ma=2.2044, zt_dbohm=68.895, zt_ref=68.88, zt_max=69.144, bw_hz=1.4306e+09, peaking_db=0.26363, bw_mhz=1430.6, cin_f=1.0784e-13, cin_ff=107.84, loop_dc=14.989, f_unity=6.4092e+08, ph_unity=-107.81, pm_deg=72.191
+      row tia_loop_margin, met on the schematic: 72.1908 deg (at least 45) at ss_low_rc
+      row tia_input_capacitance, met on the schematic: 107.8356 fF (at most 150) at ss_low_rc
+      row tia_load_headroom, met on the schematic: 160.615 mV (at least 0) at ss_low_rc
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ss_low_rc/spec
 
 ff_high_rc
@@ -136,10 +136,10 @@ ff_high_rc
 
    ::
 
-      tia_ac ff_high_rc: inp_dc_v=0.64911, top_dc_v=1.2275, load_margin_mv=272.72, core_ma=3.6107, zt_dbohm=72.807, zt_ref=72.814, zt_max=72.815, bw_hz=1.1314e+09, peaking_db=0.00058, bw_mhz=1131.4, cin_f=1.3575e-13, cin_ff=135.75, loop_dc=17.175, f_unity=5.2395e+08, ph_unity=-108.41, pm_deg=71.586
-      row tia_loop_margin, met on the schematic: 71.5858 deg (at least 45) at ff_high_rc
-      row tia_input_capacitance, met on the schematic: 135.7535 fF (at most 150) at ff_high_rc
-      row tia_load_headroom, met on the schematic: 272.7208 mV (at least 0) at ff_high_rc
+      tia_ac ff_high_rc: inp_dc_v=0.61851, top_dc_v=1.1114, load_margin_mv=420.49, core_ma=2.6698, zt_dbohm=72.731, zt_ref=72.713, zt_max=73.206, bw_hz=1.1541e+09, peaking_db=0.49293, bw_mhz=1154.1, cin_f=1.3089e-13, cin_ff=130.89, loop_dc=16.615, f_unity=5.0941e+08, ph_unity=-109.64, pm_deg=70.36
+      row tia_loop_margin, met on the schematic: 70.3597 deg (at least 45) at ff_high_rc
+      row tia_input_capacitance, met on the schematic: 130.8868 fF (at most 150) at ff_high_rc
+      row tia_load_headroom, met on the schematic: 420.4942 mV (at least 0) at ff_high_rc
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ff_high_rc/spec
 
 Bias (bias_dc)
@@ -189,40 +189,40 @@ ss_cold_high_supply
 
    ::
 
-      la_ac ss_cold_high_supply: tail1_v=0.11746, tail2_v=0.58867, tail3_v=0.662, tailc_v=0.72503, cin_ff=28.019, stage1_db=10.326, stage2_db=10.773, stage3_db=11.028, la_gain_db=32.127, cml_gain_db=1.865, la_bw=1.3741e+09, bw1=3.249e+09, bw2=2.6388e+09, bw3=3.0707e+09, la_bw_mhz=1374.2, stage1_bw_mhz=3249, stage2_bw_mhz=2638.8, stage3_bw_mhz=3070.7
-      row la_bandwidth, met on the schematic: 1374.15 MHz (at least 1000) at ss_cold_high_supply
-      row la_gain, met on the schematic: 32.12684 dB (at least 20) at ss_cold_high_supply
-      Not a sign-off. Schematic of la_stage, cml_buffer; runs in build/crossings/la_ac/ss_cold_high_supply/spec
+      la_ac ss_cold_high_supply: tail1_v=0.52485, tail2_v=0.51924, tail3_v=0.66533, tailc_v=0.72493, cin_ff=28.588, stage1_db=10.421, stage2_db=10.793, stage3_db=11.028, la_gain_db=32.242, cml_gain_db=1.865, la_bw=1.38e+09, bw1=3.3136e+09, bw2=2.6245e+09, bw3=3.0713e+09, la_bw_mhz=1380, stage1_bw_mhz=3313.6, stage2_bw_mhz=2624.5, stage3_bw_mhz=3071.3
+      row la_bandwidth, met on the schematic: 1379.95 MHz (at least 1000) at ss_cold_high_supply
+      row la_gain, met on the schematic: 32.24182 dB (at least 20) at ss_cold_high_supply
+      Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
    Result: exit status 0.
 
    ::
 
-      la_ac ff_hot_low_supply: tail1_v=0.51874, tail2_v=0.57764, tail3_v=0.71367, tailc_v=0.75019, cin_ff=26.138, stage1_db=7.3786, stage2_db=7.5667, stage3_db=7.4003, la_gain_db=22.346, cml_gain_db=-0.46589, la_bw=1.9041e+09, bw1=4.3376e+09, bw2=3.8599e+09, bw3=3.9634e+09, la_bw_mhz=1904.1, stage1_bw_mhz=4337.6, stage2_bw_mhz=3859.9, stage3_bw_mhz=3963.4
-      row la_bandwidth, met on the schematic: 1904.06 MHz (at least 1000) at ff_hot_low_supply
-      row la_gain, met on the schematic: 22.34559 dB (at least 20) at ff_hot_low_supply
-      Not a sign-off. Schematic of la_stage, cml_buffer; runs in build/crossings/la_ac/ff_hot_low_supply/spec
+      la_ac ff_hot_low_supply: tail1_v=0.36524, tail2_v=0.58681, tail3_v=0.71334, tailc_v=0.7502, cin_ff=26.13, stage1_db=7.5186, stage2_db=7.5599, stage3_db=7.4004, la_gain_db=22.479, cml_gain_db=-0.4659, la_bw=1.8987e+09, bw1=4.2918e+09, bw2=3.8637e+09, bw3=3.9633e+09, la_bw_mhz=1898.7, stage1_bw_mhz=4291.8, stage2_bw_mhz=3863.7, stage3_bw_mhz=3963.3
+      row la_bandwidth, met on the schematic: 1898.66 MHz (at least 1000) at ff_hot_low_supply
+      row la_gain, met on the schematic: 22.47887 dB (at least 20) at ff_hot_low_supply
+      Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ff_hot_low_supply/spec
 
 ss_low_rc
    Result: exit status 0.
 
    ::
 
-      la_ac ss_low_rc: tail1_v=0.52751, tail2_v=0.46628, tail3_v=0.58916, tailc_v=0.6214, cin_ff=26.669, stage1_db=8.3538, stage2_db=8.7679, stage3_db=9.0649, la_gain_db=26.187, cml_gain_db=0.65444, la_bw=1.8322e+09, bw1=4.2352e+09, bw2=3.6401e+09, bw3=3.8844e+09, la_bw_mhz=1832.2, stage1_bw_mhz=4235.2, stage2_bw_mhz=3640.1, stage3_bw_mhz=3884.4
-      row la_bandwidth, met on the schematic: 1832.23 MHz (at least 1000) at ss_low_rc
-      row la_gain, met on the schematic: 26.18661 dB (at least 20) at ss_low_rc
-      Not a sign-off. Schematic of la_stage, cml_buffer; runs in build/crossings/la_ac/ss_low_rc/spec
+      la_ac ss_low_rc: tail1_v=0.51092, tail2_v=0.46705, tail3_v=0.58913, tailc_v=0.6214, cin_ff=26.674, stage1_db=8.3643, stage2_db=8.7678, stage3_db=9.0649, la_gain_db=26.197, cml_gain_db=0.65444, la_bw=1.8318e+09, bw1=4.2313e+09, bw2=3.6403e+09, bw3=3.8844e+09, la_bw_mhz=1831.8, stage1_bw_mhz=4231.3, stage2_bw_mhz=3640.3, stage3_bw_mhz=3884.4
+      row la_bandwidth, met on the schematic: 1831.77 MHz (at least 1000) at ss_low_rc
+      row la_gain, met on the schematic: 26.19698 dB (at least 20) at ss_low_rc
+      Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ss_low_rc/spec
 
 ff_high_rc
    Result: exit status 0.
 
    ::
 
-      la_ac ff_high_rc: tail1_v=0.50937, tail2_v=0.45917, tail3_v=0.62589, tailc_v=0.68783, cin_ff=27.74, stage1_db=9.0785, stage2_db=9.464, stage3_db=9.2493, la_gain_db=27.792, cml_gain_db=0.57415, la_bw=1.4482e+09, bw1=3.4795e+09, bw2=2.8082e+09, bw3=3.1208e+09, la_bw_mhz=1448.2, stage1_bw_mhz=3479.5, stage2_bw_mhz=2808.2, stage3_bw_mhz=3120.8
-      row la_bandwidth, met on the schematic: 1448.22 MHz (at least 1000) at ff_high_rc
-      row la_gain, met on the schematic: 27.79178 dB (at least 20) at ff_high_rc
-      Not a sign-off. Schematic of la_stage, cml_buffer; runs in build/crossings/la_ac/ff_high_rc/spec
+      la_ac ff_high_rc: tail1_v=0.34919, tail2_v=0.47225, tail3_v=0.62512, tailc_v=0.68785, cin_ff=27.885, stage1_db=9.3482, stage2_db=9.4535, stage3_db=9.2496, la_gain_db=28.051, cml_gain_db=0.57415, la_bw=1.44e+09, bw1=3.4005e+09, bw2=2.8131e+09, bw3=3.1206e+09, la_bw_mhz=1440, stage1_bw_mhz=3400.5, stage2_bw_mhz=2813.1, stage3_bw_mhz=3120.6
+      row la_bandwidth, met on the schematic: 1440.03 MHz (at least 1000) at ff_high_rc
+      row la_gain, met on the schematic: 28.05124 dB (at least 20) at ff_high_rc
+      Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ff_high_rc/spec
 
 Signal-level monitor (pk_tran)
 ------------------------------
@@ -232,36 +232,36 @@ ss_cold_high_supply
 
    ::
 
-      pk_tran ss_cold_high_supply: pk_cin_ff=9.2629, average=0.0025777..0.10225, step1=8.0164, step2=13.139, step3=16.905, step4=19.324, step5=20.744, step6=21.548, code1_mv=2.5777, min_step_mv=8.0164
-      row monitor_step, met on the schematic: 8.01636 mV (at least 3) at ss_cold_high_supply
-      Not a sign-off. Schematic of peak_detector; runs in build/crossings/pk_tran/ss_cold_high_supply/spec
+      pk_tran ss_cold_high_supply: pk_cin_ff=9.0892, average=0.002959..0.11315, step1=9.1536, step2=14.845, step3=18.881, step4=21.337, step5=22.662, step6=23.31, code1_mv=2.959, min_step_mv=9.1536
+      row monitor_step, met on the schematic: 9.15362 mV (at least 3) at ss_cold_high_supply
+      Not a sign-off. Schematic of bias, tia_core, peak_detector; runs in build/crossings/pk_tran/ss_cold_high_supply/spec
 
 ff_hot_low_supply
    Result: exit status 0.
 
    ::
 
-      pk_tran ff_hot_low_supply: pk_cin_ff=8.077, average=0.0024807..0.093215, step1=7.4371, step2=11.866, step3=15.189, step4=17.467, step5=18.933, step6=19.843, code1_mv=2.4808, min_step_mv=7.4371
-      row monitor_step, met on the schematic: 7.43713 mV (at least 3) at ff_hot_low_supply
-      Not a sign-off. Schematic of peak_detector; runs in build/crossings/pk_tran/ff_hot_low_supply/spec
+      pk_tran ff_hot_low_supply: pk_cin_ff=8.1271, average=0.0023287..0.084857, step1=6.9436, step2=10.991, step3=13.952, step4=15.9, step5=17.061, step6=17.681, code1_mv=2.3287, min_step_mv=6.9436
+      row monitor_step, met on the schematic: 6.94364 mV (at least 3) at ff_hot_low_supply
+      Not a sign-off. Schematic of bias, tia_core, peak_detector; runs in build/crossings/pk_tran/ff_hot_low_supply/spec
 
 ss_low_rc
    Result: exit status 0.
 
    ::
 
-      pk_tran ss_low_rc: pk_cin_ff=8.2102, average=0.0044239..0.13137, step1=12.63, step2=18.75, step3=22.256, step4=23.932, step5=24.596, step6=24.782, code1_mv=4.4239, min_step_mv=12.63
-      row monitor_step, met on the schematic: 12.6301 mV (at least 3) at ss_low_rc
-      Not a sign-off. Schematic of peak_detector; runs in build/crossings/pk_tran/ss_low_rc/spec
+      pk_tran ss_low_rc: pk_cin_ff=8.214, average=0.0044133..0.13111, step1=12.598, step2=18.692, step3=22.186, step4=23.868, step5=24.557, step6=24.791, code1_mv=4.4133, min_step_mv=12.598
+      row monitor_step, met on the schematic: 12.5985 mV (at least 3) at ss_low_rc
+      Not a sign-off. Schematic of bias, tia_core, peak_detector; runs in build/crossings/pk_tran/ss_low_rc/spec
 
 ff_high_rc
    Result: exit status 0.
 
    ::
 
-      pk_tran ff_high_rc: pk_cin_ff=8.8889, average=0.0020633..0.093085, step1=6.6095, step2=11.243, step3=15.004, step4=17.74, step5=19.602, step6=20.823, code1_mv=2.0633, min_step_mv=6.6095
-      row monitor_step, met on the schematic: 6.6095 mV (at least 3) at ff_high_rc
-      Not a sign-off. Schematic of peak_detector; runs in build/crossings/pk_tran/ff_high_rc/spec
+      pk_tran ff_high_rc: pk_cin_ff=8.9384, average=0.0013959..0.053192, step1=4.3154, step2=7.0259, step3=8.9666, step4=10.121, step5=10.645, step6=10.722, code1_mv=1.3959, min_step_mv=4.3154
+      row monitor_step, met on the schematic: 4.31542 mV (at least 3) at ff_high_rc
+      Not a sign-off. Schematic of bias, tia_core, peak_detector; runs in build/crossings/pk_tran/ff_high_rc/spec
 
 Test injector (dac_dc)
 ----------------------
@@ -271,8 +271,11 @@ ss_cold_high_supply
 
    ::
 
-      dac_dc ss_cold_high_supply: i_0v5_code0=1.5e-06, i_0v5_code1=9.8769, i_0v5_code2=19.756, i_0v5_code3=29.633, i_0v5_code4=39.531, i_0v5_code5=49.408, i_0v5_code6=59.287, i_0v5_code7=69.164, i_0v8_code0=2.4e-06, i_0v8_code1=9.8923, i_0v8_code2=19.789, i_0v8_code3=29.681, i_0v8_code4=39.596, i_0v8_code5=49.489, i_0v8_code6=59.385, i_0v8_code7=69.277, lsb_error_pct=1.2313, cout_on_ff=12.329, cout_off_ff=1.3458
-      row injector_error, met on the schematic: 1.23128 % (at most 3) at ss_cold_high_supply
+      dac_dc ss_cold_high_supply: i_0v5_code0=3.2035e-06, i_0v5_code1=9.9188, i_0v5_code2=19.836, i_0v5_code3=29.741, i_0v5_code4=39.666, i_0v5_code5=49.57, i_0v5_code6=59.484, i_0v5_code7=69.393, i_0v8_code0=2.8935e-06, i_0v8_code1=9.8974, i_0v8_code2=19.795, i_0v8_code3=29.679, i_0v8_code4=39.578, i_0v8_code5=49.452, i_0v8_code6=59.328, i_0v8_code7=69.183, lsb_error_pct=1.1671, off_na=0.0032035, cout_on_ff=2.9383, cout_off_ff=2.443, cout_max_ff=2.9383, ipd_na=0.039003, out_pd_na=0.016164
+      row injector_error, met on the schematic: 1.16709 % (at most 3) at ss_cold_high_supply
+      row injector_capacitance, met on the schematic: 2.93826 fF (at most 10) at ss_cold_high_supply
+      row injector_off_current, met on the schematic: 0.00320348 nA (at most 1) at ss_cold_high_supply
+      row injector_powerdown, met on the schematic: 0.0390027 nA (at most 10) at ss_cold_high_supply
       Not a sign-off. Schematic of test_dac; runs in build/crossings/dac_dc/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -280,8 +283,11 @@ ff_hot_low_supply
 
    ::
 
-      dac_dc ff_hot_low_supply: i_0v5_code0=2.5264e-06, i_0v5_code1=10.036, i_0v5_code2=20.009, i_0v5_code3=30.044, i_0v5_code4=39.988, i_0v5_code5=50.023, i_0v5_code6=59.996, i_0v5_code7=70.032, i_0v8_code0=3.4264e-06, i_0v8_code1=10.087, i_0v8_code2=20.122, i_0v8_code3=30.21, i_0v8_code4=40.211, i_0v8_code5=50.299, i_0v8_code6=60.334, i_0v8_code7=70.421, lsb_error_pct=0.87367, cout_on_ff=11.776, cout_off_ff=1.1394
-      row injector_error, met on the schematic: 0.873669 % (at most 3) at ff_hot_low_supply
+      dac_dc ff_hot_low_supply: i_0v5_code0=1.111e-05, i_0v5_code1=10.146, i_0v5_code2=20.228, i_0v5_code3=30.349, i_0v5_code4=40.398, i_0v5_code5=50.51, i_0v5_code6=60.576, i_0v5_code7=70.682, i_0v8_code0=9.9668e-06, i_0v8_code1=10.119, i_0v8_code2=20.177, i_0v8_code3=30.272, i_0v8_code4=40.293, i_0v8_code5=50.373, i_0v8_code6=60.403, i_0v8_code7=70.467, lsb_error_pct=1.4546, off_na=0.011111, cout_on_ff=3.0707, cout_off_ff=5.0948, cout_max_ff=5.0948, ipd_na=0.078722, out_pd_na=0.0083921
+      row injector_error, met on the schematic: 1.4546 % (at most 3) at ff_hot_low_supply
+      row injector_capacitance, met on the schematic: 5.09475 fF (at most 10) at ff_hot_low_supply
+      row injector_off_current, met on the schematic: 0.0111105 nA (at most 1) at ff_hot_low_supply
+      row injector_powerdown, met on the schematic: 0.0787222 nA (at most 10) at ff_hot_low_supply
       Not a sign-off. Schematic of test_dac; runs in build/crossings/dac_dc/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -289,8 +295,11 @@ ss_low_rc
 
    ::
 
-      dac_dc ss_low_rc: i_0v5_code0=1.5e-06, i_0v5_code1=9.852, i_0v5_code2=19.708, i_0v5_code3=29.56, i_0v5_code4=39.466, i_0v5_code5=49.318, i_0v5_code6=59.175, i_0v5_code7=69.026, i_0v8_code0=2.4e-06, i_0v8_code1=9.8728, i_0v8_code2=19.752, i_0v8_code3=29.624, i_0v8_code4=39.56, i_0v8_code5=49.433, i_0v8_code6=59.311, i_0v8_code7=69.184, lsb_error_pct=1.4804, cout_on_ff=4.3012, cout_off_ff=1.3458
-      row injector_error, met on the schematic: 1.48044 % (at most 3) at ss_low_rc
+      dac_dc ss_low_rc: i_0v5_code0=3.0015e-06, i_0v5_code1=9.8866, i_0v5_code2=19.778, i_0v5_code3=29.643, i_0v5_code4=39.549, i_0v5_code5=49.401, i_0v5_code6=59.267, i_0v5_code7=69.103, i_0v8_code0=2.6766e-06, i_0v8_code1=9.8638, i_0v8_code2=19.734, i_0v8_code3=29.575, i_0v8_code4=39.452, i_0v8_code5=49.269, i_0v8_code6=59.087, i_0v8_code7=68.854, lsb_error_pct=1.6368, off_na=0.0030015, cout_on_ff=3.0733, cout_off_ff=2.5844, cout_max_ff=3.0733, ipd_na=0.034035, out_pd_na=0.013915
+      row injector_error, met on the schematic: 1.63681 % (at most 3) at ss_low_rc
+      row injector_capacitance, met on the schematic: 3.07334 fF (at most 10) at ss_low_rc
+      row injector_off_current, met on the schematic: 0.00300152 nA (at most 1) at ss_low_rc
+      row injector_powerdown, met on the schematic: 0.0340349 nA (at most 10) at ss_low_rc
       Not a sign-off. Schematic of test_dac; runs in build/crossings/dac_dc/ss_low_rc/spec
 
 ff_high_rc
@@ -298,8 +307,11 @@ ff_high_rc
 
    ::
 
-      dac_dc ff_high_rc: i_0v5_code0=2.5264e-06, i_0v5_code1=10.058, i_0v5_code2=20.08, i_0v5_code3=30.137, i_0v5_code4=40.151, i_0v5_code5=50.209, i_0v5_code6=60.231, i_0v5_code7=70.289, i_0v8_code0=3.4264e-06, i_0v8_code1=10.084, i_0v8_code2=20.147, i_0v8_code3=30.232, i_0v8_code4=40.282, i_0v8_code5=50.366, i_0v8_code6=60.429, i_0v8_code7=70.513, lsb_error_pct=0.84132, cout_on_ff=11.528, cout_off_ff=1.1394
-      row injector_error, met on the schematic: 0.841318 % (at most 3) at ff_high_rc
+      dac_dc ff_high_rc: i_0v5_code0=1.1062e-05, i_0v5_code1=10.133, i_0v5_code2=20.232, i_0v5_code3=30.345, i_0v5_code4=40.429, i_0v5_code5=50.538, i_0v5_code6=60.63, i_0v5_code7=70.738, i_0v8_code0=9.9666e-06, i_0v8_code1=10.106, i_0v8_code2=20.181, i_0v8_code3=30.268, i_0v8_code4=40.324, i_0v8_code5=50.401, i_0v8_code6=60.455, i_0v8_code7=70.519, lsb_error_pct=1.3278, off_na=0.011062, cout_on_ff=3.0705, cout_off_ff=4.9046, cout_max_ff=4.9046, ipd_na=0.078722, out_pd_na=0.0083921
+      row injector_error, met on the schematic: 1.32779 % (at most 3) at ff_high_rc
+      row injector_capacitance, met on the schematic: 4.90463 fF (at most 10) at ff_high_rc
+      row injector_off_current, met on the schematic: 0.0110623 nA (at most 1) at ff_high_rc
+      row injector_powerdown, met on the schematic: 0.0787222 nA (at most 10) at ff_high_rc
       Not a sign-off. Schematic of test_dac; runs in build/crossings/dac_dc/ff_high_rc/spec
 
 Auto-zero loop (az_ac)
@@ -310,10 +322,10 @@ ss_cold_high_supply
 
    ::
 
-      az_ac ss_cold_high_supply: gm_low=0.36638..16.177, f_cm=2740.5..9.142e+06, phase_cm=-91.567..-90.81, gm_track_us=0.36638, pm_cm_deg=89.19, f_cm_track_khz=2.7405, gm_fast_us=16.177, pm_cm_fast_deg=88.433, f_cm_fast_khz=9142
-      row az_cm_margin, met on the schematic: 89.1897 deg (at least 45) at ss_cold_high_supply
-      row az_cm_margin_fast, met on the schematic: 88.4329 deg (at least 45) at ss_cold_high_supply
-      row az_fast_gm, met on the schematic: 16.177 uS (at most 40) at ss_cold_high_supply
+      az_ac ss_cold_high_supply: gm_low=0.15627..6.8572, f_cm=1.7368e+05..9.7212e+05, phase_cm=-117.57..-93.745, gm_track_us=0.15627, pm_cm_deg=62.432, f_cm_track_khz=173.68, gm_fast_us=6.8572, pm_cm_fast_deg=86.255, f_cm_fast_khz=972.12
+      row az_cm_margin, met on the schematic: 62.4318 deg (at least 45) at ss_cold_high_supply
+      row az_cm_margin_fast, met on the schematic: 86.255 deg (at least 45) at ss_cold_high_supply
+      row az_fast_gm, met on the schematic: 6.85717 uS (at most 40) at ss_cold_high_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -321,10 +333,10 @@ ff_hot_low_supply
 
    ::
 
-      az_ac ff_hot_low_supply: gm_low=0.27356..21.311, f_cm=1752.5..8.6276e+06, phase_cm=-92.604..-90.51, gm_track_us=0.27356, pm_cm_deg=89.49, f_cm_track_khz=1.7525, gm_fast_us=21.311, pm_cm_fast_deg=87.396, f_cm_fast_khz=8627.6
-      row az_cm_margin, met on the schematic: 89.4899 deg (at least 45) at ff_hot_low_supply
-      row az_cm_margin_fast, met on the schematic: 87.3958 deg (at least 45) at ff_hot_low_supply
-      row az_fast_gm, met on the schematic: 21.3106 uS (at most 40) at ff_hot_low_supply
+      az_ac ff_hot_low_supply: gm_low=0.17377..6.4025, f_cm=2.1421e+05..1.0272e+06, phase_cm=-111.69..-93.962, gm_track_us=0.17377, pm_cm_deg=68.308, f_cm_track_khz=214.21, gm_fast_us=6.4025, pm_cm_fast_deg=86.038, f_cm_fast_khz=1027.2
+      row az_cm_margin, met on the schematic: 68.3079 deg (at least 45) at ff_hot_low_supply
+      row az_cm_margin_fast, met on the schematic: 86.0379 deg (at least 45) at ff_hot_low_supply
+      row az_fast_gm, met on the schematic: 6.40246 uS (at most 40) at ff_hot_low_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -332,10 +344,10 @@ ss_low_rc
 
    ::
 
-      az_ac ss_low_rc: gm_low=0.3328..12.638, f_cm=3351..9.9711e+06, phase_cm=-91.772..-91.004, gm_track_us=0.3328, pm_cm_deg=88.996, f_cm_track_khz=3.351, gm_fast_us=12.638, pm_cm_fast_deg=88.228, f_cm_fast_khz=9971.1
-      row az_cm_margin, met on the schematic: 88.9965 deg (at least 45) at ss_low_rc
-      row az_cm_margin_fast, met on the schematic: 88.2278 deg (at least 45) at ss_low_rc
-      row az_fast_gm, met on the schematic: 12.6377 uS (at most 40) at ss_low_rc
+      az_ac ss_low_rc: gm_low=0.14539..5.566, f_cm=2.0397e+05..1.1514e+06, phase_cm=-123.02..-95.581, gm_track_us=0.14538, pm_cm_deg=56.981, f_cm_track_khz=203.97, gm_fast_us=5.566, pm_cm_fast_deg=84.419, f_cm_fast_khz=1151.4
+      row az_cm_margin, met on the schematic: 56.9814 deg (at least 45) at ss_low_rc
+      row az_cm_margin_fast, met on the schematic: 84.4193 deg (at least 45) at ss_low_rc
+      row az_fast_gm, met on the schematic: 5.56603 uS (at most 40) at ss_low_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_low_rc/spec
 
 ff_high_rc
@@ -343,8 +355,8 @@ ff_high_rc
 
    ::
 
-      az_ac ff_high_rc: gm_low=0.27352..19.421, f_cm=1393..6.8721e+06, phase_cm=-92.104..-90.405, gm_track_us=0.27353, pm_cm_deg=89.595, f_cm_track_khz=1.393, gm_fast_us=19.421, pm_cm_fast_deg=87.896, f_cm_fast_khz=6872.1
-      row az_cm_margin, met on the schematic: 89.5948 deg (at least 45) at ff_high_rc
-      row az_cm_margin_fast, met on the schematic: 87.8958 deg (at least 45) at ff_high_rc
-      row az_fast_gm, met on the schematic: 19.4213 uS (at most 40) at ff_high_rc
+      az_ac ff_high_rc: gm_low=0.17322..6.387, f_cm=1.4598e+05..6.301e+05, phase_cm=-105.25..-92.476, gm_track_us=0.17322, pm_cm_deg=74.749, f_cm_track_khz=145.98, gm_fast_us=6.387, pm_cm_fast_deg=87.524, f_cm_fast_khz=630.1
+      row az_cm_margin, met on the schematic: 74.7489 deg (at least 45) at ff_high_rc
+      row az_cm_margin_fast, met on the schematic: 87.5243 deg (at least 45) at ff_high_rc
+      row az_fast_gm, met on the schematic: 6.38696 uS (at most 40) at ff_high_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_high_rc/spec

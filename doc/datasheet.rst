@@ -9,23 +9,28 @@ Operation
 ---------
 
 The photocurrent enters a pseudo-differential shunt-feedback TIA.
-Each half is a cascoded low-Vt common-source stage with a PMOS current-source load in parallel with a 1.2 kohm poly resistor, a source follower in its own p-well, and a 3.6 kohm ``res_high_po`` feedback resistor.
+Each half is a cascoded low-Vt common-source stage whose load is a 0.88 kohm poly resistor in parallel with a small PMOS current source, a wide low-Vt source follower in its own p-well, and a 3.6 kohm ``res_high_po`` feedback resistor.
+The follower runs at a low current density and the resistor carries most of the input stage's current, so TOP stays at or below 1.45 V at zero light at the slow, cold corner and the load keeps its headroom.
 The second half's input INN carries a 250 fF MIM replica of the photodiode, so both halves see the same input pole.
 The differential TIA output TOP - TON falls as light rises.
 
 Three resistively loaded NMOS pairs at 1.5, 2 and 2.5 mA limit the signal, and a CML buffer with 50 ohm back-termination and a 9 mA tail drives the output.
 A one (light) drives OUTP above OUTN.
 
-The auto-zero loop senses LOP - LON at the last limiter stage.
-Its transconductor is a symmetrical OTA whose push and pull copies charge two 10 pF MIM integrators, and the integrator voltages drive the gates of two degenerated injection sinks at INP and INN.
-When LOP - LON is negative on average, the INP sink's gate rises and sinks more current.
-A min-select common-mode control holds the lower of the two gates at the level of a quarter-size replica sink carrying 2 uA, so only the loaded side moves and the idle sink keeps a standing current of about 8 uA.
+The auto-zero loop senses LOP - LON at the last limiter stage and drives the gates VGP and VGN of two degenerated injection sinks at INP and INN, each held on a 10 pF MIM integrator.
+When LOP - LON is negative on average, VGP rises and the INP sink removes more current.
+A replica sink at a sixth of the injection sink's size, fed about 1.2 uA from VDD through a poly resistor, sets the level ``vref`` of the idle gate, so the idle sink keeps a standing current of 7 to 10 uA.
+A hold stage compares each gate with ``vref`` through common-source copies of the replica and pushes both integrators by what the lower gate lacks, so only the loaded gate moves away from the replica level.
 
-In track mode a 7 nA pair sets a transconductance near 0.12 uS a node.
-While BRST is high a fast linear pair and two dead-zone pairs join it. The dead-zone pairs see the limiter outputs through 0.3 V resistor level shifts, so they add nothing near balance and about 120 uA a node once the limiter swings, and a 400 uA common-mode stage moves both integrators together.
-After BRST falls the fast currents decay with a time constant of about 60 ns, so the loop averages the data before it holds, and the common-mode stage stops at once.
-TEST_EN cuts the supplies of every output device, which freezes both integrators.
-In power-down both integrators are pulled to VSS through the output devices, and no switch touches an integrator node.
+In track mode a small pair on the limiter outputs pulls the integrators through mirrors that divide its current by fourteen, which sets the track crossover between 75 and 280 kHz.
+While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
+They add nothing near balance and up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
+After BRST falls the geared currents decay with a time constant of about 60 ns, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
+TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
+In power-down two long switches park both integrators on ``vref``, which needs no IBIAS, so on release only the loaded gate has to rise.
+
+In test mode the injector steers 10, 20 and 40 uA NMOS cells into a cascoded PMOS mirror, whose output enters INP like photocurrent and moves TOP down.
+Outside test mode the mirror's gate is held at VDD, and no current reaches INP.
 
 Ports
 -----
@@ -80,7 +85,7 @@ Modes
    * - 1
      - x
      - x
-     - Power-down. Every mirror gate is off, the TIA loads open, both inputs are clamped below 0.2 V, and both integrators park at VSS.
+     - Power-down. Every mirror gate is off, the TIA loads open, both inputs are clamped below 0.2 V, and both integrators park at the replica level.
    * - 0
      - 1
      - 0
@@ -92,7 +97,7 @@ Modes
    * - 0
      - x
      - 1
-     - Test. The loop is frozen and the injector draws code x 10 uA from INP while TEST_CLK is high.
+     - Test. The loop is frozen and the injector drives code x 10 uA into INP while TEST_CLK is high.
 
 After PD falls, the TIA's input clamps let go only once the TIA's own bias mirror is up.
 You should hold BRST high for 50 ns after the release, which is what the specification's wake row assumes.
