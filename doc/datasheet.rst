@@ -134,4 +134,126 @@ The receiver benches simulate those cells' transistors.
 Performance
 -----------
 
-The figures are listed in the README's table of results, each with the run that made it.
+Every figure below is from the schematic, in the sign-off run of 2026-12-21 (``bash .ci/run`` on a clean clone, SIGNOFF PASS), at the four corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), with 12 fixed-seed mismatch samples a corner on the offset.
+Rows marked "model" are judged on the Verilog-A model, whose parameters come from block simulations at the same corner.
+The specification sets transimpedance and bandwidth on the extracted core, which is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst (corner)
+     - Status
+   * - transimpedance, dBohm at 100 MHz
+     - ≥ 68
+     - 71.0
+     - 70.3 (ff_hot)
+     - met
+   * - bandwidth, MHz
+     - ≥ 650
+     - 1395
+     - 1030 (ss_hot)
+     - met
+   * - noise, nA rms, 1 MHz to 1 GHz
+     - ≤ 350
+     - 176
+     - 211 (ss_hot)
+     - met
+   * - offset, mV, 0 to 500 uA
+     - ≤ 40
+     - 4.1
+     - 5.2 (ss_hot)
+     - met
+   * - offset_mismatch, mV, 12 samples a corner
+     - ≤ 40
+     - 21.8
+     - 24.8 (ss_hot, sample 9)
+     - met
+   * - wake_offset, mV
+     - ≤ 40
+     - 13.5 (500 uA)
+     - 28.0 (ff_hot, 50 uA)
+     - met
+   * - wake_amplitude, %
+     - ≤ 10
+     - 0.08 (500 uA)
+     - 0.86 (ss_cold, 500 uA)
+     - met
+   * - test_mode, smallest step, mV
+     - ≥ 3
+     - 12.3
+     - 8.7 (ff_hot)
+     - met
+   * - receiver_typical, bit errors at tt
+     - 0
+     - 0 at 50 and 500 uA
+     - —
+     - met
+   * - receiver, eye at the CML output, mV
+     - ≥ 200
+     - 446 (both levels)
+     - 434 (ff_hot, 500 uA)
+     - met
+   * - power, mW at tt
+     - ≤ 65
+     - 32.3
+     - —
+     - met
+   * - stability, smallest phase margin, deg
+     - ≥ 45
+     - 61.7
+     - 61.7 (tt)
+     - met
+   * - model_agreement, dB, model against transistors
+     - ≤ 1
+     - 0.28
+     - 0.30 (ss_hot)
+     - met (model)
+   * - model_transimpedance, dBohm
+     - ≥ 68
+     - 70.7
+     - 70.0 (ff_hot)
+     - met (model)
+   * - lf_cutoff, kHz (stretch)
+     - ≤ 500
+     - 316
+     - 398 (ss_cold)
+     - met (model)
+   * - powerdown_current, uA at ff_hot (stretch)
+     - ≤ 20
+     - —
+     - 6.5 (ff_hot)
+     - met
+   * - logic_bench, failures
+     - 0
+     - 0
+     - —
+     - met
+   * - logic_reset, unknown outputs
+     - 0
+     - 0
+     - —
+     - met
+   * - flow_setup, ns, slow and fast with 5% derate
+     - ≥ 0
+     - 27.8
+     - —
+     - met
+   * - flow_hold, ns
+     - ≥ 0
+     - 18.8
+     - —
+     - met
+   * - flow_violations
+     - 0
+     - 0
+     - —
+     - met
+
+In the same run the TIA output at zero light stayed at or below 1.42 V (ss_cold), and the power-down current was 1.3 uA at tt and 6.5 uA at ff_hot.
+
+.. image:: transimpedance.png
+.. image:: eye_500ua.png
+.. image:: wake_500ua.png

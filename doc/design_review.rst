@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed against the specification and the locked limits before any circuit was drawn.
 Each finding below is a failing case worked by hand from the kit's model files, with the fix that the plan took and the bench or test that shows it closed.
+Findings 11 and 12 come from a second review after the first transistor receiver, and findings 13 to 15 from a reading of the plan's second revision.
 A finding whose covering run has not passed yet says so.
 
 .. list-table::
@@ -18,22 +19,22 @@ A finding whose covering run has not passed yet says so.
      - Integrator common mode held at its mean: at 500 uA the idle sink gate would need 0.15 V to -0.06 V, below the 0.2 V floor, so the loaded sink stops at 145 to 390 uA and the limiter rails.
      - high
      - The common-mode control holds the lower sink gate (min-select) at the level of a replica sink, so only the loaded side rises.
-     - ``offset`` bench at 0 to 500 uA, every corner and 12 mismatch samples (rows ``offset``, ``offset_mismatch``). Met at tt, ss_hot and ss_cold; at ff_hot the idle integrator leaks down and the rows are open
+     - ``offset`` bench at 0 to 500 uA, every corner and 12 mismatch samples (rows ``offset``, ``offset_mismatch``), met in the sign-off run of 2026-12-21
    * - 2
      - A linear 15 uS BRST transconductor gives about 4.5 uA at the limited swing, so taking 450 uA takes about 1 us.
      - high
      - Expansive transconductor: small linear Gm at the origin, large current at the limited swing. Acquisition worked out first in ``benches/behavioural/az_acquisition.sp``.
-     - ``wake`` and ``burst`` benches at 50 and 500 uA; ``stability`` bench in BRST mode. Not closed: the wake and stability rows fail and are open in ``signoff/pending``
+     - ``wake`` and ``burst`` benches at 50 and 500 uA; ``stability`` bench in BRST mode, met in the sign-off run of 2026-12-21
    * - 3
      - The loop budget used the linear limiter gain. With data the mean of the limited output moves 0.5 to 1 V per volt of TIA offset, so the planned BRST crossover drops 30 to 60 times.
      - high
      - Both regimes budgeted; the expansive path gives a 10 to 15 ns time constant with data at 50 uA.
-     - ``wake`` bench at 50 uA (row ``wake_offset``, open); the model bench prints ``wander_mv``
+     - ``wake`` bench at 50 uA (row ``wake_offset``), met in the sign-off run of 2026-12-21; the model bench prints ``wander_mv``
    * - 4
      - Input capacitance without the Miller term, and TOP without the follower's body effect: bandwidth 650 to 730 MHz at ss_hot and 380 to 640 MHz at ss_cold.
      - high
      - Cascoded input device, devices on INP within 150 fF, PMOS current-source load. The follower sits in its own p-well with its body on its source.
-     - ``ac`` bench, every corner (row ``bandwidth``); ``tia_ac`` block bench prints the INP capacitance. Not closed: the whole receiver gives 478 MHz at ss_cold, and the extracted core is not drawn yet
+     - ``ac`` bench, every corner (row ``bandwidth``), met on the schematic in the sign-off run of 2026-12-21; ``tia_ac`` block bench prints the INP capacitance. Not closed on the extracted core, which is not drawn yet
    * - 5
      - Until the loop acquires, up to 550 uA through Rf lifts INP to 2.1 to 2.4 V; at the PD edge the clamp let go before the bias was up.
      - medium
@@ -48,7 +49,7 @@ A finding whose covering run has not passed yet says so.
      - With PD high and light present a 1 kOhm clamp lets INP reach 0.55 V, which turns the input stage on at ff_hot.
      - medium
      - Clamp of about 65 ohm and a PMOS switch in each TIA load.
-     - ``powerdown`` bench, dark and lit (row ``powerdown_current``). Not closed: 666 uA at ff_hot from a path not found yet
+     - ``powerdown`` bench, dark and lit (rows ``powerdown_current`` and ``powerdown_typical``), met in the sign-off run of 2026-12-21
    * - 8
      - A gain of 3.5 at 2.5 GHz per limiter stage from 1.5 and 2 mA needs more gm/Id than the devices give.
      - medium
@@ -63,7 +64,7 @@ A finding whose covering run has not passed yet says so.
      - The smallest monitor step falls to about 3.2 mV at ff_hot from a 6 mV target at tt.
      - medium
      - Target of 8 mV or more at tt; gain stage set by a ratio of like devices.
-     - ``testmode`` bench, every corner (row ``test_mode``). Not closed: the step is below 3 mV at ss_hot and ss_cold
+     - ``testmode`` bench, every corner (row ``test_mode``), met in the sign-off run of 2026-12-21
    * - 11
      - With data, the BRST loop follows the last bits: two equal bits pull the threshold toward a level, and if BRST falls there about 45 uA of error is held, 80 to 160 mV at the limiter. A wake bench with one PRBS phase can pass by luck.
      - high
@@ -72,5 +73,20 @@ A finding whose covering run has not passed yet says so.
    * - 12
      - After a long power-down at ff_hot the integrators leak toward VSS, and 30 ns of BRST cannot lift the loaded gate to 0.85 V.
      - medium
-     - Both integrators are parked at VSS in power-down through the output devices, with no switch on an integrator node, and a 400 uA common-mode stage lifts them while BRST is high. Each wake run holds PD long enough to park them and prints the parked level.
-     - ``wake`` bench; a power-down of milliseconds is not simulated
+     - Both integrators are parked in power-down on the level of a replica sink that is fed from VDD through a poly resistor and needs no IBIAS, so a long power-down ends at that level and only the loaded gate has to rise on release. Each wake run starts from a settled burst at the other level, holds PD for about 340 ns and prints the parked level against the replica.
+     - ``wake`` bench (``park_vgp_mv``, ``park_vgn_mv``). A power-down of milliseconds is not simulated, and ``signoff/pending`` lists it
+   * - 13
+     - The plan first asked for TOP at or below 1.26 V at ss_cold, to leave room above TOP for an injector that sinks its code current from INP (0.28 V at code 7). Two low-Vt Vgs cannot lose 0.26 V without about ten times lower current density, which costs about 0.8 pF on INP and the bandwidth with it. Left at 1.52 V, the load's 35 mV of margin covers about 9 uA, so codes 5 to 7 give almost no step.
+     - high
+     - The injector's output is folded through a cascoded PMOS mirror, so the code current enters INP like photocurrent and moves TOP down. TOP at zero light is held at or below 1.45 V at ss_cold in the whole receiver.
+     - ``testmode`` bench, every corner (row ``test_mode``); ``ac`` bench, every corner (rows ``bandwidth`` and ``tia_top_level``), met in the sign-off run of 2026-12-21
+   * - 14
+     - A hold that feeds both integrator nodes leaves its copy mismatch on the loaded node. At tt and 50 uA the hold needs about 10 uS, at least 0.33 uA a branch, and the 0.12 uS track transconductance cancels 3 % of that only at about 80 mV of limiter-output offset. A soft min-select also moves the held level by 18 to 28 mV between zero input and 500 uA.
+     - high
+     - The loop compares each gate with the replica level through common-source copies of the replica sink and pushes both integrators by the lower gate's shortfall. In track that push equals the track pulls' own standing current of about 9 nA, so its copy mismatch reaches the loaded node only at that level. A one-sided clamp was not used, because it needs a standing bleed that lands on the loaded node.
+     - ``offset`` bench with 12 samples at every corner (row ``offset_mismatch``); ``az_hold`` block bench prints the held gate's distance from the replica in track, after BRST and in hold (row ``az_held_gate``), met in the sign-off run of 2026-12-21
+   * - 15
+     - A bound on each device's fT does not bound the BRST phase margin. At ss_hot and 500 uA the BRST crossover is 36 to 46 MHz, a mirror node with a diode and two copies sits near fT/3, and the lags together with the hold's pole-zero pair leave 5 to 35 deg.
+     - medium
+     - Every non-dominant node's pole, counting every gate and junction on it, sits at least five times above the crossover of its mode, and the lags together leave at least 45 deg at every corner. The loop as built crosses at 5.5 to 11.6 MHz in BRST, below the plan's 30 MHz, because a larger linear BRST transconductance cost margin at ff_hot, and the acquisition comes from the dead-zone currents.
+     - ``stability`` bench in BRST at 50 and 500 uA, every corner (row ``stability``), which also prints each loop's crossover, met in the sign-off run of 2026-12-21

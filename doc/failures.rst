@@ -252,19 +252,27 @@ az_held_gate               az_hold     every corner, A and B          3.9 mV    
 test_mode                  testmode    ss_cold (B)                    13.8 mV     3
 =========================  ==========  =============================  ==========  =====
 
-Open failures of the sign-off run
----------------------------------
+Failures of the first sign-off run
+----------------------------------
 
-These were met in the sign-off run of 2026-12-20, and their causes are not found yet.
+These were met in the sign-off run of 2026-12-20 on the second loop, and their causes were found afterwards in copies of the receiver.
 
 Receiver bandwidth at ss_cold
-   The whole receiver gives 478 MHz at ss_cold (``ac``), where the TIA block bench gives 1225 MHz at the same corner. The receiver's operating point at ss_cold has not been compared with the block bench's.
+   The whole receiver gave 478 MHz at ss_cold (``ac``), where the TIA block bench gave 1225 MHz at the same corner.
+   The second loop held both integrators about 55 mV above the replica level, so each idle sink carried 32.6 uA instead of about 8 uA. Through Rf that lifted TOP to 1.61 V and put the PMOS load into triode.
+   The third loop holds the lower gate at the replica level, and the TIA was moved to a lower TOP. The receiver gives 1115 MHz and TOP at 1.42 V at ss_cold (``ac``, 2026-12-21, schematic).
 
 Monitor steps at the slow corners
-   The smallest monitor step is -0.002 mV at ss_cold and 0.46 mV at ss_hot (``testmode``), against 12.5 and 7.6 mV in the monitor's block bench. The frozen loop's state at those corners is the first suspect, because the block bench drives the monitor from an ideal TIA level.
+   The smallest monitor step was -0.002 mV at ss_cold and 0.46 mV at ss_hot (``testmode``).
+   After BRST the second loop left each idle sink near 76 uA, HOLD froze that level, and the injector, which then sank its current from INP, lifted TOP further into the load's triode region.
+   The injector now drives its current into INP through a PMOS mirror, and the third loop holds the idle gate at the replica level in hold. The smallest step is 16.0 mV at ss_cold (``testmode``, 2026-12-21, schematic).
 
 Eye at ss_hot and 50 uA
-   ``burst`` gives 88 bit errors and an eye of -46.5 mV at ss_hot and 50 uA, after a first burst at 500 uA, while 500 uA at the same corner gives 491 mV.
+   ``burst`` gave 88 bit errors and an eye of -46.5 mV at ss_hot and 50 uA, after a first burst at 500 uA.
+   The cause was not isolated in the second loop. That loop lacked phase margin in BRST at 500 uA (5 deg at tt) and lifted TOP through the idle sinks at ss_hot, and it was replaced as a whole.
+   The third loop gives 0 errors and 492 mV there (``burst``, 2026-12-21, schematic).
 
 Power-down current
-   ``powerdown`` reads 666 uA at ff_hot, dark and lit alike, against the 20 uA stretch row, while the bias block alone draws under 1 nA with PD high (``bias_dc``). Some block keeps a path from VDD in power-down.
+   ``powerdown`` read 666 uA at ff_hot, dark and lit alike, against the 20 uA stretch row.
+   Six park switches in the second loop pulled diode-connected gates toward VDD against their own diodes, and its pull supply switch stayed on because HOLDB is high in power-down.
+   The third loop parks both integrators on the replica level through two long switches and fights no diode. It draws 5.7 uA at ff_hot (``powerdown``, 2026-12-21, schematic).

@@ -71,7 +71,7 @@ def wake(runs, out, iavg):
     axis.plot(time * 1e9, volts * 1e3, linewidth=0.4)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("LON - LOP (mV)")
-    axis.set_title(f"Wake into {float(iavg) * 1e6:.0f} uA at tt, PD released at {bench.stimuli.wake_releases(bench.bits_of('wake'))['ones'] * 1e9:.1f} ns")
+    axis.set_title(f"Wake into {float(iavg) * 1e6:.0f} uA at tt, PD released at {bench.wake_releases()['ones'] * 1e9:.1f} ns")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     name = f"wake_{float(iavg) * 1e6:.0f}ua.png"

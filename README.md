@@ -18,46 +18,47 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), in the sign-off run of 2026-12-20: `make check` on a clean clone, with `signoff run signoff/bourx.toml`. The worst corner is the one nearest to failing, and "open" rows stand in `signoff/pending` with their reasons.
+All figures are from the schematic (no layout is drawn yet), in the sign-off run of 2026-12-21: `bash .ci/run` on a clean clone with an empty HOME, which ran `make check` and ended in SIGNOFF PASS for both configurations. The worst corner is the one nearest to failing. Rows marked "model" are judged on the Verilog-A model, whose parameters come from block simulations at the same corner.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| transimpedance, dBohm at 100 MHz | ≥ 68 | 71.1 | 69.8 (ss_cold) | met |
-| bandwidth, MHz | ≥ 650 | 1414 | 478 (ss_cold) | open |
-| noise, nA rms, 1 MHz to 1 GHz | ≤ 350 | 219 | 237 (ss_hot) | met |
-| offset, mV, 0 to 500 uA | ≤ 40 | 7.2 | 135 (ff_hot) | open |
-| offset_mismatch, mV, 12 samples a corner | ≤ 40 | 39.0 | 514 (ff_hot, sample 10) | open |
-| wake_offset, mV | ≤ 40 | 515 (500 uA) | 583 (ss_hot, 500 uA) | open |
-| wake_amplitude, % | ≤ 10 | 100 (500 uA) | 100 (ss_cold, 500 uA) | open |
-| test_mode, smallest step, mV | ≥ 3 | 7.9 | -0.002 (ss_cold) | open |
+| transimpedance, dBohm at 100 MHz | ≥ 68 | 71.0 | 70.3 (ff_hot) | met |
+| bandwidth, MHz | ≥ 650 | 1395 | 1030 (ss_hot) | met |
+| noise, nA rms, 1 MHz to 1 GHz | ≤ 350 | 176 | 211 (ss_hot) | met |
+| offset, mV, 0 to 500 uA | ≤ 40 | 4.1 | 5.2 (ss_hot) | met |
+| offset_mismatch, mV, 12 samples a corner | ≤ 40 | 21.8 | 24.8 (ss_hot, sample 9) | met |
+| wake_offset, mV | ≤ 40 | 13.5 (500 uA) | 28.0 (ff_hot, 50 uA) | met |
+| wake_amplitude, % | ≤ 10 | 0.08 (500 uA) | 0.86 (ss_cold, 500 uA) | met |
+| test_mode, smallest step, mV | ≥ 3 | 12.3 | 8.7 (ff_hot) | met |
 | receiver_typical, bit errors at tt | 0 | 0 at 50 and 500 uA | — | met |
-| receiver, eye at the CML output, mV | ≥ 200 | 445 (500 uA) | -46.5 (ss_hot, 50 uA) | open |
-| power, mW at tt | ≤ 65 | 34.1 (500 uA) | — | met |
-| stability, smallest phase margin, deg | ≥ 45 | 4.6 | -35.8 (ss_cold) | open |
-| model_agreement, dB, model against transistors | ≤ 1 | 0.05 | 0.08 (ss_cold) | met (model) |
-| model_transimpedance, dBohm, model | ≥ 68 | 71.1 | 69.8 (ss_cold) | met (model) |
-| lf_cutoff, kHz, model (stretch) | ≤ 500 | 562 | 631 (ss_cold) | missed, stretch |
-| powerdown_current, uA at ff_hot (stretch) | ≤ 20 | — | 666 (ff_hot) | missed, stretch |
+| receiver, eye at the CML output, mV | ≥ 200 | 446 (both levels) | 434 (ff_hot, 500 uA) | met |
+| power, mW at tt | ≤ 65 | 32.3 | — | met |
+| stability, smallest phase margin, deg | ≥ 45 | 61.7 | 61.7 (tt) | met |
+| model_agreement, dB, model against transistors | ≤ 1 | 0.28 | 0.30 (ss_hot) | met (model) |
+| model_transimpedance, dBohm | ≥ 68 | 70.7 | 70.0 (ff_hot) | met (model) |
+| lf_cutoff, kHz (stretch) | ≤ 500 | 316 | 398 (ss_cold) | met (model) |
+| powerdown_current, uA at ff_hot (stretch) | ≤ 20 | — | 6.5 (ff_hot) | met |
 | logic_bench, failures | 0 | 0 | — | met |
 | logic_reset, unknown outputs | 0 | 0 | — | met |
 | flow_setup, ns, slow and fast with 5% derate | ≥ 0 | 27.8 | — | met |
 | flow_hold, ns | ≥ 0 | 18.8 | — | met |
 | flow_violations | 0 | 0 | — | met |
 
-The receiver receives a PRBS7 burst with no bit error at tt at both average levels, after a burst at the other extreme. The auto-zero loop is its weak part. Its track and BRST loops lack phase margin at 500 uA, it does not reach 500 uA within 150 ns of a power-down release, and at ff_hot its idle integrator leaks away. `doc/failures.rst` records the attempts so far.
+The project's own rows in `signoff/bourx.toml` were met in the same run: TIA output level at zero light at most 1.45 V (1.29 V at tt, 1.42 V at ss_cold), power-down current at tt at most 20 uA (1.3 uA), and the model's transimpedance above. All four planted faults were caught. The block configuration `signoff/blocks.toml` met every design row at every corner in the same run.
+
+The specification sets transimpedance and bandwidth on the extracted core, which is not drawn yet, so those two rows are met only on the schematic, and `signoff/pending` lists the drawn core, its layout fault and a power-down of milliseconds as open.
 
 ![Transimpedance at the four corners](doc/transimpedance.png)
 ![Eye at tt, 500 uA](doc/eye_500ua.png)
+![Wake into 500 uA at tt](doc/wake_500ua.png)
 
 The plots come from the same run, drawn by `python3 doc/plots.py build/signoff/bourx/spec`.
-
-The block configuration `signoff/blocks.toml` holds the blocks' own design targets. All are met at every corner except the frozen integrator's droop, which is 42.7 mV at ff_hot against 1 mV.
 
 
 ## Set-up
 
 You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenVAF, the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command.
-Python 3 with NumPy runs the stimuli and measurements, and pytest runs the tests.
+Python 3 with NumPy runs the stimuli and measurements, pytest runs the tests, and matplotlib draws the datasheet's plots (`doc/plots.py`, not part of CI).
 
 This command builds the stimuli, the control logic's transistor netlist and the model, and runs the whole receiver's burst bench at the typical corner:
 
@@ -77,6 +78,8 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` wi
 
 You can run one bench at one corner while you work, for example `make wake CORNER=ff_hot`, which runs `signoff sim signoff/bourx.toml wake --corner ff_hot`.
 
+`make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out (slow and cold at 1.89 V, fast and hot at 1.71 V, and slow or fast devices with the opposite passives). It is not part of CI, and it rewrites [doc/crossings.rst](doc/crossings.rst) with every line that `signoff sim` printed.
+
 ## Repository
 
 | Folder | Contents |
@@ -94,12 +97,12 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| ac | AC of the whole receiver with the photodiode model, zero average current | zt_dbohm, bw_mhz |
+| ac | AC of the whole receiver with the photodiode model, zero average current | zt_dbohm, bw_mhz, top_zero_v |
 | noise | `.noise` at zero average current, input-referred, 1 MHz to 1 GHz | in_rms_na |
 | offset | DC sweep of 0 to 500 uA, closed loop | vos_mv |
-| stability | Loop gain of each TIA half at 0 and 500 uA, and of the auto-zero loop in track and BRST at 50 and 500 uA | pm_deg |
+| stability | Loop gain of each TIA half at 0 and 500 uA, and of the auto-zero loop in track and BRST at 50 and 500 uA | pm_deg, crossover_mhz |
 | burst | PRBS7 of 100 uApp at `iavg` after 200 ns at the other extreme and 25.6 ns dark, BRST at each burst start | bit_errors, eye_mv, supply_mw |
-| wake | PD released into a burst, BRST ending after the longest run of ones and, in a second run, of zeros; a third run from the settled point gives the final amplitude | offset_mv, amplitude_error_pct, inp_peak_v |
+| wake | Settled at the other level (550 uA less iavg), PD held for about 340 ns, then released into a burst at iavg with BRST ending after the longest run of ones and, in a second run, of zeros; a third run from the settled point gives the final amplitude | offset_mv, amplitude_error_pct, inp_peak_v, park_vgp_mv, park_vgn_mv |
 | testmode | The tester procedure, codes 1 to 7 | min_step_mv |
 | powerdown | PD high, dark and with 500 uA present | ipd_ua |
 | model | Block simulations at the corner, the fitted Verilog-A model, and its figures | zt_error_db, zt_model_dbohm, lf_cutoff_khz, wander_mv |
