@@ -39,8 +39,8 @@ XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 a
 * leakage then reached VGP through them as a few hundred nanoamperes.
 XMGS gear_stop gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ 2.5 units against 0.5 uA, so it trips near 2 uA in the tails
 XMGSL gear_stop pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.5 uA
-XMGRN gear_run gear_stop VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMGRP gear_run gear_stop VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMGRN gear_run gear_stop VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives only two switch gates
+XMGRP gear_run gear_stop VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives only two switch gates
 
 * track pair, 130 nA in track and 30 uA more while geared
 XMTRA track_load_a LOP track_source VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2, sigma(dVt) near 2 mV
@@ -52,11 +52,11 @@ XMTRTF track_tail gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=1 ad=
 * track pulls, two mirrors a side
 * The pair runs at fourteen times the pull current, so both mirror nodes sit above 2 MHz in track.
 XMTLA track_load_a track_load_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt leaves the pair room at 15 uA; no integrator node touches it
-XMTLB track_load_b track_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTCA track_pull_a track_load_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTCB track_pull_b track_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTLB track_load_b track_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMTLA
+XMTCA track_pull_a track_load_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMTLA, one-to-one copy
+XMTCB track_pull_b track_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMTLA, one-to-one copy
 XMTNA track_pull_a track_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=1 nf=14 ad=2.03 as=2.175 pd=16.32 ps=17.48 $ fourteen units, each like the pull
-XMTNB track_pull_b track_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=1 nf=14 ad=2.03 as=2.175 pd=16.32 ps=17.48
+XMTNB track_pull_b track_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=1 nf=14 ad=2.03 as=2.175 pd=16.32 ps=17.48 $ matches XMTNA
 XMTPULLP VGP track_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, LOP side pulls VGP
 XMTPULLN VGN track_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, LON side pulls VGN
 XMTNAOFF track_pull_a HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge
@@ -64,27 +64,27 @@ XMTNBOFF track_pull_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad
 
 * level shift for the dead zone, 0.3 V
 XRSHIFTP LOP shift_p VSS sky130_fd_pr__res_high_po w=0.35 l=30.6 $ 30 kohm, well inside the limiter swing at ss_hot
-XRSHIFTN LON shift_n VSS sky130_fd_pr__res_high_po w=0.35 l=30.6
+XRSHIFTN LON shift_n VSS sky130_fd_pr__res_high_po w=0.35 l=30.6 $ matches XRSHIFTP
 XMSHIFTP shift_p IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 10 uA, not geared so the dead zone holds as the gear decays
-XMSHIFTN shift_n IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMSHIFTN shift_n IB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matches XMSHIFTP
 
 * dead-zone pairs, 220 uA tails
 * Only the outer half of each pair reaches VGP: pair P pulls it once LOP - LON passes
 * 0.3 V, pair N pushes it below -0.3 V. Near balance both tails go to VDD.
 XMDZPA fast_load_a shift_p zone_p VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ sharp edge at 150 uA
-XMDZPB VDD LON zone_p VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMDZPB VDD LON zone_p VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMDZPA
 XMDZPT zone_p gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=12 ad=8.7 as=9.86 pd=67.74 ps=76.74 $ fifteen units, 220 uA at tt and about 150 uA at ss_cold
-XMDZNA fast_load_b shift_n zone_n VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMDZNB VDD LOP zone_n VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMDZNT zone_n gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=12 ad=8.7 as=9.86 pd=67.74 ps=76.74
+XMDZNA fast_load_b shift_n zone_n VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMDZPA
+XMDZNB VDD LOP zone_n VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMDZPA
+XMDZNT zone_n gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=12 ad=8.7 as=9.86 pd=67.74 ps=76.74 $ matches XMDZPT
 
 * fast pull and push on VGP
 * Only INP carries photocurrent, so VGN is always the idle side and the fast path leaves it
 * alone. The hold then never has to match the fast currents.
 XMFLA fast_load_a fast_load_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ low Vt leaves the dead-zone pair room at 150 uA
-XMFLB fast_load_b fast_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMFCA fast_pull_a fast_load_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XMFCB fast_pull_b fast_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMFLB fast_load_b fast_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMFLA
+XMFCA fast_pull_a fast_load_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMFLA, one-to-one copy
+XMFCB fast_pull_b fast_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMFLA, one-to-one copy
 
 * Subtract 12 uA before each NMOS diode. The outer halves still carry up to 1 uA at balance
 * at ff_hot, more through the copies' output conductance, and through these slow mirrors that
@@ -93,7 +93,7 @@ XMFCB fast_pull_b fast_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=
 XMFTHA fast_pull_a gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the unit, 12 uA
 XMFTHB fast_pull_b gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMFTHA
 XMFNA fast_pull_a fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 150 uA at 0.3 V overdrive
-XMFNB fast_pull_b fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMFNB fast_pull_b fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMFNA
 XMFPULLP VGP fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMFNA
 XMFPUSHF fast_push fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMFNB
 XMFPUSHD fast_push fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ short enough for 150 uA at ss_cold
@@ -130,7 +130,7 @@ XMHPD hold_cut PDI VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.
 
 * rectified requests, summed on one push diode
 XMHDP hold_p hold_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the shortfall, so it is off for a high gate
-XMHDN hold_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHDN hold_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMHDP
 XMHQP push hold_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMHDP
 XMHQN push hold_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMHDN
 
@@ -143,6 +143,6 @@ XMPUSHPD push PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 
 * integrators
 XCINTP VGP VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=71 $ 10 pF
-XCINTN VGN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=71
+XCINTN VGN VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=71 $ matches XCINTP
 
 .ends az_loop

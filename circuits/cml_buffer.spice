@@ -8,10 +8,10 @@ XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=720 L=0.5 nf=360 ad=104 as=104 pd=
 
 * Switching pair
 XMP OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=30 ad=21.75 as=21.75 pd=73.5 ps=73.5 $ wide enough to steer most of 9 mA from a 0.3 V input swing
-XMN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=30 ad=21.75 as=21.75 pd=73.5 ps=73.5
+XMN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.15 nf=30 ad=21.75 as=21.75 pd=73.5 ps=73.5 $ matches XMP
 
 * Back-termination
 XRP VDD OUTP sky130_fd_pr__res_generic_po w=10 l=10.4 $ 50 ohm
-XRN VDD OUTN sky130_fd_pr__res_generic_po w=10 l=10.4
+XRN VDD OUTN sky130_fd_pr__res_generic_po w=10 l=10.4 $ matches XRP
 
 .ends cml_buffer

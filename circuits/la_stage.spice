@@ -12,6 +12,6 @@ XMN OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W={pair} L=0.15 nf={pair/5} ad
 
 * Loads
 XRP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l={rlength} $ sets gain and limited swing
-XRN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l={rlength}
+XRN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l={rlength} $ matches XRP
 
 .ends la_stage
