@@ -31,13 +31,13 @@ foreach level 0 500u
   meas tran brst_mv find held at=570n
   meas tran hold_mv find held at=2u
   echo "held gate at $level: track $&track_mv mV, after BRST $&brst_mv mV, in hold $&hold_mv mV"
-  if abs(track_mv) > $worst_track
+  if abs(track_mv) > abs($worst_track)
     set worst_track = "$&track_mv"
   end
-  if abs(brst_mv) > $worst_brst
+  if abs(brst_mv) > abs($worst_brst)
     set worst_brst = "$&brst_mv"
   end
-  if abs(hold_mv) > $worst_hold
+  if abs(hold_mv) > abs($worst_hold)
     set worst_hold = "$&hold_mv"
   end
 end
