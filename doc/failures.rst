@@ -141,7 +141,8 @@ Release times computed twice
 Wake park taken from zero input
    The ``wake`` bench raised PD from the operating point at zero input, so the integrators never had to park from a loaded level, and the park after a 500 uA burst was not simulated.
    Each wake run now starts settled at 550 uA less iavg, holds PD for about 340 ns and prints park_vgp_mv and park_vgn_mv against the replica level just before release.
-   On the current loop both integrators park at -623 mV from the replica at tt and both levels of iavg (``wake``, 2026-12-20, schematic), because they are pulled to VSS while the replica sits at 0.66 V in power-down against 0.58 V in operation. This stays open for the loop.
+   On the second loop both integrators parked at -623 mV from the replica at tt and both levels of iavg (``wake``, 2026-12-20, schematic), because they were pulled to VSS while the replica sat at 0.66 V in power-down against 0.58 V in operation.
+   The third loop parks both integrators on the replica through two long switches. In the sign-off run of 2026-12-21 VGN ends within 37 mV of the replica at every corner. VGP, parked from the 500 uA level before a wake into 50 uA, is still 126 mV (tt) to 240 mV (ss_hot) above it after the 340 ns of power-down, because the switches are small to keep their leakage low. The wake rows are met from there, and a longer power-down parks it further.
 
 Block stand-ins keyed on the supply
    At the corner crossings the ``la_ac`` and ``pk_tran`` benches took their TIA output level from the supply alone, so slow and cold at 1.89 V was fed the fast and hot level of 0.95 V, where the TIA block gives 1.53 V (``tia_ac``), and the first limiter tail sat at 0.12 V.
