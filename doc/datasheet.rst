@@ -28,6 +28,7 @@ They add nothing near balance and up to about 150 to 220 uA once the limiter swi
 After BRST falls the geared currents decay with a time constant of about 60 ns, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
 In power-down two long switches park both integrators on ``vref``, which needs no IBIAS, so on release only the loaded gate has to rise.
+The switches are small to keep their leakage low, so 340 ns of power-down after a burst at 500 uA leaves VGP 126 to 240 mV above ``vref`` (sign-off run of 2026-12-21), and a longer power-down parks it further.
 
 In test mode the injector steers 10, 20 and 40 uA NMOS cells into a cascoded PMOS mirror, whose output enters INP like photocurrent and moves TOP down.
 Outside test mode the mirror's gate is held at VDD, and no current reaches INP.
