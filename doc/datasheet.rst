@@ -19,12 +19,12 @@ A one (light) drives OUTP above OUTN.
 
 The auto-zero loop senses LOP - LON at the last limiter stage and drives the gates VGP and VGN of two degenerated injection sinks at INP and INN, each held on a 10 pF MIM integrator.
 When LOP - LON is negative on average, VGP rises and the INP sink removes more current.
-A replica sink at a sixth of the injection sink's size, fed about 1.2 uA from VDD through a poly resistor, sets the level ``vref`` of the idle gate, so the idle sink keeps a standing current of 7 to 10 uA.
+A replica sink at a sixth of the injection sink's size, fed about 1.2 uA from VDD through a poly resistor, sets the level ``vref`` of the idle gate, so the idle sink keeps a standing current of about 7 to 10 uA by design.
 A hold stage compares each gate with ``vref`` through common-source copies of the replica and pushes both integrators by what the lower gate lacks, so only the loaded gate moves away from the replica level.
 
-In track mode a small pair on the limiter outputs pulls the integrators through mirrors that divide its current by fourteen, which sets the track crossover between 75 and 280 kHz.
+In track mode a small pair on the limiter outputs pulls the integrators through mirrors that divide its current by fourteen, which sets the track crossover between 75 and 274 kHz over the corners at 50 and 500 uA (``stability``, sign-off run of 2026-12-21, schematic). In BRST the loop crosses at 2.1 to 11.3 MHz in the same run.
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
-They add nothing near balance and up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
+They add nothing near balance and, by design, up to about 150 uA (ss_cold) to 220 uA (tt) once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
 After BRST falls the geared currents decay with a time constant of about 60 ns, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
 In power-down two long switches park both integrators on ``vref``, which needs no IBIAS, so on release only the loaded gate has to rise.

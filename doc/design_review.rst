@@ -88,5 +88,5 @@ A finding whose covering run has not passed yet says so.
    * - 15
      - A bound on each device's fT does not bound the BRST phase margin. At ss_hot and 500 uA the BRST crossover is 36 to 46 MHz, a mirror node with a diode and two copies sits near fT/3, and the lags together with the hold's pole-zero pair leave 5 to 35 deg.
      - medium
-     - Every non-dominant node's pole, counting every gate and junction on it, sits at least five times above the crossover of its mode, and the lags together leave at least 45 deg at every corner. The loop as built crosses at 5.5 to 11.6 MHz in BRST, below the plan's 30 MHz, because a larger linear BRST transconductance cost margin at ff_hot, and the acquisition comes from the dead-zone currents.
+     - Every non-dominant node's pole, counting every gate and junction on it, sits at least five times above the crossover of its mode, and the lags together leave at least 45 deg at every corner. The loop as built crosses at 5.4 to 11.3 MHz in BRST at 500 uA and 2.1 to 4.6 MHz at 50 uA (``stability``, sign-off run of 2026-12-21), below the plan's 30 MHz, because a larger linear BRST transconductance cost margin at ff_hot, and the acquisition comes from the dead-zone currents.
      - ``stability`` bench in BRST at 50 and 500 uA, every corner (row ``stability``), which also prints each loop's crossover, met in the sign-off run of 2026-12-21

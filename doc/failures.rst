@@ -149,6 +149,14 @@ Block stand-ins keyed on the supply
    Their figures at the crossings therefore did not show those corners.
    The stand-in level of ``la_ac``, ``la_tran`` and ``pk_tran`` now comes from a dark TIA core with its bias at the same corner (``benches/blocks/tia_level.inc``).
 
+Held-gate worst kept by sign
+   ``az_hold`` compared each reading's magnitude with the signed value kept so far, so a later small positive reading could replace an earlier larger negative one and the printed worst could read low.
+   It now compares magnitudes on both sides. A rerun at all four corners after the change gave the same figures, 2.4 to 3.9 mV (2026-12-21, schematic).
+
+Plot script on the removed import
+   ``doc/plots.py`` still took the wake release time from the stimulus generator through ``measure.bench``, which no longer imports it, so the wake plot failed.
+   It now reads the release time with ``measure.bench.wake_releases``, the same reader as the wake post script.
+
 Auto-zero loop, rebuilt
 -----------------------
 
