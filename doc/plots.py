@@ -17,12 +17,24 @@ from measure import bench, raw, signal  # noqa: E402
 BIT_S = bench.BIT_S
 
 
+def finish(figure, axis, path, labels, note=""):
+    """Label, lay out and save one figure."""
+    xlabel, ylabel, title = labels
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    print(f"plots: wrote {path}{note}")
+
+
 def transimpedance(runs, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in ("tt", "ss_hot", "ss_cold", "ff_hot"):
         path = runs / "ac" / corner / "ac.raw"
         if not path.is_file():
-            continue
+            sys.exit(f"plots: {path} is missing")
         plot = raw.read(path, "ac")
         frequency = plot["frequency"].real
         zt = 20 * np.log10(np.abs(plot["v(xdut.top)"] - plot["v(xdut.ton)"]))
@@ -31,14 +43,8 @@ def transimpedance(runs, out):
     axis.axhline(68, color="grey", linestyle=":", label="68 dBohm")
     axis.set_xlim(1e6, 1e10)
     axis.set_ylim(40, 80)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("Zt (dBohm)")
-    axis.set_title("Differential transimpedance with the photodiode model")
-    axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "transimpedance.png", dpi=100)
-    print(f"plots: wrote {out / 'transimpedance.png'}")
+    finish(figure, axis, out / "transimpedance.png", ("frequency (Hz)", "Zt (dBohm)", "Differential transimpedance with the photodiode model"))
 
 
 def eye(runs, out, iavg):
@@ -53,14 +59,8 @@ def eye(runs, out, iavg):
         left = start + index * BIT_S - BIT_S
         window = (time >= left) & (time <= left + 2 * BIT_S)
         axis.plot((time[window] - left) * 1e12, volts[window] * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
-    axis.set_xlabel("time (ps)")
-    axis.set_ylabel("OUTP - OUTN (mV)")
-    axis.set_title(f"Eye at tt, {float(iavg) * 1e6:.0f} uA average")
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    name = f"eye_{float(iavg) * 1e6:.0f}ua.png"
-    figure.savefig(out / name, dpi=100)
-    print(f"plots: wrote {out / name} (eye {height * 1e3:.0f} mV)")
+    title = f"Eye at tt, {float(iavg) * 1e6:.0f} uA average"
+    finish(figure, axis, out / f"eye_{float(iavg) * 1e6:.0f}ua.png", ("time (ps)", "OUTP - OUTN (mV)", title), f" (eye {height * 1e3:.0f} mV)")
 
 
 def wake(runs, out, iavg):
@@ -69,14 +69,8 @@ def wake(runs, out, iavg):
     time, volts = plot["time"], plot["v(xdut.lon)"] - plot["v(xdut.lop)"]
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(time * 1e9, volts * 1e3, linewidth=0.4)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("LON - LOP (mV)")
-    axis.set_title(f"Wake into {float(iavg) * 1e6:.0f} uA at tt, PD released at {bench.wake_releases()['ones'] * 1e9:.1f} ns")
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    name = f"wake_{float(iavg) * 1e6:.0f}ua.png"
-    figure.savefig(out / name, dpi=100)
-    print(f"plots: wrote {out / name}")
+    title = f"Wake into {float(iavg) * 1e6:.0f} uA at tt, PD released at {bench.wake_releases()['ones'] * 1e9:.1f} ns"
+    finish(figure, axis, out / f"wake_{float(iavg) * 1e6:.0f}ua.png", ("time (ns)", "LON - LOP (mV)", title))
 
 
 def main():
