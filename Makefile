@@ -7,11 +7,11 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 BENCHES := ac noise offset stability burst wake testmode powerdown
 CORNER ?= tt
 
-.PHONY: all build stimuli ctrl model test signoff check pending logic flow crossings $(BENCHES)
+.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings $(BENCHES)
 
 all: build
 
-build: stimuli ctrl model
+build: stimuli ctrl model layout
 
 stimuli:
 	$(PYTHON) benches/stimuli.py build/stimuli
@@ -20,6 +20,12 @@ stimuli:
 model:
 	mkdir -p build/model
 	openvaf model/bourx_rx.va -o build/model/bourx_rx.osdi
+
+# draw the TIA core with KLayout's Python module
+layout:
+	@[ -n "$(PYTHON_EXE)" ] || { echo "layout: PYTHON_EXE names no Python with the klayout module"; exit 1; }
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/tia_core.py build/gds/tia_core.gds
 
 # map the control logic to kit cells and write its transistor netlist
 ctrl:

@@ -37,15 +37,12 @@ XM5P TOP PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * Half P: follower and feedback
 * Place the follower in its own p-well over deep n-well with the body tied to the source.
 * Without body effect TOP sits about 0.1 V lower, which the load needs at ss_cold.
-* The well's junction to deep n-well (about 150 fF) is an estimated capacitor here, because
-* the kit's pw2dn diode stalls ngspice's transient at this area.
+* The well's junction to deep n-well is left to the extraction, which carries it as the
+* p-well's overlap capacitance; the kit's pw2dn diode stalls ngspice's transient at this area.
 XM6P VDD TOP FP FP sky130_fd_pr__nfet_01v8_lvt W=192 L=0.15 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 $ 0.65 mA at 3.4 uA/um; the low density keeps TOP under 1.45 V at ss_cold
 XM7P FP IB VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=0.25 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ 0.64 to 0.70 mA, above the 550 uA overload current
-XRFP FP INP VSS sky130_fd_pr__res_high_po w=1.41 l=14.75 $ 3.6 kOhm
-CW1P INP VSS 6f $ wire estimate, Rf end to gate, sink and clamp
-CW2P TOP VSS 5f $ wire estimate, cascode to load and follower
-CW3P FP VSS 4f $ wire estimate, follower to Rf and sink
-CJP FP VDD 150f $ p-well to deep n-well junction estimate, scaled with the follower
+XRFP1 FP RMP VSS sky130_fd_pr__res_high_po w=1.41 l=6.76 $ half of Rf; two heads each, so 6.76 um gives 1.8 kOhm
+XRFP2 RMP INP VSS sky130_fd_pr__res_high_po w=1.41 l=6.76 $ second half, drawn across the other side's halves
 XM8P INP INP FP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off within 0.2 V, holds INP under 1.35 V at 550 uA; small, as its gate is on the input
 
 * Half P: power-down clamp
@@ -69,11 +66,8 @@ XM5N TON PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * Half N: follower and feedback
 XM6N VDD TON FN FN sky130_fd_pr__nfet_01v8_lvt W=192 L=0.15 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 $ 0.65 mA at 3.4 uA/um; the low density keeps TOP under 1.45 V at ss_cold
 XM7N FN IB VSS VSS sky130_fd_pr__nfet_01v8 W=44 L=0.25 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ 0.64 to 0.70 mA, above the 550 uA overload current
-XRFN FN INN VSS sky130_fd_pr__res_high_po w=1.41 l=14.75 $ 3.6 kOhm
-CW1N INN VSS 6f $ wire estimate, Rf end to gate, sink and clamp
-CW2N TON VSS 5f $ wire estimate, cascode to load and follower
-CW3N FN VSS 4f $ wire estimate, follower to Rf and sink
-CJN FN VDD 150f $ p-well to deep n-well junction estimate, scaled with the follower
+XRFN1 FN RMN VSS sky130_fd_pr__res_high_po w=1.41 l=6.76 $ half of Rf; two heads each, so 6.76 um gives 1.8 kOhm
+XRFN2 RMN INN VSS sky130_fd_pr__res_high_po w=1.41 l=6.76 $ second half, drawn across the other side's halves
 XM8N INN INN FN VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off within 0.2 V, holds INP under 1.35 V at 550 uA; small, as its gate is on the input
 
 * Half N: power-down clamp
