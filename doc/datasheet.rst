@@ -1,83 +1,203 @@
-BOURX datasheet
-===============
+BOURX 1.25 Gb/s burst-mode optical receiver front end
+=====================================================
 
-BOURX is a 1.25 Gb/s burst-mode optical receiver front end for SKY130, built from 1.8 V devices on a 1.71 to 1.89 V supply over -40 to 85 C.
+BOURX is the analog front end of a passive-optical-network unit's receiver, built in SKY130 from the kit's 1.8 V devices.
 Photocurrent from a reverse-biased photodiode enters INP, and limited CML data leaves on OUTP and OUTN into 100 ohm differential.
-An auto-zero loop removes up to 500 uA of average photocurrent at the TIA inputs, so the receiver takes bursts whose average level changes by a factor of ten from one burst to the next.
+An auto-zero loop removes the burst's average photocurrent at the TIA inputs, so the receiver takes bursts whose average level changes by a factor of ten from one burst to the next.
+The receiver powers down between bursts, wakes into a burst that is already present, and has a production test mode that injects a known current and reads it back on a signal-level monitor.
 
-Operation
----------
+Features
+--------
 
-The photocurrent enters a pseudo-differential shunt-feedback TIA.
-Each half is a cascoded low-Vt common-source stage whose load is a 0.88 kohm poly resistor in parallel with a small PMOS current source, a wide low-Vt source follower in its own p-well, and a 3.6 kohm ``res_high_po`` feedback resistor.
-The follower runs at a low current density and the resistor carries most of the input stage's current, so TOP stays at or below 1.45 V at zero light at the slow, cold corner and the load keeps its headroom.
-The second half's input INN carries a 250 fF MIM replica of the photodiode, so both halves see the same input pole.
-The differential TIA output TOP - TON falls as light rises.
+The figures below are the specification's limits.
+The values measured against them, with their corners and the run that made them, are in `Electrical characteristics`_.
 
-Three resistively loaded NMOS pairs at 1.5, 2 and 2.5 mA limit the signal, and a CML buffer with 50 ohm back-termination and a 9 mA tail drives the output.
-A one (light) drives OUTP above OUTN.
+* 1.25 Gb/s NRZ burst reception, tested with 2^7-1 PRBS bursts of 100 uApp
+* Differential transimpedance of at least 68 dBohm (2.5 kohm) at 100 MHz
+* A -3 dB bandwidth of at least 650 MHz with a 250 fF photodiode
+* Average photocurrent from 0 to 500 uA, removed by auto-zero DC feedback at the TIA inputs
+* Offset at the limiting-amplifier output of at most 40 mV after auto-zero, with no trim
+* Input-referred noise of at most 350 nA rms, integrated to 1 GHz
+* Wake from power-down into a burst, with offset and amplitude settled 150 ns after release
+* Supply power of at most 65 mW at 1.8 V and 27 C, and a power-down mode
+* Supply of 1.71 to 1.89 V over -40 to 85 C
+* Production test mode with a 3-bit injector of 10 uA a step, read on MON and REFMON
 
-The auto-zero loop senses LOP - LON at the last limiter stage and drives the gates VGP and VGN of two degenerated injection sinks at INP and INN, each held on a 10 pF MIM integrator.
-When LOP - LON is negative on average, VGP rises and the INP sink removes more current.
-A replica sink at a sixth of the injection sink's size, fed about 1.2 uA from VDD through a poly resistor, sets the level ``vref`` of the idle gate, so the idle sink keeps a standing current of about 7 to 10 uA by design.
-A hold stage compares each gate with ``vref`` through common-source copies of the replica and pushes both integrators by what the lower gate lacks, so only the loaded gate moves away from the replica level.
+Block diagram
+-------------
 
-In track mode a small pair on the limiter outputs pulls the integrators through mirrors that divide its current by fourteen, which sets the track crossover between 75 and 274 kHz over the corners at 50 and 500 uA (``stability``, sign-off run of 2026-12-21, schematic). In BRST the loop crosses at 2.1 to 11.3 MHz in the same run.
-While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
-They add nothing near balance and, by design, up to about 150 uA (ss_cold) to 220 uA (tt) once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
-After BRST falls the geared currents decay with a time constant of about 60 ns, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
-TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
-In power-down two long switches park both integrators on ``vref``, which needs no IBIAS, so on release only the loaded gate has to rise.
-The switches are small to keep their leakage low, so 340 ns of power-down after a burst at 500 uA leaves VGP 126 to 240 mV above ``vref`` (sign-off run of 2026-12-21), and a longer power-down parks it further.
+::
 
-In test mode the injector steers 10, 20 and 40 uA NMOS cells into a cascoded PMOS mirror, whose output enters INP like photocurrent and moves TOP down.
-Outside test mode the mirror's gate is held at VDD, and no current reaches INP.
+    VPD ─[Iph ∥ 250 fF]─15 Ω─ INP ──┐  tia_core             TOP/TON   la_stage ×3   LOP/LON   cml_buffer
+                                    ├─ 2 halves, Rf, sinks ──────┬──► ─►─►─► ──────┬──────► ───────────► OUTP/OUTN
+           replica 250 fF MIM ─ INN ┘        ▲ VGP/VGN           │                 │
+    test_dac ─► INP                          └──── az_loop ◄─────┼─────────────────┘
+    (code × 10 µA at TEST_CLK)                                   └──► peak_detector ──► MON, REFMON
+    bias ◄─ IBIAS (bench)        ctrl ◄─ PD, BRST, TEST_EN, TEST_CLK, TEST_CODE[2:0]
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - ``tia_core``
+     - Pseudo-differential shunt-feedback TIA. The INP half takes the photocurrent, and the INN half carries a 250 fF MIM replica of the photodiode so that both halves see the same input pole. The core also holds the two injection sinks of the auto-zero loop and the power-down input clamps.
+   * - ``la_stage``
+     - Limiting amplifier of three resistively loaded NMOS differential pairs.
+   * - ``cml_buffer``
+     - CML output buffer with 50 ohm back-termination, driving 100 ohm differential.
+   * - ``az_loop``
+     - Auto-zero loop. It senses the limiter output, integrates on MIM capacitors and drives the sink gates VGP and VGN. BRST selects its fast mode for burst acquisition.
+   * - ``peak_detector``
+     - Signal-level monitor. A source-coupled peak detector on the TIA outputs, read as MON against REFMON.
+   * - ``test_dac``
+     - Test injector. A 3-bit binary-weighted current DAC of 10, 20 and 40 uA, switched by TEST_CLK, whose current enters INP like photocurrent.
+   * - ``bias``
+     - Mirrors IBIAS to every block, and turns every mirror off in power-down.
+   * - ``ctrl``
+     - Control logic on sky130_fd_sc_hd cells. It decodes PD, BRST and TEST_EN into the blocks' modes and registers the injector code.
 
 Ports
 -----
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 10 46 26
 
-   * - Port
+   * - Name
      - Direction
      - Description
+     - Level
    * - INP
      - input
-     - Photodiode anode. Photocurrent flows into the pin. DC level 0.5 to 0.8 V
+     - Photodiode anode. Photocurrent flows into the pin.
+     - 0.5 to 0.8 V DC, 0 to 500 uA average
    * - OUTP, OUTN
      - output
-     - CML data into 100 ohm differential
+     - Limited data. A one (light) drives OUTP above OUTN.
+     - CML, 50 ohm to VDD on chip, into 100 ohm differential
    * - MON, REFMON
      - output
-     - Signal-level monitor, read as MON - REFMON
+     - Signal-level monitor, read as MON - REFMON. The difference grows with the signal at the TIA output.
+     - Analog DC, into a high-impedance tester input
    * - PD
      - input
-     - Power-down, high is off
+     - Power-down, high is off.
+     - CMOS, 0 and VDD
    * - BRST
      - input
-     - Burst reset, high selects the fast loop
+     - Burst reset, high selects the fast loop.
+     - CMOS, 0 and VDD
    * - TEST_EN
      - input
-     - Test mode. High freezes the loop and enables the injector
+     - Test mode. High freezes the loop and enables the injector.
+     - CMOS, 0 and VDD
    * - TEST_CLK
      - input
-     - 10 MHz injector clock
+     - Injector clock, 10 MHz in test.
+     - CMOS, 0 and VDD
    * - TEST_CODE0 to TEST_CODE2
      - input
-     - Injector code, LSB first
+     - Injector code, LSB first, registered on the rising edge of TEST_CLK.
+     - CMOS, 0 and VDD
    * - IBIAS
      - input
-     - 50 uA reference drawn from VDD. It stops while PD is high
+     - Bias reference. The current is drawn from VDD into the pin, and must stop while PD is high.
+     - 50 uA
    * - VDD, VSS
      - supply
+     - Supply and ground.
      - 1.71 to 1.89 V
 
-Modes
------
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Condition
+   * - Supply VDD
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Photodiode
+     - A current source in parallel with 250 fF, with 15 ohm in series to INP. The cathode is held at 3.3 V, so the photodiode stays reverse-biased by 2.5 V or more.
+   * - Average photocurrent
+     - 0 to 500 uA, with 100 uApp of data on top
+   * - IBIAS
+     - 50 uA from VDD, stopped while PD is high
+   * - Output load
+     - 100 ohm differential across OUTP and OUTN, with 200 fF of pad on each
+   * - Monitor load
+     - 2 pF on each of MON and REFMON
+   * - Control inputs
+     - Driven through 50 ohm with edges of about 100 ps
+
+Every figure of the datasheet is signed off at the four corners below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 85 C
+     - high
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.89 V
+     - 85 C
+     - low
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and the design's own rows, each with the run that measured it.
+Typical is the value nearest to the limit at tt, over the row's light levels and samples.
+Worst is the value nearest to the limit over every corner, light level and mismatch sample, with the place where it occurs.
+Basis says what was simulated: the schematic (with junction areas and estimated wire loads), the extracted core in place of its schematic, or the Verilog-A model fitted to block simulations at the same corner.
+Status is the sign-off verdict on the row.
+A stretch row is printed and gates nothing.
+
+.. include:: spec_table.rst
+
+Typical performance curves
+--------------------------
+
+.. include:: curves.rst
+
+Operation
+---------
+
+The photocurrent enters a pseudo-differential shunt-feedback TIA.
+Each half is a cascoded low-Vt common-source stage whose load is a 0.88 kohm poly resistor in parallel with a small PMOS current source, followed by a wide low-Vt source follower in its own p-well and a 3.6 kohm ``res_high_po`` feedback resistor drawn in two halves.
+The follower runs at a low current density and the load resistor carries most of the input stage's current, so the TIA output stays low enough at the slow, cold corner for the load to keep its headroom.
+The differential TIA output TOP - TON falls as light rises.
+
+Three resistively loaded NMOS pairs limit the signal, and the CML buffer drives the output.
+The auto-zero loop nulls the mean of the limiter output by sinking the average photocurrent at INP, so the feedback resistors carry only the data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 10 74
 
    * - PD
      - BRST
@@ -98,25 +218,39 @@ Modes
    * - 0
      - x
      - 1
-     - Test. The loop is frozen and the injector drives code x 10 uA into INP while TEST_CLK is high.
+     - Test. The loop is frozen and the injector drives the code times 10 uA into INP while TEST_CLK is high.
 
-After PD falls, the TIA's input clamps let go only once the TIA's own bias mirror is up.
-You should hold BRST high for 50 ns after the release, which is what the specification's wake row assumes.
+In normal use you raise BRST for the first 50 ns of each burst, as the benches do, and leave the receiver in track mode for the rest of it.
+In the ``stability`` bench of the sign-off run of 2026-12-21 (schematic) the loop crossed over at 75 to 274 kHz in track mode and at 2.1 to 11.3 MHz in burst acquisition, over the corners at 50 and 500 uA.
+
+Power-down and wake
+-------------------
+
+While PD is high every bias mirror is off, and the IBIAS source must stop.
+The TIA loads open, an NMOS clamp holds each TIA input below 0.2 V so that photocurrent cannot lift a node above the supply, and both loop integrators park at the replica sink's level through a path that needs no IBIAS.
+
+To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
+The input clamps let go only once the TIA's own bias is up.
+From 150 ns after the release, the offset and the amplitude are within the specification's wake limits, as the ``wake_offset`` and ``wake_amplitude`` rows show.
+The wake bench releases PD after about 340 ns of power-down that follows a settled burst at the other light level.
+In that bench of the sign-off run of 2026-12-21 (schematic) the park left VGP 77 to 240 mV above the replica level after a burst at 500 uA, because the park switches are small to keep their leakage low.
+A longer power-down parks VGP further, which the wake bench does not cover.
 
 Production test
 ---------------
 
-You run the test with the loop settled at zero input and PD low, with BRST pulsed once.
+Run the test with the loop settled at zero input and PD low, with BRST pulsed once.
 Raise TEST_EN, which freezes the loop, then drive TEST_CLK at 10 MHz and step TEST_CODE through 1 to 7.
 The control logic registers the code on each rising edge of TEST_CLK and clears it while TEST_EN is low.
+Each code step adds 10 uA to the square wave at INP, which enters like photocurrent and moves the TIA output down.
 Read MON - REFMON for each code once it has settled, about 0.8 us after the code changes.
-The steps must be monotonic and at least 3 mV each.
+The readings must rise with the code, by at least 3 mV a step (the ``test_mode`` row).
+Outside test mode the injector's mirror gate is held at VDD, so no current reaches INP.
 
 Control logic
 -------------
 
-The logic in ``rtl/bourx_ctrl.sv`` is mapped by Yosys to sky130_fd_sc_hd cells, and ``circuits/ctrl.spice`` is generated from that mapping by ``make ctrl``.
-The receiver benches simulate those cells' transistors.
+The logic is mapped by Yosys to sky130_fd_sc_hd cells, and the receiver's benches simulate those cells' transistors.
 
 .. list-table::
    :header-rows: 1
@@ -130,131 +264,52 @@ The receiver benches simulate those cells' transistors.
    * - HOLD, HOLDB
      - TEST_EN and not PD
    * - STEER0 to STEER2, STEERB0 to STEERB2
-     - code register bit and TEST_CLK and TEST_EN
+     - Code register bit and TEST_CLK and TEST_EN
 
-Performance
------------
+Layout
+------
 
-Every figure below is from the schematic, in the sign-off run of 2026-12-21 (``bash .ci/run`` on a clean clone, SIGNOFF PASS), at the four corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, -40 C) and ff_hot (1.89 V, 85 C), with 12 fixed-seed mismatch samples a corner on the offset.
-Rows marked "model" are judged on the Verilog-A model, whose parameters come from block simulations at the same corner.
-The specification sets transimpedance and bandwidth on the extracted core, which is not drawn yet.
+The TIA core is drawn: the two input devices with their cascodes, the feedback resistors and the injection sinks, each pair in common-centroid with dummies, the followers in their own p-wells over deep n-well, and the replica capacitor beside them.
+Its C-only extraction takes the schematic's place in the receiver's benches, and the core alone is held to the transimpedance limit in its own configuration (the ``core_transimpedance`` row).
+
+.. figure:: tia_core_layout.png
+   :alt: tia core layout
+
+   The TIA core's layout, rendered by ``layout/tia_core.py --png`` from the same script that draws the core's GDS.
+
+Known limitations
+-----------------
+
+The items below are open in the project's pending list, and no release is cut while one stands.
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 70
 
-   * - Row
-     - Limit
-     - Typical (tt)
-     - Worst (corner)
-     - Status
-   * - transimpedance, dBohm at 100 MHz
-     - ≥ 68
-     - 71.0
-     - 70.3 (ff_hot)
-     - met
-   * - bandwidth, MHz
-     - ≥ 650
-     - 1395
-     - 1030 (ss_hot)
-     - met
-   * - noise, nA rms, 1 MHz to 1 GHz
-     - ≤ 350
-     - 176
-     - 211 (ss_hot)
-     - met
-   * - offset, mV, 0 to 500 uA
-     - ≤ 40
-     - 4.1
-     - 5.2 (ss_hot)
-     - met
-   * - offset_mismatch, mV, 12 samples a corner
-     - ≤ 40
-     - 21.8
-     - 24.8 (ss_hot, sample 9)
-     - met
-   * - wake_offset, mV
-     - ≤ 40
-     - 13.5 (500 uA)
-     - 28.0 (ff_hot, 50 uA)
-     - met
-   * - wake_amplitude, %
-     - ≤ 10
-     - 0.08 (500 uA)
-     - 0.86 (ss_cold, 500 uA)
-     - met
-   * - test_mode, smallest step, mV
-     - ≥ 3
-     - 12.3
-     - 8.7 (ff_hot)
-     - met
-   * - receiver_typical, bit errors at tt
-     - 0
-     - 0 at 50 and 500 uA
-     - —
-     - met
-   * - receiver, eye at the CML output, mV
-     - ≥ 200
-     - 446 (both levels)
-     - 434 (ff_hot, 500 uA)
-     - met
-   * - power, mW at tt
-     - ≤ 65
-     - 32.3
-     - —
-     - met
-   * - stability, smallest phase margin, deg
-     - ≥ 45
-     - 61.7
-     - 61.7 (tt)
-     - met
-   * - model_agreement, dB, model against transistors
-     - ≤ 1
-     - 0.28
-     - 0.30 (ss_hot)
-     - met (model)
-   * - model_transimpedance, dBohm
-     - ≥ 68
-     - 70.7
-     - 70.0 (ff_hot)
-     - met (model)
-   * - lf_cutoff, kHz (stretch)
-     - ≤ 500
-     - 316
-     - 398 (ss_cold)
-     - met (model)
-   * - powerdown_current, uA at ff_hot (stretch)
-     - ≤ 20
-     - —
-     - 6.5 (ff_hot)
-     - met
-   * - logic_bench, failures
-     - 0
-     - 0
-     - —
-     - met
-   * - logic_reset, unknown outputs
-     - 0
-     - 0
-     - —
-     - met
-   * - flow_setup, ns, slow and fast with 5% derate
-     - ≥ 0
-     - 27.8
-     - —
-     - met
-   * - flow_hold, ns
-     - ≥ 0
-     - 18.8
-     - —
-     - met
-   * - flow_violations
-     - 0
-     - 0
-     - —
-     - met
+   * - Item
+     - Effect
+   * - Drawn core
+     - The specification sets the transimpedance and bandwidth rows on the extracted core. Until the core's DRC, LVS and extraction pass in a sign-off run, those rows are judged on the schematic, as the Basis column shows.
+   * - Planted layout fault
+     - The crossed sink gates in the core's wiring, which the layout check must catch, wait for the drawn core.
+   * - Long power-down
+     - A power-down of milliseconds is not simulated. The wake bench parks the integrators for about 340 ns only.
 
-In the same run the TIA output at zero light stayed at or below 1.42 V (ss_cold), and the power-down current was 1.3 uA at tt and 6.5 uA at ff_hot.
+Noise is taken from ``.noise`` on the schematic, because ngspice's devices are silent in transient.
+The mismatch figure is the worst of 12 fixed-seed samples at each corner, not a yield.
+The 2.5 Gb/s range is not part of this release.
 
-.. image:: transimpedance.png
-.. image:: eye_500ua.png
-.. image:: wake_500ua.png
+Auto-zero loop
+--------------
+
+The loop senses LOP - LON at the last limiter stage and drives the gates VGP and VGN of two degenerated injection sinks at INP and INN, each held on a 10 pF MIM integrator.
+When LOP - LON is negative on average, VGP rises and the INP sink removes more current.
+A replica sink at a sixth of the injection sink's size, fed about 1.2 uA from VDD through a poly resistor, sets the level ``vref`` of the idle gate, so the idle sink keeps a standing current of about 7 to 10 uA by design.
+A hold stage compares each gate with ``vref`` through common-source copies of the replica and pushes both integrators by what the lower gate lacks, so only the loaded gate moves away from the replica level.
+
+In track mode a small pair on the limiter outputs pulls the integrators through mirrors that divide its current by fourteen.
+While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
+They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
+After BRST falls the geared currents decay with a time constant of about 60 ns, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
+TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
+In power-down two long switches park both integrators on ``vref``, so on release only the loaded gate has to rise.
