@@ -18,42 +18,17 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), in the sign-off run of 2026-12-21: `bash .ci/run` on a clean clone with an empty HOME, which ran `make check` and ended in SIGNOFF PASS for both configurations. The worst corner is the one nearest to failing. Rows marked "model" are judged on the Verilog-A model, whose parameters come from block simulations at the same corner.
+The results of the latest sign-off run are in [doc/spec_table.md](doc/spec_table.md), whose caption names the run.
+It is the same table as the datasheet's electrical characteristics: every row of the specification and the design's own rows, each with its limit, its value at tt, its worst corner, what was simulated (schematic, extracted core or model) and the verdict.
+The datasheet also has the typical curves of that run, and its known limitations follow the open items in `signoff/pending`.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| transimpedance, dBohm at 100 MHz | ≥ 68 | 71.0 | 70.3 (ff_hot) | met |
-| bandwidth, MHz | ≥ 650 | 1395 | 1030 (ss_hot) | met |
-| noise, nA rms, 1 MHz to 1 GHz | ≤ 350 | 176 | 211 (ss_hot) | met |
-| offset, mV, 0 to 500 uA | ≤ 40 | 4.1 | 5.2 (ss_hot) | met |
-| offset_mismatch, mV, 12 samples a corner | ≤ 40 | 21.8 | 24.8 (ss_hot, sample 9) | met |
-| wake_offset, mV | ≤ 40 | 13.5 (500 uA) | 28.0 (ff_hot, 50 uA) | met |
-| wake_amplitude, % | ≤ 10 | 0.08 (500 uA) | 0.86 (ss_cold, 500 uA) | met |
-| test_mode, smallest step, mV | ≥ 3 | 12.3 | 8.7 (ff_hot) | met |
-| receiver_typical, bit errors at tt | 0 | 0 at 50 and 500 uA | — | met |
-| receiver, eye at the CML output, mV | ≥ 200 | 446 (both levels) | 434 (ff_hot, 500 uA) | met |
-| power, mW at tt | ≤ 65 | 32.3 | — | met |
-| stability, smallest phase margin, deg | ≥ 45 | 61.7 | 61.7 (tt) | met |
-| model_agreement, dB, model against transistors | ≤ 1 | 0.28 | 0.30 (ss_hot) | met (model) |
-| model_transimpedance, dBohm | ≥ 68 | 70.7 | 70.0 (ff_hot) | met (model) |
-| lf_cutoff, kHz (stretch) | ≤ 500 | 316 | 398 (ss_cold) | met (model) |
-| powerdown_current, uA at ff_hot (stretch) | ≤ 20 | — | 6.5 (ff_hot) | met |
-| logic_bench, failures | 0 | 0 | — | met |
-| logic_reset, unknown outputs | 0 | 0 | — | met |
-| flow_setup, ns, slow and fast with 5% derate | ≥ 0 | 27.8 | — | met |
-| flow_hold, ns | ≥ 0 | 18.8 | — | met |
-| flow_violations | 0 | 0 | — | met |
+The table, its reStructuredText copy and the plots are all written by one script from the run's folders:
 
-The project's own rows in `signoff/bourx.toml` were met in the same run: TIA output level at zero light at most 1.45 V (1.29 V at tt, 1.42 V at ss_cold), power-down current at tt at most 20 uA (1.3 uA), and the model's transimpedance above. All four planted faults were caught. The block configuration `signoff/blocks.toml` met every design row at every corner in the same run.
+    python3 doc/plots.py build/signoff/bourx/spec build/signoff/tia_core/spec --run 'sign-off run of YYYY-MM-DD, `bash .ci/run` on a clean clone'
 
-The specification sets transimpedance and bandwidth on the extracted core, which is not drawn yet, so those two rows are met only on the schematic, and `signoff/pending` lists the drawn core, its layout fault and a power-down of milliseconds as open.
-
-![Transimpedance at the four corners](doc/transimpedance.png)
-![Eye at tt, 500 uA](doc/eye_500ua.png)
-![Wake into 500 uA at tt](doc/wake_500ua.png)
-
-The plots come from the same run, drawn by `python3 doc/plots.py build/signoff/bourx/spec`.
-
+The `--run` text goes into every caption.
+Without the second folder the core's row is printed as not in this run.
+A missing file, corner or row stops the script with its path before it writes anything, and so does a raw file that can't be read.
 
 ## Set-up
 
@@ -91,7 +66,7 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 | `rtl/`, `tb/`, `flow/` | The control logic, its testbench and reset test, and its stock OpenROAD flow on sky130hd |
 | `signoff/` | The locked limits and corners, the configurations `bourx.toml` and `blocks.toml`, and `pending` |
 | `tests/` | pytest for `measure/`, inputs in `cases/`, planted faults in `faults/` |
-| `doc/` | Datasheet, review table, failure log and plots |
+| `doc/` | Datasheet, review table, failure log, and the results table and plots that `doc/plots.py` writes |
 
 ## Benches
 
