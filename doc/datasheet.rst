@@ -136,7 +136,8 @@ Operating conditions
    * - Control inputs
      - Driven through 50 ohm with edges of about 100 ps
 
-Every figure of the datasheet is signed off at the four corners below.
+The receiver is signed off at the four corners below.
+A row of the electrical characteristics that names fewer corners is judged at those only.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +182,8 @@ A stretch row is printed and gates nothing.
 
 Typical performance curves
 --------------------------
+
+The curves come from the same run as the table, and each caption names the run, the bench and what was simulated.
 
 .. include:: curves.rst
 
@@ -269,8 +272,9 @@ The logic is mapped by Yosys to sky130_fd_sc_hd cells, and the receiver's benche
 Layout
 ------
 
-The TIA core is drawn: the two input devices with their cascodes, the feedback resistors and the injection sinks, each pair in common-centroid with dummies, the followers in their own p-wells over deep n-well, and the replica capacitor beside them.
-Its C-only extraction takes the schematic's place in the receiver's benches, and the core alone is held to the transimpedance limit in its own configuration (the ``core_transimpedance`` row).
+The TIA core is the drawn block of the receiver. It holds the input pair with its cascodes, the feedback resistors and the injection sinks in common-centroid, with the followers, loads, clamps and the replica capacitor beside them.
+Its C-only extraction takes the schematic's place in the receiver's benches, and the core alone is held to the transimpedance limit with the photodiode model (the ``core_transimpedance`` row).
+The rest of the receiver is simulated as schematics with estimated wire loads.
 
 .. figure:: tia_core_layout.png
    :alt: tia core layout
