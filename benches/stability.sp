@@ -50,9 +50,13 @@ cpad_n outn 0 200f
 cmon mon 0 2p
 crefmon refmon 0 2p
 
-* TIA loop probes, silent until a run sets them
-itia_p xtia.fp xtia.xrfp.rb dc 0 ac 0
-itia_n xtia.fn xtia.xrfn.rb dc 0 ac 0
+* TIA loop probes across the first Rf half, silent until a run sets them
+itia_p xtia.fp xtia.rmp dc 0 ac 0
+itia_n xtia.fn xtia.rmn dc 0 ac 0
+
+* Rf half of the same size, whose resistance scales the probes
+* The drawn core's Rf halves are renamed by the extraction, so their resistance is read here.
+xrf_half rf_half_a 0 0 sky130_fd_pr__res_high_po w=1.41 l=6.76
 
 * auto-zero loop break
 lbreak vgp_loop vgp_sink 1e9
@@ -61,12 +65,12 @@ vinject inject 0 dc 0 ac 0
 
 .control
 set num_threads=1
-* TIA half P at 0: a current of 1/Rhead across the head of Rf equals a 1 V series source there
+* TIA half P at 0: a current of 1/R across the first Rf half equals a 1 V series source there
 alterparam fast = 0
 alterparam iavg = 0
 reset
 op
-let inject = 1 / @r.xtia.xrfp.rhead[resistance]
+let inject = 1 / (@r.xrf_half.rhead[resistance] + @r.xrf_half.rbody[resistance])
 alter vinject ac = 0
 alter itia_p ac = $&inject
 save v(xtia.fp)
@@ -76,12 +80,12 @@ let injected = v(xtia.fp) + 1
 write stability_tia_p_0.raw returned injected
 alter itia_p ac = 0
 
-* TIA half N at 0: a current of 1/Rhead across the head of Rf equals a 1 V series source there
+* TIA half N at 0: a current of 1/R across the first Rf half equals a 1 V series source there
 alterparam fast = 0
 alterparam iavg = 0
 reset
 op
-let inject = 1 / @r.xtia.xrfn.rhead[resistance]
+let inject = 1 / (@r.xrf_half.rhead[resistance] + @r.xrf_half.rbody[resistance])
 alter vinject ac = 0
 alter itia_n ac = $&inject
 save v(xtia.fn)
@@ -91,12 +95,12 @@ let injected = v(xtia.fn) + 1
 write stability_tia_n_0.raw returned injected
 alter itia_n ac = 0
 
-* TIA half P at 500u: a current of 1/Rhead across the head of Rf equals a 1 V series source there
+* TIA half P at 500u: a current of 1/R across the first Rf half equals a 1 V series source there
 alterparam fast = 0
 alterparam iavg = 500u
 reset
 op
-let inject = 1 / @r.xtia.xrfp.rhead[resistance]
+let inject = 1 / (@r.xrf_half.rhead[resistance] + @r.xrf_half.rbody[resistance])
 alter vinject ac = 0
 alter itia_p ac = $&inject
 save v(xtia.fp)
@@ -106,12 +110,12 @@ let injected = v(xtia.fp) + 1
 write stability_tia_p_500u.raw returned injected
 alter itia_p ac = 0
 
-* TIA half N at 500u: a current of 1/Rhead across the head of Rf equals a 1 V series source there
+* TIA half N at 500u: a current of 1/R across the first Rf half equals a 1 V series source there
 alterparam fast = 0
 alterparam iavg = 500u
 reset
 op
-let inject = 1 / @r.xtia.xrfn.rhead[resistance]
+let inject = 1 / (@r.xrf_half.rhead[resistance] + @r.xrf_half.rbody[resistance])
 alter vinject ac = 0
 alter itia_n ac = $&inject
 save v(xtia.fn)

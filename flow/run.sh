@@ -27,5 +27,6 @@ metrics = json.load(open(sys.argv[1]))
 key = "detailedroute__route__drc_errors"
 if key not in metrics:
     sys.exit(f"flow: {sys.argv[1]} has no {key}")
+print(f"flow: violations from the detailed router on sky130hd, {sys.argv[1].split('/')[-1]}")
 print(f"violations = {metrics[key]}")
 PYTHON

@@ -2,6 +2,7 @@ TIA core transimpedance, bandwidth and loop phase margin
 
 .include ../../circuits/bias.spice
 .include ../../circuits/tia_core.spice
+.include tia_estimates.inc
 
 * Supply and bias reference
 VSUP vdd 0 {vdd}
@@ -54,7 +55,7 @@ VCORE vcore 0 {vdd}
 XTIA inp inn top ton vgp vgn ib_tia pdi pdib vcore 0 tia_core
 
 * Loop probe: a current of 1/Rhead across the head of Rf equals a 1 V series source there
-IINJ xtia.fp xtia.xrfp.rb dc 0 ac 0
+IINJ xtia.fp xtia.xrfp1.rb dc 0 ac 0
 
 .control
 set num_threads=1
@@ -67,9 +68,9 @@ let top_dc_v = v(top)
 let load_margin_mv = (@m.xtia.xm3p.msky130_fd_pr__pfet_01v8[vds]-@m.xtia.xm3p.msky130_fd_pr__pfet_01v8[vdsat])*1e3
 let core_ma = -i(vcore)*1e3
 print inp_dc_v top_dc_v load_margin_mv core_ma
-let rbody = @r.xtia.xrfp.rbody[resistance]
+let rbody = @r.xtia.xrfp2.rbody[resistance]
 set rbody = "$&rbody"
-let inj = 1/@r.xtia.xrfp.rhead[resistance]
+let inj = 1/@r.xtia.xrfp1.rhead[resistance]
 set inj = "$&inj"
 
 * Transimpedance of the photodiode input
@@ -85,7 +86,7 @@ let bw_mhz = bw_hz/1e6
 print zt_dbohm peaking_db bw_mhz
 
 * Capacitance of the devices on INP, Miller term included
-let iin = (v(pda)-v(inp))/15 + (v(xtia.xrfp.rb)-v(inp))/$rbody
+let iin = (v(pda)-v(inp))/15 + (v(xtia.xrfp2.rb)-v(inp))/$rbody
 let cin = imag(iin/v(inp))/(2*pi*frequency)
 meas ac cin_f find cin at=100meg
 let cin_ff = cin_f*1e15

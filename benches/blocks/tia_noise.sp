@@ -2,6 +2,7 @@ TIA core input-referred noise
 
 .include ../../circuits/bias.spice
 .include ../../circuits/tia_core.spice
+.include tia_estimates.inc
 
 * Supply and bias reference
 VSUP vdd 0 {vdd}
@@ -61,7 +62,7 @@ let in_rms_na = inoise_total*1e9
 print in_rms_na
 
 * Refer the two Rf bodies to the input, to show that the poly resistors are noisy
-let rf_out = sqrt(onoise_total_r.xtia.xrfp.rbody^2 + onoise_total_r.xtia.xrfn.rbody^2)
+let rf_out = sqrt(onoise_total_r.xtia.xrfp1.rbody^2 + onoise_total_r.xtia.xrfp2.rbody^2 + onoise_total_r.xtia.xrfn1.rbody^2 + onoise_total_r.xtia.xrfn2.rbody^2)
 let rf_noise_na = rf_out/onoise_total*in_rms_na
 print rf_noise_na
 .endc
