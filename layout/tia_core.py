@@ -105,12 +105,18 @@ class Tracks:
         self.reach(net, x2)
 
     def draw(self):
+        placed = {}
         for net, x, y_from in self.terminals:
             y = self.y(net)
             end = y + (0.16 if y > y_from else -0.16)
             box("met1", x - 0.16, y_from, x + 0.16, end)
             wires.append(("met1", net, db.DBox(x - 0.16, min(y_from, end), x + 0.16, max(y_from, end))))
-            via1(x, y)
+
+            # Skip a via whose strip already overlaps a neighbour's, to keep the cut spacing
+            vias = placed.setdefault(y, [])
+            if all(abs(x - other) >= 0.32 for other in vias):
+                via1(x, y)
+                vias.append(x)
         for i, line in enumerate(self.nets):
             y = self.y0 + i * self.step
             segments = []
@@ -127,7 +133,8 @@ class Tracks:
         for kind, x1, x2, y, net in self.taps:
             tap_strip(kind, x1, x2, y)
             for x in column(x1, x2, 0.15, 1.0):
-                via1(x, y)
+                if all(abs(x - other) >= 0.5 for other in placed.get(y, [])):
+                    via1(x, y)
 
 
 wires = []
@@ -144,7 +151,7 @@ def check_wires():
 def tap_strip(kind, x1, x2, y):
     box("tap", x1, y - 0.205, x2, y + 0.205)
     box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    for x in column(x1 + 0.04, x2 - 0.04, 0.17, 0.34):
+    for x in column(x1 + 0.12, x2 - 0.12, 0.17, 0.34):
         square("licon", x, y, 0.17)
     box("li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
     for x in column(x1 + 0.04, x2 - 0.04, 0.17, 0.36):
@@ -228,6 +235,10 @@ def mos_row(y0, flip, kind, islands, sd_tracks, gate_tracks, x0=None):
             box("met1", xc - 0.16, Y(w + BAR + 0.02), xc + 0.16, Y(w + BAR + 0.31))
             gate_tracks.add(gate_nets[i], xc, Y(w + BAR + 0.02))
             i += step
+        # Merge a dummy's strips into one plate, as its long gate leaves slivers between them
+        if island.get("sd_to_gates"):
+            edge = gate_tracks.y(sd_nets[0]) - sign * 0.16
+            box("met1", sd_x[0] - 0.16, Y(w + BAR + 0.02), sd_x[-1] + 0.16, edge)
         x = left + island_width(island) + (gaps[n] if n < len(gaps) else 0)
     for x1, x2, w in lvt_runs:
         box("lvtn", x1 - 0.18, Y(-0.18), x2 + 0.18, Y(w + 0.18))
@@ -569,7 +580,7 @@ def build():
     label("met2", 0.0, s_gate.y("VGN"), "VGN", pin=True)
     label("met3", left["FP"], mid["FP"], "FP")
     label("met3", right["FN"], mid["FN"], "FN")
-    label("met2", -4.0, rf_lo.y("RMP"), "RMP")
+    label("met2", 0.0, rf_lo.y("RMP"), "RMP")
     label("met2", 0.0, rf_lo.y("RMN"), "RMN")
 
     bbox = top.dbbox()
