@@ -487,15 +487,17 @@ def build():
         g, k = ("GP", "KP") if side < 0 else ("GN", "KN")
         rs_tracks[side] = keep(head_track(g, *heads[1]), head_track(k, *heads[0]))
 
+    # Run the input, cascode source and sink source trunks close beside their rows
+    left = {"DP": -rf_width / 2 - 0.7, "INP": -rf_width / 2 - 1.6, "GP": b_left - 0.6, "KP": b_left - 1.5}
+    right = {net.replace("P", "N"): -x for net, x in left.items()}
+
     # Open the trunk channels outside the widest row
     half = max(-s_left, s_right, -b_left + 8.0, -p_left + 4.0) + 1.5
-    left = {}
-    right = {}
-    for n, net in enumerate(["INP", "DP", "GP", "KP", "VCAS", "VBP", "PDI", "TOP", "FP", "IB", "VSS", "VDD"]):
+    for n, net in enumerate(["VCAS", "VBP", "PDI", "TOP", "FP", "IB", "VSS", "VDD"]):
         left[net] = -half - n * TRUNK
-    for n, net in enumerate(["INN", "DN", "GN", "KN", "CLAMP", "PDIB", "XCAS", "TON", "FN", "IB", "VSS", "VDD"]):
+    for n, net in enumerate(["CLAMP", "PDIB", "XCAS", "TON", "FN", "IB", "VSS", "VDD"]):
         right[net] = half + n * TRUNK
-    channel = half + 12 * TRUNK
+    channel = half + 8 * TRUNK
 
     # Put each follower in its own tub, with its current source below
     print("tia_core: followers in deep n-well")
