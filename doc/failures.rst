@@ -285,3 +285,29 @@ Power-down current
    ``powerdown`` read 666 uA at ff_hot, dark and lit alike, against the 20 uA stretch row.
    Six park switches in the second loop pulled diode-connected gates toward VDD against their own diodes, and its pull supply switch stayed on because HOLDB is high in power-down.
    The third loop parks both integrators on the replica level through two long switches and fights no diode. It draws 5.7 uA at ff_hot (``powerdown``, 2026-12-21, schematic).
+
+Drawn TIA core
+--------------
+
+The core is drawn by ``layout/tia_core.py`` and checked with ``signoff run signoff/tia_core.toml --only drawn``. These failures were met on 2026-12-21 while the script was written.
+
+Cascode sources shorted to TOP
+   The first extraction merged DP into TOP, and netgen reported DP and DN unmatched with two extra source/drain terminals on TOP.
+   The follower's gate track and the input row's DP track lay 0.1 um apart and overlapped in the trunk channel, because each set of tracks was checked only against itself.
+   The script now checks every wire against every other net's wires before it writes the GDS, and the trunks of the nets that enter from the tubs sit outside those that only the centre rows use.
+
+Replica capacitor top plate open
+   LVS found INN without the capacitor's top plate.
+   The via3 array over the capacitor was placed with the x positions on both axes, so the cuts landed far from the plate. The array now takes its rows from the plate's own y range.
+
+Metal slivers between dummy strips
+   Magic and KLayout reported met1.2 between a sink dummy's source, drain and gate strips, 0.11 um apart beside the L = 0.5 um gate.
+   The strips of a dummy all carry VSS and run to the same track, so they are now covered by one met1 plate from the gate contact to the track.
+
+Vias closer than their spacing
+   KLayout reported via.2 and via.1a_b where a tap's own vias and the terminal vias on the same track overlapped, and where three dummy strips ended 0.255 um apart.
+   A via is now skipped where a strip of the same net already has one within 0.32 um, since those strips overlap on met1, and a tap's vias keep 0.5 um from every terminal via.
+
+Tap contacts at the strip ends
+   li.5 failed at the ends of the tap strips, where the centred contact row left less than 0.08 um of li beyond the last contact.
+   The tap contacts now start 0.12 um inside the tap.
