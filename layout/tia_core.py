@@ -28,6 +28,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("tia_core")
 index = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+wires = []
 
 
 def box(layer, x1, y1, x2, y2):
@@ -88,9 +89,6 @@ class Tracks:
                 return self.y0 + i * self.step
         raise KeyError(net)
 
-    def has(self, net):
-        return any(net in line for line in self.nets)
-
     def reach(self, net, x):
         self.spans.setdefault(net, []).append(x)
 
@@ -105,6 +103,7 @@ class Tracks:
         self.reach(net, x2)
 
     def draw(self):
+        # Run each terminal's strip to its track
         placed = {}
         for net, x, y_from in self.terminals:
             y = self.y(net)
@@ -117,6 +116,8 @@ class Tracks:
             if all(abs(x - other) >= 0.32 for other in vias):
                 via1(x, y)
                 vias.append(x)
+
+        # Draw each net's segment, from its first to its last reach
         for i, line in enumerate(self.nets):
             y = self.y0 + i * self.step
             segments = []
@@ -130,14 +131,13 @@ class Tracks:
             for x1, x2, net in segments:
                 box("met2", x1, y - 0.2, x2, y + 0.2)
                 wires.append(("met2", net, db.DBox(x1, y - 0.2, x2, y + 0.2)))
+
+        # Contact the tap under the outermost track
         for kind, x1, x2, y, net in self.taps:
             tap_strip(kind, x1, x2, y)
             for x in column(x1, x2, 0.15, 1.0):
                 if all(abs(x - other) >= 0.5 for other in placed.get(y, [])):
                     via1(x, y)
-
-
-wires = []
 
 
 def check_wires():
@@ -213,7 +213,7 @@ def mos_row(y0, flip, kind, islands, sd_tracks, gate_tracks, x0=None):
             box("met1", xc - 0.16, Y(far), xc + 0.16, Y(near))
             tracks.add(net, xc, Y(far))
 
-        # Gate fingers, paired under one bar where two neighbours share a net
+        # Draw the gates, joining two neighbours of one net under one bar
         gate_x = [left + SD + i * (SD + l) for i in range(len(gate_nets))]
         for gx in gate_x:
             box("poly", gx, Y(-0.13), gx + l, Y(w + BAR))
@@ -235,6 +235,7 @@ def mos_row(y0, flip, kind, islands, sd_tracks, gate_tracks, x0=None):
             box("met1", xc - 0.16, Y(w + BAR + 0.02), xc + 0.16, Y(w + BAR + 0.31))
             gate_tracks.add(gate_nets[i], xc, Y(w + BAR + 0.02))
             i += step
+
         # Merge a dummy's strips into one plate, as its long gate leaves slivers between them
         if island.get("sd_to_gates"):
             edge = gate_tracks.y(sd_nets[0]) - sign * 0.16
@@ -298,13 +299,14 @@ def mim(x, y, size):
 def tub(x1, y1, x2, y2):
     """Deep n-well tub around the p-well box; returns the n-tap ring."""
     box("dnwell", x1 - 1.03, y1 - 1.03, x2 + 1.03, y2 + 1.03)
-    o = 1.43
-    box("nwell", x1 - o, y1 - o, x1, y2 + o)
-    box("nwell", x2, y1 - o, x2 + o, y2 + o)
-    box("nwell", x1, y1 - o, x2, y1)
-    box("nwell", x1, y2, x2, y2 + o)
-    ring = (x1 - 0.81, y1 - 0.81, x2 + 0.81, y2 + 0.81)
-    r = ring
+    outer = 1.43
+    box("nwell", x1 - outer, y1 - outer, x1, y2 + outer)
+    box("nwell", x2, y1 - outer, x2 + outer, y2 + outer)
+    box("nwell", x1, y1 - outer, x2, y1)
+    box("nwell", x1, y2, x2, y2 + outer)
+
+    # Contact the n-tap ring all round
+    r = ring = (x1 - 0.81, y1 - 0.81, x2 + 0.81, y2 + 0.81)
     for side in ((r[0], r[1], r[0] + 0.41, r[3]), (r[2] - 0.41, r[1], r[2], r[3]),
                  (r[0], r[1], r[2], r[1] + 0.41), (r[0], r[3] - 0.41, r[2], r[3])):
         box("tap", *side)
@@ -568,6 +570,7 @@ def build():
     mid["VDD"] = trunk("VDD", left["VDD"], p_gate, p_sd, fp_sd)
     trunk("VDD", right["VDD"], p_gate, p_sd, fn_sd)
 
+    # Draw every track and check the wires against each other
     for tracks in all_tracks:
         tracks.draw()
     check_wires()
