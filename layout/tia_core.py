@@ -361,6 +361,9 @@ def head_track(net, x, y):
     return tracks
 
 
+# Rf half length, as in the schematic
+RF_HALF_LENGTH = 6.76
+
 # Sink gates: VGP drives the P sink's fingers and VGN the N sink's fingers
 SINK_P_GATE = "VGP"
 SINK_N_GATE = "VGN"
@@ -429,7 +432,7 @@ def build():
     # Lay out Rf as dummy, P1, N1, N2, P2, dummy
     print("tia_core: feedback resistors")
     rf_top = i_gate.y("VSS") - 3.3
-    rf_length = 6.76 + 2 * HEAD
+    rf_length = RF_HALF_LENGTH + 2 * HEAD
     rf_bottom = rf_top - rf_length
     names = [("VSS", "VSS"), ("FP", "RMP"), ("FN", "RMN"), ("INN", "RMN"), ("INP", "RMP"), ("VSS", "VSS")]
     rf_width = 6 * 1.41 + 5 * 1.0
@@ -437,7 +440,7 @@ def build():
     rf_lo = keep(Tracks(rf_bottom - 0.9, -PITCH, ["RMN", "RMP", "VSS"]))[0]
     for n, (upper, lower) in enumerate(names):
         x = -rf_width / 2 + n * 2.41
-        heads = resistor(x, rf_bottom, 1.41, 6.76)
+        heads = resistor(x, rf_bottom, 1.41, RF_HALF_LENGTH)
         (i_gate if upper == "VSS" else rf_hi).add(upper, heads[1][0], rf_top - 0.03)
         rf_lo.add(lower, heads[0][0], rf_bottom + 0.03)
     resistor_marks(-rf_width / 2, rf_bottom, rf_width / 2, rf_top)
