@@ -210,7 +210,7 @@ def table_rows(folder, config, missing_status=None):
             "limit": limit,
             "typical": typical(found, direction),
             "worst": worst(entry, spec),
-            "basis": basis(spec, found),
+            "basis": basis(spec, found, folder),
             "status": entry["Status"],
         })
     return rows
@@ -251,22 +251,41 @@ def worst(entry, spec):
     return f"{text} ({place})" if place else text
 
 
-def basis(spec, found):
+def core_netlist(folder, bench_name):
+    """Whether a bench's own cells held the TIA core's schematic or its extraction."""
+    cells = sorted(pathlib.Path(folder, bench_name).glob("*/cells.spice"))
+    if not cells:
+        raise PlotError(f"{pathlib.Path(folder, bench_name)} holds no cells.spice")
+    core = re.search(r"(?ims)^\.subckt tia_core\b.*?^\.ends", cells[0].read_text())
+    if core is None:
+        return None
+
+    # the schematic names its input device XM1P, and the extraction renumbers every device
+    return "schematic" if re.search(r"(?im)^xm1p\s", core[0]) else "extracted"
+
+
+def basis(spec, found, folder):
     bench_name = spec["figure"].split(".")[0]
     labels = sorted({entry["netlist"] for entry in found})
     if bench_name in BENCH_BASIS:
         return BENCH_BASIS[bench_name]
     words = ", ".join(basis_words(label) for label in labels)
+
+    # a receiver bench on the drawn core is labelled schematic for its other blocks
+    if labels == ["schematic"] and core_netlist(folder, bench_name) == "extracted":
+        words = "extracted core, other blocks schematic"
     if bench_name == "model":
         return f"model, fitted on the {words}"
     return words
 
 
-def netlist_of(values, row, corner):
+def netlist_of(values, row, corner, runs, bench_name):
     """The netlist kind of one row at one corner, in the datasheet's words."""
     labels = {entry["netlist"] for entry in values.get(row, []) if entry["where"].split()[0] == corner}
     if not labels:
         raise PlotError(f"values.csv has no {row} row at {corner}")
+    if labels == {"schematic"} and core_netlist(runs, bench_name) == "extracted":
+        return "extracted core, other blocks schematic"
     return ", ".join(sorted(basis_words(label) for label in labels))
 
 
@@ -395,10 +414,10 @@ def write(runs, core, run, out):
         rows += table_rows(pathlib.Path(core), "signoff/tia_core.toml")
     values = read_values(runs)
     kinds = {
-        "transimpedance": ", ".join(sorted({netlist_of(values, "transimpedance", corner) for corner in names})),
-        "eye": netlist_of(values, "receiver", "tt"),
-        "wake": netlist_of(values, "wake_offset", "tt"),
-        "testmode": ", ".join(sorted({netlist_of(values, "test_mode", corner) for corner in names})),
+        "transimpedance": ", ".join(sorted({netlist_of(values, "transimpedance", corner, runs, "ac") for corner in names})),
+        "eye": netlist_of(values, "receiver", "tt", runs, "burst"),
+        "wake": netlist_of(values, "wake_offset", "tt", runs, "wake"),
+        "testmode": ", ".join(sorted({netlist_of(values, "test_mode", corner, runs, "testmode") for corner in names})),
     }
 
     # draw every figure, saving none until all are read
