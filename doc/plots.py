@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import bench, raw, signal  # noqa: E402
+from measure import bench, netlist, raw, signal  # noqa: E402
 
 BIT_S = bench.BIT_S
 SCRIPT = "doc/plots.py"
@@ -256,12 +256,7 @@ def core_netlist(folder, bench_name):
     cells = sorted(pathlib.Path(folder, bench_name).glob("*/cells.spice"))
     if not cells:
         raise PlotError(f"{pathlib.Path(folder, bench_name)} holds no cells.spice")
-    core = re.search(r"(?ims)^\.subckt tia_core\b.*?^\.ends", cells[0].read_text())
-    if core is None:
-        return None
-
-    # the schematic names its input device XM1P, and the extraction renumbers every device
-    return "schematic" if re.search(r"(?im)^xm1p\s", core[0]) else "extracted"
+    return netlist.core_kind(cells[0].read_text())
 
 
 def basis(spec, found, folder):
@@ -272,7 +267,7 @@ def basis(spec, found, folder):
     words = ", ".join(basis_words(label) for label in labels)
 
     # a receiver bench on the drawn core is labelled schematic for its other blocks
-    if labels == ["schematic"] and core_netlist(folder, bench_name) == "extracted":
+    if labels == ["schematic"] and core_netlist(folder, bench_name) == "extraction":
         words = "extracted core, other blocks schematic"
     if bench_name == "model":
         return f"model, fitted on the {words}"
@@ -284,7 +279,7 @@ def netlist_of(values, row, corner, runs, bench_name):
     labels = {entry["netlist"] for entry in values.get(row, []) if entry["where"].split()[0] == corner}
     if not labels:
         raise PlotError(f"values.csv has no {row} row at {corner}")
-    if labels == {"schematic"} and core_netlist(runs, bench_name) == "extracted":
+    if labels == {"schematic"} and core_netlist(runs, bench_name) == "extraction":
         return "extracted core, other blocks schematic"
     return ", ".join(sorted(basis_words(label) for label in labels))
 

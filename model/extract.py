@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure import raw, signal  # noqa: E402
+from measure import netlist, raw, signal  # noqa: E402
 
 BIT_S = 0.8e-9
 
@@ -213,6 +213,10 @@ def main():
 
     try:
         # transistor blocks at this corner
+        kind = netlist.core_kind(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        if kind is None:
+            raise signal.MeasureError("the netlist has no tia_core")
+        print(f"model: the TIA core is simulated from its {kind}")
         sink, point, zt = closed_loop(folder)
         common_top = float(point["v(top)"][0])
         common_lo = float((point["v(lop)"][0] + point["v(lon)"][0]) / 2)
