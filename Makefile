@@ -23,9 +23,8 @@ model:
 
 # draw the TIA core with KLayout's Python module
 layout:
-	@[ -n "$(PYTHON_EXE)" ] || { echo "layout: PYTHON_EXE names no Python with the klayout module"; exit 1; }
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/tia_core.py build/gds/tia_core.gds
+	$(PYTHON) layout/tia_core.py build/gds/tia_core.gds
 
 # map the control logic to kit cells and write its transistor netlist
 ctrl:
