@@ -32,10 +32,10 @@ A missing file, corner or row stops the script with its path before it writes an
 
 ## Set-up
 
-You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenVAF, the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command.
-Python 3 with NumPy runs the stimuli and measurements, pytest runs the tests, and matplotlib draws the datasheet's plots (`doc/plots.py`, not part of CI).
+You need a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command.
+Python 3 with NumPy runs the stimuli and measurements, and with KLayout's `klayout` module it draws the TIA core (`make layout`). pytest runs the tests, and matplotlib draws the datasheet's plots (`doc/plots.py`, not part of CI).
 
-This command builds the stimuli, the control logic's transistor netlist and the model, and runs the whole receiver's burst bench at the typical corner:
+This command builds the stimuli, the control logic's transistor netlist, the model and the TIA core's layout, and runs the whole receiver's burst bench at the typical corner:
 
     make burst
 
@@ -48,6 +48,8 @@ Its test command is `make check`: the pytest tests, then `signoff run` on each c
 ## Sign-off
 
 `signoff` judges every figure against the limits in `signoff/bourx.limits.toml`, which is a locked copy of the specification's limits, and the blocks' design targets in `signoff/blocks.toml`.
+The TIA core is drawn, and `signoff/tia_core.toml` checks it in KLayout's and Magic's DRC, LVS and C-only extraction, with one row on the core alone.
+Every bench of `signoff/bourx.toml` simulates that extraction in place of the core's schematic, with the other blocks as schematics, while the block benches of `signoff/blocks.toml` simulate the core's schematic with estimated wire and well capacitance.
 Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason, so a release can't be cut from it.
 
@@ -64,7 +66,8 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 | `measure/` | The raw-file reader and the figures that the decks' scripts print |
 | `model/` | The Verilog-A receiver model and `extract.py`, which fits it to block simulations at each corner and prints the model's figures |
 | `rtl/`, `tb/`, `flow/` | The control logic, its testbench and reset test, and its stock OpenROAD flow on sky130hd |
-| `signoff/` | The locked limits and corners, the configurations `bourx.toml` and `blocks.toml`, and `pending` |
+| `layout/` | `tia_core.py`, the KLayout script that draws the TIA core and renders its picture |
+| `signoff/` | The locked limits and corners, the configurations `bourx.toml`, `blocks.toml` and `tia_core.toml`, and `pending` |
 | `tests/` | pytest for `measure/`, inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | Datasheet, review table, failure log, and the results table and plots that `doc/plots.py` writes |
 
