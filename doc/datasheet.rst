@@ -272,8 +272,16 @@ The logic is mapped by Yosys to sky130_fd_sc_hd cells, and the receiver's benche
 Layout
 ------
 
-The TIA core is the drawn block of the receiver. It holds the input pair with its cascodes, the feedback resistors and the injection sinks in common-centroid, with the followers, loads, clamps and the replica capacitor beside them.
-Its C-only extraction takes the schematic's place in the receiver's benches, and the core alone is held to the transimpedance limit with the photodiode model (the ``core_transimpedance`` row).
+The TIA core is the drawn block of the receiver, 93.3 by 101.0 um (9424 um2, ``signoff run signoff/tia_core.toml`` of 2026-12-21).
+The input devices with their cascodes, the two feedback resistors and the two injection sinks are each drawn in common-centroid, A B B A with dummies, on the cell's centre line.
+The feedback resistors are four ``res_high_po`` strips, each resistor in two series halves on either side of the other's.
+Each follower sits in its own p-well over deep n-well, ringed by n-well on VDD.
+The PMOS loads and bias devices share one n-well at the top, the clamps and bias mirrors sit below the sinks, and the replica capacitor is at the bottom.
+Only VSS taps the substrate, and every port is labelled on metal in the top cell.
+
+The core passes KLayout's and Magic's DRC and matches its schematic in LVS.
+Its C-only extraction takes the schematic's place in every receiver bench, and the core alone is held to the transimpedance limit with the photodiode model (the ``core_transimpedance`` row).
+The extraction of 2026-12-21 adds about 680 fF of wiring in all, most of it on the follower outputs (about 87 fF each) and the TIA outputs (about 48 fF each), which lowers the bandwidth of the core alone at tt from 1437 MHz on the schematic with estimated wires (``tia_ac`` block bench) to 1209 MHz extracted (``core_ac``), both run on 2026-12-21.
 The rest of the receiver is simulated as schematics with estimated wire loads.
 
 .. figure:: tia_core_layout.png
@@ -292,14 +300,10 @@ The items below are open in the project's pending list, and no release is cut wh
 
    * - Item
      - Effect
-   * - Drawn core
-     - The specification sets the transimpedance and bandwidth rows on the extracted core. Until the core's DRC, LVS and extraction pass in a sign-off run, those rows are judged on the schematic, as the Basis column shows.
-   * - Planted layout fault
-     - The crossed sink gates in the core's wiring, which the layout check must catch, wait for the drawn core.
    * - Long power-down
      - A power-down of milliseconds is not simulated. The wake bench parks the integrators for about 340 ns only.
 
-Noise is taken from ``.noise`` on the schematic, because ngspice's devices are silent in transient.
+Noise is taken from ``.noise``, because ngspice's devices are silent in transient.
 The mismatch figure is the worst of 12 fixed-seed samples at each corner, not a yield.
 The 2.5 Gb/s range is not part of this release.
 
