@@ -179,11 +179,27 @@ def conditions_of(spec):
     return ", ".join(words)
 
 
+def row_label(spec):
+    condition = conditions_of(spec)
+    return f"{spec['about']}, {condition} (``{spec['name']}``)" if condition else f"{spec['about']} (``{spec['name']}``)"
+
+
+def flow_corners(folder):
+    """The flow's corners and derate, as its own log names them."""
+    logs = sorted(pathlib.Path(folder, "flow").glob("*/command.log"))
+    if not logs:
+        raise PlotError(f"{pathlib.Path(folder, 'flow')} holds no command.log")
+    found = re.search(r"^flow: corners (.+?), parasitics", logs[0].read_text(), re.M)
+    if found is None:
+        raise PlotError(f"{logs[0]} does not name the flow's corners and derate")
+    return found[1]
+
+
 def table_rows(folder, config, missing_status=None):
     """One datasheet row for each [[spec]] of a configuration, from its run folder."""
     specs = specs_of(config)
     if missing_status is not None:
-        return [{"row": f"{spec['about']}, {conditions_of(spec)} (``{spec['name']}``)", "limit": limit_text(spec),
+        return [{"row": row_label(spec), "limit": limit_text(spec),
                  "typical": "—", "worst": "—", "basis": "—", "status": missing_status} for spec in specs]
     table, values = read_table(folder), read_values(folder)
     known = {spec["about"]: spec for spec in specs}
@@ -206,7 +222,7 @@ def table_rows(folder, config, missing_status=None):
         if not found:
             raise PlotError(f"{folder / 'values.csv'} has no values of {spec['name']}")
         rows.append({
-            "row": f"{spec['about']}, {conditions_of(spec)} (``{spec['name']}``)",
+            "row": row_label(spec),
             "limit": limit,
             "typical": typical(found, direction),
             "worst": worst(entry, spec),
@@ -262,6 +278,8 @@ def core_netlist(folder, bench_name):
 def basis(spec, found, folder):
     bench_name = spec["figure"].split(".")[0]
     labels = sorted({entry["netlist"] for entry in found})
+    if bench_name == "flow":
+        return f"{BENCH_BASIS[bench_name]}, {flow_corners(folder)}"
     if bench_name in BENCH_BASIS:
         return BENCH_BASIS[bench_name]
     words = ", ".join(basis_words(label) for label in labels)
