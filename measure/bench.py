@@ -24,6 +24,8 @@ WAKE_JUDGED_AFTER_S = 150e-9
 WAKE_WINDOW_COUNT = 3
 WAKE_FINAL_FROM_BIT = 188
 WAKE_PARK_READ_S = 1e-9
+WAKE_SHORT_RUNS = ("ones", "zeros")
+WAKE_LONG_RUNS = ("long_ones", "long_zeros")
 
 # stability bench: the loop gains in the order that the deck writes them
 LOOPS = ["tia_p_0", "tia_n_0", "tia_p_500u", "tia_n_500u", "az_track_50u", "az_track_500u", "az_fast_50u", "az_fast_500u"]
@@ -49,7 +51,7 @@ def bits_of(name, folder=STIMULI):
 
 
 def wake_releases(folder=STIMULI):
-    """PD release times of the two wake runs, from the parameters that the deck includes."""
+    """PD release times of the wake runs, from the parameters that the deck includes."""
     path = pathlib.Path(folder) / "wake_phases.inc"
     if not path.is_file():
         raise signal.MeasureError(f"{path} is missing: run benches/stimuli.py first")
@@ -67,14 +69,21 @@ def wake_releases(folder=STIMULI):
         except ValueError:
             raise signal.MeasureError(f"{path} line {number} has no number: {line[:60]!r}") from None
     releases = {}
-    for phase in ("ones", "zeros"):
-        release = values.get(f"release_{phase}")
+    for run in WAKE_SHORT_RUNS + WAKE_LONG_RUNS:
+        release = values.get(f"release_{run}")
         if release is None:
-            raise signal.MeasureError(f"{path} gives no release_{phase}")
+            raise signal.MeasureError(f"{path} gives no release_{run}")
         if not np.isfinite(release) or release <= 0:
-            raise signal.MeasureError(f"{path} gives release_{phase} = {release}, not a time in the run")
-        releases[phase] = release
+            raise signal.MeasureError(f"{path} gives release_{run} = {release}, not a time in the run")
+        releases[run] = release
     return releases
+
+
+def levels_against_replica(plot, at):
+    """Each integrator against the replica level at one time, in mV."""
+    time = plot["time"]
+    replica = float(np.interp(at, time, plot["v(xdut.xaz.vref)"]))
+    return {side: (float(np.interp(at, time, plot[f"v(xdut.{side})"])) - replica) * 1e3 for side in ("vgp", "vgn")}
 
 
 def park_levels(plot, release_s):
@@ -83,8 +92,15 @@ def park_levels(plot, release_s):
     at = release_s - WAKE_PARK_READ_S
     if at <= time[0] or at > time[-1]:
         raise signal.MeasureError(f"the park is read at {at * 1e9:.1f} ns, outside the run")
-    replica = float(np.interp(at, time, plot["v(xdut.xaz.vref)"]))
-    return {side: (float(np.interp(at, time, plot[f"v(xdut.{side})"])) - replica) * 1e3 for side in ("vgp", "vgn")}
+    return levels_against_replica(plot, at)
+
+
+def power_down_start(plot):
+    """Each integrator against the replica level at the operating point of a run that starts in power-down, in mV."""
+    pd = plot["v(pd)"]
+    if not pd[0] > 0.5 * pd.max():
+        raise signal.MeasureError("the run does not start in power-down")
+    return levels_against_replica(plot, plot["time"][0])
 
 
 def corner_vdd():
@@ -161,26 +177,38 @@ def wake(folder):
     _, amplitude = signal.window_levels(final["time"], final_data, chosen, WAKE_FINAL_FROM_BIT * BIT_S + delay, BIT_S)
     print(f"wake: final amplitude {amplitude * 1e3:.1f} mV, latency {delay * 1e12:.0f} ps")
 
-    offsets, errors, peaks, parks = [], [], [], []
-    for phase in ("ones", "zeros"):
-        first = raw.read(folder / f"wake_{phase}.raw", "tran")
+    offsets, errors, peaks, parks = {}, {}, [], {}
+    for run in WAKE_SHORT_RUNS + WAKE_LONG_RUNS:
+        first = raw.read(folder / f"wake_{run}.raw", "tran")
         first_data = first["v(xdut.lon)"] - first["v(xdut.lop)"]
-        start = int(np.ceil((releases[phase] + WAKE_JUDGED_AFTER_S) / BIT_S))
+        start = int(np.ceil((releases[run] + WAKE_JUDGED_AFTER_S) / BIT_S))
         windows = [start + index * WINDOW_BITS for index in range(WAKE_WINDOW_COUNT)]
         offset, error = signal.wake_figures(first["time"], first_data, bits, delay, BIT_S, windows, amplitude, LIMITED_SWING_V)
-        print(f"wake: BRST ending after the longest run of {phase}, offset {offset * 1e3:.1f} mV, amplitude error {error:.2f} %")
-        offsets.append(offset * 1e3)
-        errors.append(error)
+        phase = run.removeprefix("long_")
+        park = "long" if run in WAKE_LONG_RUNS else "short"
+        print(f"wake: {park} park, BRST ending after the longest run of {phase}, offset {offset * 1e3:.1f} mV, amplitude error {error:.2f} %")
+        offsets[run] = offset * 1e3
+        errors[run] = error
         peaks.append(float(first["v(inp)"].max()))
-        park = park_levels(first, releases[phase])
-        print(f"wake: parked against the replica before release after the longest run of {phase}, VGP {park['vgp']:.1f} mV, VGN {park['vgn']:.1f} mV")
-        parks.append(park)
-    say("offset_mv", signal.worst(offsets, "max"))
-    say("amplitude_error_pct", signal.worst(errors, "max"))
+        before = park_levels(first, releases[run])
+        if run in WAKE_LONG_RUNS:
+            parks[run] = power_down_start(first)
+            print(f"wake: power-down operating point before the run of {phase}, VGP {parks[run]['vgp']:.1f} mV, VGN {parks[run]['vgn']:.1f} mV "
+                  f"against the replica, and {before['vgp']:.1f} mV, {before['vgn']:.1f} mV just before release")
+        else:
+            parks[run] = before
+            print(f"wake: parked against the replica before release after the longest run of {phase}, VGP {before['vgp']:.1f} mV, VGN {before['vgn']:.1f} mV")
+    say("offset_mv", signal.worst(offsets.values(), "max"))
+    say("amplitude_error_pct", signal.worst(errors.values(), "max"))
     say("inp_peak_v", signal.worst(peaks, "max"))
-    for park in parks:
-        say("park_vgp_mv", park["vgp"])
-        say("park_vgn_mv", park["vgn"])
+    say("long_offset_mv", signal.worst([offsets[run] for run in WAKE_LONG_RUNS], "max"))
+    say("long_amplitude_error_pct", signal.worst([errors[run] for run in WAKE_LONG_RUNS], "max"))
+    for run in WAKE_SHORT_RUNS:
+        say("park_vgp_mv", parks[run]["vgp"])
+        say("park_vgn_mv", parks[run]["vgn"])
+    for run in WAKE_LONG_RUNS:
+        say("long_park_vgp_mv", parks[run]["vgp"])
+        say("long_park_vgn_mv", parks[run]["vgn"])
 
 
 def testmode(folder):

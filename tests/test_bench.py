@@ -117,12 +117,20 @@ def test_wake_releases_match_the_stimuli(tmp_path):
     releases = bench.wake_releases(tmp_path)
     for phase, value in stimuli.wake_releases(bits).items():
         assert releases[phase] == pytest.approx(value, rel=1e-6)
-    assert min(releases.values()) > stimuli.WAKE_PD_RAISE_S + stimuli.WAKE_PARK_S - stimuli.BIT_S
+    for phase, value in stimuli.wake_releases(bits, stimuli.WAKE_LONG_PARK_S).items():
+        assert releases[f"long_{phase}"] == pytest.approx(value, rel=1e-6)
+    short = [releases[run] for run in bench.WAKE_SHORT_RUNS]
+    long = [releases[run] for run in bench.WAKE_LONG_RUNS]
+    assert min(short) > stimuli.WAKE_PD_RAISE_S + stimuli.WAKE_PARK_S - stimuli.BIT_S
+    assert stimuli.WAKE_LONG_PARK_S < min(long) - 10e-9
+    assert max(long) < min(short)
 
 
 def test_wake_releases_of_a_known_file(tmp_path):
-    (tmp_path / "wake_phases.inc").write_text("* two releases\n.param pd_raise=2e-08\n.param release_ones=3.5e-07\n.param release_zeros=3.6e-07\n")
-    assert bench.wake_releases(tmp_path) == pytest.approx({"ones": 3.5e-7, "zeros": 3.6e-7})
+    (tmp_path / "wake_phases.inc").write_text(
+        "* four releases\n.param pd_raise=2e-08\n.param release_ones=3.5e-07\n.param release_zeros=3.6e-07\n"
+        ".param release_long_ones=5.2e-08\n.param release_long_zeros=5.68e-08\n")
+    assert bench.wake_releases(tmp_path) == pytest.approx({"ones": 3.5e-7, "zeros": 3.6e-7, "long_ones": 5.2e-8, "long_zeros": 5.68e-8})
 
 
 def test_wake_releases_missing_file_fails(tmp_path):
@@ -132,6 +140,7 @@ def test_wake_releases_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("text", [
     ".param release_ones=3.5e-07\n",
+    ".param release_ones=3.5e-07\n.param release_zeros=3.6e-07\n.param release_long_ones=5.2e-08\n",
     ".param release_ones=3.5e-07\n.param release_zeros=soon\n",
     ".param release_ones=3.5e-07\nrelease_zeros 3.6e-07\n",
     ".param release_ones=3.5e-07\n.param release_zeros=-3.6e-07\n",
@@ -172,3 +181,117 @@ def test_park_levels_without_the_replica_fail():
 def test_park_levels_outside_the_run_fail():
     with pytest.raises(signal.MeasureError):
         bench.park_levels(park_plot(356.8e-9), 600e-9)
+
+
+def test_power_down_start_reads_the_operating_point():
+    plot = park_plot(356.8e-9)
+    plot.vectors["v(pd)"] = np.where(plot["time"] < 356.8e-9, 1.8, 0.0)
+    plot.vectors["v(xdut.vgp)"] = plot["v(xdut.vgp)"] + 0.004
+    start = bench.power_down_start(plot)
+    assert start["vgp"] == pytest.approx(4.0, abs=0.01)
+    assert start["vgn"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_power_down_start_of_a_run_that_starts_awake_fails():
+    plot = park_plot(356.8e-9)
+    plot.vectors["v(pd)"] = np.where((plot["time"] > 20e-9) & (plot["time"] < 356.8e-9), 1.8, 0.0)
+    with pytest.raises(signal.MeasureError, match="power-down"):
+        bench.power_down_start(plot)
+
+
+def test_power_down_start_without_pd_fails():
+    with pytest.raises(raw.RawError):
+        bench.power_down_start(park_plot(356.8e-9))
+
+
+WAKE_VECTORS = ["time", "v(xdut.lop)", "v(xdut.lon)", "v(inp)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.xaz.vref)"]
+
+
+def wake_case(folder, offsets_mv, amplitudes_v, long_start=(2.0, -1.0)):
+    """Raw files of the wake bench: a receiver on the rail until release, then data of the given offset and amplitude."""
+    stimuli.write_all(folder / "build" / "stimuli")
+    bits = stimuli.prbs7(int(stimuli.WAKE_END_S / stimuli.BIT_S) + 1)
+    releases = bench.wake_releases(folder / "build" / "stimuli")
+    time = np.arange(0, 830e-9, 20e-12)
+    point_times, point_values = zip(*stimuli.pwl_points(bits, stimuli.BIT_S, stimuli.EDGE_S))
+    data = np.interp(time, point_times, point_values) - 0.5
+    replica = np.full_like(time, 0.6)
+
+    # the final run: the burst settled from the start
+    final = 0.6 * data
+    write_raw(folder / "wake_final.raw", "Transient Analysis", ["time", "v(xdut.lop)", "v(xdut.lon)"], [time, -final / 2, final / 2])
+
+    for run, release in releases.items():
+        awake = time > release + 20e-9
+        output = np.where(awake, amplitudes_v[run] * data + offsets_mv[run] * 1e-3, -0.45)
+        long = run in bench.WAKE_LONG_RUNS
+        start = long_start if long else (30.0, -5.0)
+        columns = [time, -output / 2, output / 2, np.full_like(time, 0.7),
+                   replica + np.where(time < release, start[0] * 1e-3, 0.3), replica + np.where(time < release, start[1] * 1e-3, 0.0), replica]
+        names = list(WAKE_VECTORS)
+        if long:
+            names.append("v(pd)")
+            columns.append(np.where(time < release, 1.8, 0.0))
+        write_raw(folder / f"wake_{run}.raw", "Transient Analysis", names, columns)
+    print(f"wake: raw files written with offsets {offsets_mv} mV")
+
+
+@pytest.mark.parametrize("offsets, worst, long_worst", [
+    ({"ones": 5.0, "zeros": 10.0, "long_ones": 30.0, "long_zeros": 20.0}, 30.0, 30.0),
+    ({"ones": 35.0, "zeros": 10.0, "long_ones": 15.0, "long_zeros": 20.0}, 35.0, 20.0),
+])
+def test_wake_offset_is_the_worst_of_every_run(tmp_path, monkeypatch, capsys, offsets, worst, long_worst):
+    monkeypatch.chdir(tmp_path)
+    wake_case(tmp_path, offsets, dict.fromkeys(offsets, 0.6))
+    bench.wake(tmp_path)
+    output = capsys.readouterr().out
+    assert printed(output, "offset_mv") == [pytest.approx(worst, abs=3.0)]
+    assert printed(output, "long_offset_mv") == [pytest.approx(long_worst, abs=3.0)]
+    assert printed(output, "amplitude_error_pct")[0] < 1.0
+
+
+@pytest.mark.parametrize("amplitudes, worst, long_worst", [
+    ({"ones": 0.6, "zeros": 0.57, "long_ones": 0.6, "long_zeros": 0.66}, 10.0, 10.0),
+    ({"ones": 0.66, "zeros": 0.6, "long_ones": 0.57, "long_zeros": 0.6}, 10.0, 5.0),
+])
+def test_wake_amplitude_error_is_the_worst_of_every_run(tmp_path, monkeypatch, capsys, amplitudes, worst, long_worst):
+    monkeypatch.chdir(tmp_path)
+    wake_case(tmp_path, dict.fromkeys(amplitudes, 0.0), amplitudes)
+    bench.wake(tmp_path)
+    output = capsys.readouterr().out
+    assert printed(output, "amplitude_error_pct") == [pytest.approx(worst, abs=0.5)]
+    assert printed(output, "long_amplitude_error_pct") == [pytest.approx(long_worst, abs=0.5)]
+
+
+def test_wake_prints_the_power_down_operating_point(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    runs = bench.WAKE_SHORT_RUNS + bench.WAKE_LONG_RUNS
+    wake_case(tmp_path, dict.fromkeys(runs, 0.0), dict.fromkeys(runs, 0.6), long_start=(3.0, -2.0))
+    bench.wake(tmp_path)
+    output = capsys.readouterr().out
+    assert printed(output, "long_park_vgp_mv") == [pytest.approx(3.0, abs=0.01)] * 2
+    assert printed(output, "long_park_vgn_mv") == [pytest.approx(-2.0, abs=0.01)] * 2
+    assert printed(output, "park_vgp_mv") == [pytest.approx(30.0, abs=0.01)] * 2
+
+
+@pytest.mark.parametrize("run", ["wake_long_ones.raw", "wake_long_zeros.raw", "wake_ones.raw"])
+def test_wake_with_a_run_missing_fails(tmp_path, monkeypatch, run):
+    monkeypatch.chdir(tmp_path)
+    runs = bench.WAKE_SHORT_RUNS + bench.WAKE_LONG_RUNS
+    wake_case(tmp_path, dict.fromkeys(runs, 0.0), dict.fromkeys(runs, 0.6))
+    (tmp_path / run).unlink()
+    with pytest.raises(raw.RawError):
+        bench.wake(tmp_path)
+
+
+def test_wake_with_a_long_run_that_starts_awake_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    runs = bench.WAKE_SHORT_RUNS + bench.WAKE_LONG_RUNS
+    wake_case(tmp_path, dict.fromkeys(runs, 0.0), dict.fromkeys(runs, 0.6))
+    path = tmp_path / "wake_long_zeros.raw"
+    plot = raw.read(path, "tran")
+    time = plot["time"]
+    plot.vectors["v(pd)"] = np.where((time > 20e-9) & (plot["v(pd)"] > 0.9), 1.8, 0.0)
+    write_raw(path, "Transient Analysis", list(plot.vectors), list(plot.vectors.values()))
+    with pytest.raises(signal.MeasureError, match="power-down"):
+        bench.wake(tmp_path)
