@@ -241,6 +241,11 @@ Wake offset at ss_cold
    Attempt 1 on the wake_offset row with 150 uA dead-zone tails gave 41.0 mV at ss_cold and 500 uA (``wake``), because VGP reached its level only about 150 ns after release, as the first window opened.
    Attempt 2 widened the tails to fifteen units, 220 uA at tt, which gives 28.3 mV there.
 
+Wake offset after a long power-down at ss_cold
+   The wake bench now also releases from the operating point in power-down with the burst's average light present, which is where a power-down of any length ends. There both integrators sit within 0.01 mV of the replica at ss_cold and within 1.6 mV at ff_hot. At ss_cold and 50 uA the offset from 150 ns on is 38.6 mV with BRST ending after the ones and 40.2 mV after the zeros, against 20.2 and 24.5 mV after the 340 ns park (``wake``, 2026-12-21, schematic), so the wake_offset row is missed there.
+   The loaded integrator starts to rise only about 30 ns after release, once the TIA is back (about 24 ns) and the gear gate has charged, so the geared path has about 20 ns of BRST to lift VGP by about 86 mV and the decay must finish the acquisition. Once the gear has run down, the offset that it leaves stays (35.5 mV from 140 to 460 ns after release), so with limited data the loop has almost no restoring force and the figure depends on where the integrators started. After the short park VGN ends 27 mV above the replica, where the hold pushed it as it rose from its park, and the residual is about 20 mV.
+   More in-eye gain in the geared path, or a faster return of the gear and the TIA after release, are the next steps. This stays open.
+
 The rows that the loop's rules bind stand as follows, each at its worst corner and level. Figures marked A are from the design before the dead-zone tails were widened, which changed only the geared path, and figures marked B from the design as committed.
 
 =========================  ==========  =============================  ==========  =====
@@ -251,6 +256,7 @@ offset                     offset      ff_hot (B), others (A)         5.2 mV    
 offset_mismatch            offset      ff_hot (B), others (A)         24.8 mV     40
 wake_offset                wake        tt 50 and 500 uA (B)           13.2 mV     40
 wake_offset                wake        ss_cold 50 and 500 uA (B)      34.3 mV     40
+wake_offset                wake        ss_cold 50 uA, long park (B)   40.2 mV     40
 wake_amplitude             wake        tt and ss_cold (B)             1.7 %       10
 receiver                   burst       ss_hot 50 uA (B)               492 mV      200
 receiver                   burst       tt 50 and 500 uA (A)           445 mV      200

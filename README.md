@@ -77,7 +77,7 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 | offset | DC sweep of 0 to 500 uA, closed loop | vos_mv |
 | stability | Loop gain of each TIA half at 0 and 500 uA, and of the auto-zero loop in track and BRST at 50 and 500 uA | pm_deg, crossover_mhz |
 | burst | PRBS7 of 100 uApp at `iavg` after 200 ns at the other extreme and 25.6 ns dark, BRST at each burst start | bit_errors, eye_mv, supply_mw |
-| wake | Settled at the other level (550 uA less iavg), PD held for about 340 ns, then released into a burst at iavg with BRST ending after the longest run of ones and, in a second run, of zeros; a third run from the settled point gives the final amplitude | offset_mv, amplitude_error_pct, inp_peak_v, park_vgp_mv, park_vgn_mv |
+| wake | Settled at the other level (550 uA less iavg), PD held for about 340 ns, then released into a burst at iavg with BRST ending after the longest run of ones and, in a second run, of zeros. Two more runs start from the operating point in power-down with the burst's average light present, the state that a power-down of any length ends in, and are released the same way about 50 ns later. A last run from the settled point gives the final amplitude | offset_mv and amplitude_error_pct (the worst of the four runs), inp_peak_v, park_vgp_mv, park_vgn_mv, long_offset_mv, long_amplitude_error_pct, long_park_vgp_mv, long_park_vgn_mv |
 | testmode | The tester procedure, codes 1 to 7 | min_step_mv |
 | powerdown | PD high, dark and with 500 uA present | ipd_ua |
 | model | Block simulations at the corner, the fitted Verilog-A model, and its figures | zt_error_db, zt_model_dbohm, lf_cutoff_khz, wander_mv |
