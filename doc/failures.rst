@@ -244,7 +244,8 @@ Wake offset at ss_cold
 Wake offset after a long power-down at ss_cold
    The wake bench now also releases from the operating point in power-down with the burst's average light present, which is where a power-down of any length ends. There both integrators sit within 0.01 mV of the replica at ss_cold and within 1.6 mV at ff_hot. At ss_cold and 50 uA the offset from 150 ns on is 38.6 mV with BRST ending after the ones and 40.2 mV after the zeros, against 20.2 and 24.5 mV after the 340 ns park (``wake``, 2026-12-21, schematic), so the wake_offset row is missed there.
    The loaded integrator starts to rise only about 30 ns after release, once the TIA is back (about 24 ns) and the gear gate has charged, so the geared path has about 20 ns of BRST to lift VGP by about 86 mV and the decay must finish the acquisition. Once the gear has run down, the offset that it leaves stays (35.5 mV from 140 to 460 ns after release), so with limited data the loop has almost no restoring force and the figure depends on where the integrators started. After the short park VGN ends 27 mV above the replica, where the hold pushed it as it rose from its park, and the residual is about 20 mV.
-   More in-eye gain in the geared path, or a faster return of the gear and the TIA after release, are the next steps. This stays open.
+   Two changes were simulated in copies at ss_cold and 50 uA and not taken into the design. A gear discharge device of L = 15 um instead of 9.5 um, which lengthens the decay, gave 35.3 mV after the ones and 36.7 mV after the zeros. That margin is small, and the change also moves the burst bench, which was not rerun. At L = 20 um the operating point failed at ss_cold, as the long track tail's had. A gear source and unit of twice the width, which charge the gear gate sooner, gave 42.0 mV after the zeros.
+   More in-eye gain in the geared path, or a faster return of the TIA after release, are the next steps. This stays open.
 
 The rows that the loop's rules bind stand as follows, each at its worst corner and level. Figures marked A are from the design before the dead-zone tails were widened, which changed only the geared path, and figures marked B from the design as committed.
 
