@@ -29,7 +29,7 @@ XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 a
 XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the geared devices
 XMGEARPASS gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a 19th of the unit, ends the strong-inversion part of the decay
-XMGEARDIS gear_gate IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.14 uA sets the 60 ns decay
+XMGEARDIS gear_gate IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.09 uA sets a decay of about 95 ns
 XMGEARHOLD gear_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
