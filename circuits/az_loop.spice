@@ -21,9 +21,9 @@ XMPARKP VGP PDI vref VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.1
 XMPARKN VGN PDI vref VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XMPARKP
 
 * gear, 25 uA while FAST is high
-* Once FAST falls the gear gate is held only by the shape diode and a 0.14 uA sink. The
+* Once FAST falls the gear gate is held only by the shape diode and a 0.09 uA sink. The
 * diode drops the gate out of strong inversion within a few ns, then the sink ramps it
-* down so the geared currents decay as exp(-t/60 ns) and end at nothing.
+* down so the geared currents decay as exp(-t/95 ns) and end at nothing.
 XMGEARSW gear_supply FASTB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
 XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMPB, 25 uA
 XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the geared devices

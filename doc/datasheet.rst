@@ -235,9 +235,10 @@ The TIA loads open, an NMOS clamp holds each TIA input below 0.2 V so that photo
 To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
 The input clamps let go only once the TIA's own bias is up.
 From 150 ns after the release, the offset and the amplitude are within the specification's wake limits, as the ``wake_offset`` and ``wake_amplitude`` rows show.
-The wake bench releases PD after about 340 ns of power-down that follows a settled burst at the other light level.
-In that bench of the sign-off run of 2026-12-21 (schematic) the park left VGP 77 to 240 mV above the replica level after a burst at 500 uA, because the park switches are small to keep their leakage low.
-A longer power-down parks VGP further, which the wake bench does not cover.
+The wake bench releases PD twice in each data phase.
+The first release follows about 340 ns of power-down after a settled burst at the other light level, which is the shortest power-down that the loop sees.
+The park switches are small to keep their leakage low, so that short park leaves VGP up to about 240 mV above the replica level after a burst at 500 uA.
+The second release starts from the operating point in power-down, the state that a power-down of any length ends in, where both integrators sit on the replica level.
 
 Production test
 ---------------
@@ -292,17 +293,10 @@ The rest of the receiver is simulated as schematics with estimated wire loads.
 Known limitations
 -----------------
 
-The items below are open in the project's pending list, and no release is cut while one stands.
+The project's pending list holds no open item for the run named in the table.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Item
-     - Effect
-   * - Long power-down
-     - A power-down of milliseconds is not simulated. The wake bench parks the integrators for about 340 ns only.
-
+Only the TIA core is drawn. The limiting amplifier, the buffer, the loop, the monitor, the injector and the bias are simulated as schematics with junction areas and estimated wire loads.
+The wake offset after a long power-down has the smallest margin of any row, at ss_cold and 50 uA, as the table shows.
 Noise is taken from ``.noise``, because ngspice's devices are silent in transient.
 The mismatch figure is the worst of 12 fixed-seed samples at each corner, not a yield.
 The 2.5 Gb/s range is not part of this release.
@@ -318,6 +312,6 @@ A hold stage compares each gate with ``vref`` through common-source copies of th
 In track mode a small pair on the limiter outputs pulls the integrators through mirrors that divide its current by fourteen.
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
 They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
-After BRST falls the geared currents decay with a time constant of about 60 ns, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
+After BRST falls the geared currents decay with a time constant of about 95 ns, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
 In power-down two long switches park both integrators on ``vref``, so on release only the loaded gate has to rise.
