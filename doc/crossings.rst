@@ -103,10 +103,10 @@ ss_cold_high_supply
 
    ::
 
-      tia_ac ss_cold_high_supply: inp_dc_v=0.74189, top_dc_v=1.4436, load_margin_mv=320.52, core_ma=2.4542, zt_dbohm=71.765, zt_ref=71.74, zt_max=72.783, bw_hz=1.406e+09, peaking_db=1.043, bw_mhz=1406, cin_f=1.0939e-13, cin_ff=109.39, loop_dc=18.189, f_unity=6.569e+08, ph_unity=-116.03, pm_deg=63.973
-      row tia_loop_margin, met on the schematic: 63.9726 deg (at least 45) at ss_cold_high_supply
-      row tia_input_capacitance, met on the schematic: 109.392 fF (at most 150) at ss_cold_high_supply
-      row tia_load_headroom, met on the schematic: 320.5179 mV (at least 0) at ss_cold_high_supply
+      tia_ac ss_cold_high_supply: inp_dc_v=0.74189, top_dc_v=1.4435, load_margin_mv=320.53, core_ma=2.4542, zt_dbohm=71.763, zt_ref=71.737, zt_max=72.847, bw_hz=1.4123e+09, peaking_db=1.11, bw_mhz=1412.3, cin_f=1.0859e-13, cin_ff=108.59, loop_dc=18.189, f_unity=6.573e+08, ph_unity=-116.4, pm_deg=63.597
+      row tia_loop_margin, met on the schematic: 63.5972 deg (at least 45) at ss_cold_high_supply
+      row tia_input_capacitance, met on the schematic: 108.5906 fF (at most 150) at ss_cold_high_supply
+      row tia_load_headroom, met on the schematic: 320.5297 mV (at least 0) at ss_cold_high_supply
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -114,10 +114,10 @@ ff_hot_low_supply
 
    ::
 
-      tia_ac ff_hot_low_supply: inp_dc_v=0.63554, top_dc_v=1.1207, load_margin_mv=411.48, core_ma=2.9641, zt_dbohm=70.171, zt_ref=70.152, zt_max=70.45, bw_hz=1.4368e+09, peaking_db=0.29807, bw_mhz=1436.8, cin_f=1.2997e-13, cin_ff=129.97, loop_dc=15.734, f_unity=6.0711e+08, ph_unity=-107.03, pm_deg=72.967
-      row tia_loop_margin, met on the schematic: 72.9669 deg (at least 45) at ff_hot_low_supply
-      row tia_input_capacitance, met on the schematic: 129.9698 fF (at most 150) at ff_hot_low_supply
-      row tia_load_headroom, met on the schematic: 411.483 mV (at least 0) at ff_hot_low_supply
+      tia_ac ff_hot_low_supply: inp_dc_v=0.63555, top_dc_v=1.1206, load_margin_mv=411.53, core_ma=2.9642, zt_dbohm=70.155, zt_ref=70.136, zt_max=70.46, bw_hz=1.4435e+09, peaking_db=0.32369, bw_mhz=1443.5, cin_f=1.2955e-13, cin_ff=129.55, loop_dc=15.735, f_unity=6.0819e+08, ph_unity=-107.24, pm_deg=72.765
+      row tia_loop_margin, met on the schematic: 72.7647 deg (at least 45) at ff_hot_low_supply
+      row tia_input_capacitance, met on the schematic: 129.5543 fF (at most 150) at ff_hot_low_supply
+      row tia_load_headroom, met on the schematic: 411.5303 mV (at least 0) at ff_hot_low_supply
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -125,10 +125,10 @@ ss_low_rc
 
    ::
 
-      tia_ac ss_low_rc: inp_dc_v=0.73036, top_dc_v=1.4307, load_margin_mv=160.61, core_ma=2.2044, zt_dbohm=68.895, zt_ref=68.88, zt_max=69.144, bw_hz=1.4306e+09, peaking_db=0.26363, bw_mhz=1430.6, cin_f=1.0784e-13, cin_ff=107.84, loop_dc=14.989, f_unity=6.4092e+08, ph_unity=-107.81, pm_deg=72.191
-      row tia_loop_margin, met on the schematic: 72.1908 deg (at least 45) at ss_low_rc
-      row tia_input_capacitance, met on the schematic: 107.8356 fF (at most 150) at ss_low_rc
-      row tia_load_headroom, met on the schematic: 160.615 mV (at least 0) at ss_low_rc
+      tia_ac ss_low_rc: inp_dc_v=0.73035, top_dc_v=1.4308, load_margin_mv=160.57, core_ma=2.2043, zt_dbohm=68.912, zt_ref=68.897, zt_max=69.174, bw_hz=1.4324e+09, peaking_db=0.27695, bw_mhz=1432.4, cin_f=1.0733e-13, cin_ff=107.33, loop_dc=14.988, f_unity=6.4002e+08, ph_unity=-107.96, pm_deg=72.038
+      row tia_loop_margin, met on the schematic: 72.0383 deg (at least 45) at ss_low_rc
+      row tia_input_capacitance, met on the schematic: 107.3318 fF (at most 150) at ss_low_rc
+      row tia_load_headroom, met on the schematic: 160.5714 mV (at least 0) at ss_low_rc
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ss_low_rc/spec
 
 ff_high_rc
@@ -136,10 +136,10 @@ ff_high_rc
 
    ::
 
-      tia_ac ff_high_rc: inp_dc_v=0.61851, top_dc_v=1.1114, load_margin_mv=420.49, core_ma=2.6698, zt_dbohm=72.731, zt_ref=72.713, zt_max=73.206, bw_hz=1.1541e+09, peaking_db=0.49293, bw_mhz=1154.1, cin_f=1.3089e-13, cin_ff=130.89, loop_dc=16.615, f_unity=5.0941e+08, ph_unity=-109.64, pm_deg=70.36
-      row tia_loop_margin, met on the schematic: 70.3597 deg (at least 45) at ff_high_rc
-      row tia_input_capacitance, met on the schematic: 130.8868 fF (at most 150) at ff_high_rc
-      row tia_load_headroom, met on the schematic: 420.4942 mV (at least 0) at ff_high_rc
+      tia_ac ff_high_rc: inp_dc_v=0.61853, top_dc_v=1.1112, load_margin_mv=420.63, core_ma=2.6701, zt_dbohm=72.697, zt_ref=72.678, zt_max=73.225, bw_hz=1.1635e+09, peaking_db=0.54705, bw_mhz=1163.5, cin_f=1.303e-13, cin_ff=130.3, loop_dc=16.616, f_unity=5.1127e+08, ph_unity=-109.99, pm_deg=70.009
+      row tia_loop_margin, met on the schematic: 70.0094 deg (at least 45) at ff_high_rc
+      row tia_input_capacitance, met on the schematic: 130.301 fF (at most 150) at ff_high_rc
+      row tia_load_headroom, met on the schematic: 420.6325 mV (at least 0) at ff_high_rc
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ff_high_rc/spec
 
 Bias (bias_dc)
@@ -189,9 +189,9 @@ ss_cold_high_supply
 
    ::
 
-      la_ac ss_cold_high_supply: tail1_v=0.52485, tail2_v=0.51924, tail3_v=0.66533, tailc_v=0.72493, cin_ff=28.588, stage1_db=10.421, stage2_db=10.793, stage3_db=11.028, la_gain_db=32.242, cml_gain_db=1.865, la_bw=1.38e+09, bw1=3.3136e+09, bw2=2.6245e+09, bw3=3.0713e+09, la_bw_mhz=1380, stage1_bw_mhz=3313.6, stage2_bw_mhz=2624.5, stage3_bw_mhz=3071.3
+      la_ac ss_cold_high_supply: tail1_v=0.52484, tail2_v=0.51924, tail3_v=0.66533, tailc_v=0.72493, cin_ff=28.588, stage1_db=10.421, stage2_db=10.793, stage3_db=11.028, la_gain_db=32.242, cml_gain_db=1.865, la_bw=1.38e+09, bw1=3.3136e+09, bw2=2.6245e+09, bw3=3.0713e+09, la_bw_mhz=1380, stage1_bw_mhz=3313.6, stage2_bw_mhz=2624.5, stage3_bw_mhz=3071.3
       row la_bandwidth, met on the schematic: 1379.95 MHz (at least 1000) at ss_cold_high_supply
-      row la_gain, met on the schematic: 32.24182 dB (at least 20) at ss_cold_high_supply
+      row la_gain, met on the schematic: 32.24183 dB (at least 20) at ss_cold_high_supply
       Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -199,9 +199,9 @@ ff_hot_low_supply
 
    ::
 
-      la_ac ff_hot_low_supply: tail1_v=0.36524, tail2_v=0.58681, tail3_v=0.71334, tailc_v=0.7502, cin_ff=26.13, stage1_db=7.5186, stage2_db=7.5599, stage3_db=7.4004, la_gain_db=22.479, cml_gain_db=-0.4659, la_bw=1.8987e+09, bw1=4.2918e+09, bw2=3.8637e+09, bw3=3.9633e+09, la_bw_mhz=1898.7, stage1_bw_mhz=4291.8, stage2_bw_mhz=3863.7, stage3_bw_mhz=3963.3
+      la_ac ff_hot_low_supply: tail1_v=0.3652, tail2_v=0.58681, tail3_v=0.71334, tailc_v=0.7502, cin_ff=26.13, stage1_db=7.5186, stage2_db=7.5599, stage3_db=7.4004, la_gain_db=22.479, cml_gain_db=-0.4659, la_bw=1.8987e+09, bw1=4.2918e+09, bw2=3.8637e+09, bw3=3.9633e+09, la_bw_mhz=1898.7, stage1_bw_mhz=4291.8, stage2_bw_mhz=3863.7, stage3_bw_mhz=3963.3
       row la_bandwidth, met on the schematic: 1898.66 MHz (at least 1000) at ff_hot_low_supply
-      row la_gain, met on the schematic: 22.47887 dB (at least 20) at ff_hot_low_supply
+      row la_gain, met on the schematic: 22.4789 dB (at least 20) at ff_hot_low_supply
       Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -209,9 +209,9 @@ ss_low_rc
 
    ::
 
-      la_ac ss_low_rc: tail1_v=0.51092, tail2_v=0.46705, tail3_v=0.58913, tailc_v=0.6214, cin_ff=26.674, stage1_db=8.3643, stage2_db=8.7678, stage3_db=9.0649, la_gain_db=26.197, cml_gain_db=0.65444, la_bw=1.8318e+09, bw1=4.2313e+09, bw2=3.6403e+09, bw3=3.8844e+09, la_bw_mhz=1831.8, stage1_bw_mhz=4231.3, stage2_bw_mhz=3640.3, stage3_bw_mhz=3884.4
+      la_ac ss_low_rc: tail1_v=0.51096, tail2_v=0.46705, tail3_v=0.58913, tailc_v=0.6214, cin_ff=26.674, stage1_db=8.3642, stage2_db=8.7678, stage3_db=9.0649, la_gain_db=26.197, cml_gain_db=0.65444, la_bw=1.8318e+09, bw1=4.2313e+09, bw2=3.6403e+09, bw3=3.8844e+09, la_bw_mhz=1831.8, stage1_bw_mhz=4231.3, stage2_bw_mhz=3640.3, stage3_bw_mhz=3884.4
       row la_bandwidth, met on the schematic: 1831.77 MHz (at least 1000) at ss_low_rc
-      row la_gain, met on the schematic: 26.19698 dB (at least 20) at ss_low_rc
+      row la_gain, met on the schematic: 26.19696 dB (at least 20) at ss_low_rc
       Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ss_low_rc/spec
 
 ff_high_rc
@@ -219,9 +219,9 @@ ff_high_rc
 
    ::
 
-      la_ac ff_high_rc: tail1_v=0.34919, tail2_v=0.47225, tail3_v=0.62512, tailc_v=0.68785, cin_ff=27.885, stage1_db=9.3482, stage2_db=9.4535, stage3_db=9.2496, la_gain_db=28.051, cml_gain_db=0.57415, la_bw=1.44e+09, bw1=3.4005e+09, bw2=2.8131e+09, bw3=3.1206e+09, la_bw_mhz=1440, stage1_bw_mhz=3400.5, stage2_bw_mhz=2813.1, stage3_bw_mhz=3120.6
-      row la_bandwidth, met on the schematic: 1440.03 MHz (at least 1000) at ff_high_rc
-      row la_gain, met on the schematic: 28.05124 dB (at least 20) at ff_high_rc
+      la_ac ff_high_rc: tail1_v=0.34907, tail2_v=0.47227, tail3_v=0.62512, tailc_v=0.68785, cin_ff=27.885, stage1_db=9.3483, stage2_db=9.4535, stage3_db=9.2496, la_gain_db=28.051, cml_gain_db=0.57415, la_bw=1.44e+09, bw1=3.4004e+09, bw2=2.8131e+09, bw3=3.1206e+09, la_bw_mhz=1440, stage1_bw_mhz=3400.4, stage2_bw_mhz=2813.1, stage3_bw_mhz=3120.6
+      row la_bandwidth, met on the schematic: 1440.02 MHz (at least 1000) at ff_high_rc
+      row la_gain, met on the schematic: 28.05137 dB (at least 20) at ff_high_rc
       Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ff_high_rc/spec
 
 Signal-level monitor (pk_tran)
@@ -233,7 +233,7 @@ ss_cold_high_supply
    ::
 
       pk_tran ss_cold_high_supply: pk_cin_ff=9.0892, average=0.002959..0.11315, step1=9.1536, step2=14.845, step3=18.881, step4=21.337, step5=22.662, step6=23.31, code1_mv=2.959, min_step_mv=9.1536
-      row monitor_step, met on the schematic: 9.15362 mV (at least 3) at ss_cold_high_supply
+      row monitor_step, met on the schematic: 9.1536 mV (at least 3) at ss_cold_high_supply
       Not a sign-off. Schematic of bias, tia_core, peak_detector; runs in build/crossings/pk_tran/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -241,8 +241,8 @@ ff_hot_low_supply
 
    ::
 
-      pk_tran ff_hot_low_supply: pk_cin_ff=8.1271, average=0.0023287..0.084857, step1=6.9436, step2=10.991, step3=13.952, step4=15.9, step5=17.061, step6=17.681, code1_mv=2.3287, min_step_mv=6.9436
-      row monitor_step, met on the schematic: 6.94364 mV (at least 3) at ff_hot_low_supply
+      pk_tran ff_hot_low_supply: pk_cin_ff=8.1271, average=0.0023286..0.084855, step1=6.9435, step2=10.991, step3=13.952, step4=15.899, step5=17.061, step6=17.68, code1_mv=2.3286, min_step_mv=6.9435
+      row monitor_step, met on the schematic: 6.94346 mV (at least 3) at ff_hot_low_supply
       Not a sign-off. Schematic of bias, tia_core, peak_detector; runs in build/crossings/pk_tran/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -250,8 +250,8 @@ ss_low_rc
 
    ::
 
-      pk_tran ss_low_rc: pk_cin_ff=8.214, average=0.0044133..0.13111, step1=12.598, step2=18.692, step3=22.186, step4=23.868, step5=24.557, step6=24.791, code1_mv=4.4133, min_step_mv=12.598
-      row monitor_step, met on the schematic: 12.5985 mV (at least 3) at ss_low_rc
+      pk_tran ss_low_rc: pk_cin_ff=8.214, average=0.0044133..0.13111, step1=12.599, step2=18.692, step3=22.186, step4=23.868, step5=24.557, step6=24.791, code1_mv=4.4133, min_step_mv=12.599
+      row monitor_step, met on the schematic: 12.5986 mV (at least 3) at ss_low_rc
       Not a sign-off. Schematic of bias, tia_core, peak_detector; runs in build/crossings/pk_tran/ss_low_rc/spec
 
 ff_high_rc
@@ -259,8 +259,8 @@ ff_high_rc
 
    ::
 
-      pk_tran ff_high_rc: pk_cin_ff=8.9384, average=0.0013959..0.053192, step1=4.3154, step2=7.0259, step3=8.9666, step4=10.121, step5=10.645, step6=10.722, code1_mv=1.3959, min_step_mv=4.3154
-      row monitor_step, met on the schematic: 4.31542 mV (at least 3) at ff_high_rc
+      pk_tran ff_high_rc: pk_cin_ff=8.9384, average=0.0013952..0.053158, step1=4.313, step2=7.0217, step3=8.9611, step4=10.115, step5=10.638, step6=10.714, code1_mv=1.3952, min_step_mv=4.313
+      row monitor_step, met on the schematic: 4.31297 mV (at least 3) at ff_high_rc
       Not a sign-off. Schematic of bias, tia_core, peak_detector; runs in build/crossings/pk_tran/ff_high_rc/spec
 
 Test injector (dac_dc)
@@ -322,10 +322,10 @@ ss_cold_high_supply
 
    ::
 
-      az_ac ss_cold_high_supply: gm_low=0.15627..6.8572, f_cm=1.7368e+05..9.7212e+05, phase_cm=-117.57..-93.745, gm_track_us=0.15627, pm_cm_deg=62.432, f_cm_track_khz=173.68, gm_fast_us=6.8572, pm_cm_fast_deg=86.255, f_cm_fast_khz=972.12
+      az_ac ss_cold_high_supply: gm_low=0.15627..6.8729, f_cm=1.7368e+05..9.7277e+05, phase_cm=-117.57..-93.737, gm_track_us=0.15627, pm_cm_deg=62.432, f_cm_track_khz=173.68, gm_fast_us=6.8729, pm_cm_fast_deg=86.263, f_cm_fast_khz=972.77
       row az_cm_margin, met on the schematic: 62.4318 deg (at least 45) at ss_cold_high_supply
-      row az_cm_margin_fast, met on the schematic: 86.255 deg (at least 45) at ss_cold_high_supply
-      row az_fast_gm, met on the schematic: 6.85717 uS (at most 40) at ss_cold_high_supply
+      row az_cm_margin_fast, met on the schematic: 86.2628 deg (at least 45) at ss_cold_high_supply
+      row az_fast_gm, met on the schematic: 6.87294 uS (at most 40) at ss_cold_high_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -333,10 +333,10 @@ ff_hot_low_supply
 
    ::
 
-      az_ac ff_hot_low_supply: gm_low=0.17377..6.4025, f_cm=2.1421e+05..1.0272e+06, phase_cm=-111.69..-93.962, gm_track_us=0.17377, pm_cm_deg=68.308, f_cm_track_khz=214.21, gm_fast_us=6.4025, pm_cm_fast_deg=86.038, f_cm_fast_khz=1027.2
+      az_ac ff_hot_low_supply: gm_low=0.17377..6.4196, f_cm=2.1421e+05..1.0274e+06, phase_cm=-111.69..-93.949, gm_track_us=0.17377, pm_cm_deg=68.308, f_cm_track_khz=214.21, gm_fast_us=6.4196, pm_cm_fast_deg=86.051, f_cm_fast_khz=1027.4
       row az_cm_margin, met on the schematic: 68.3079 deg (at least 45) at ff_hot_low_supply
-      row az_cm_margin_fast, met on the schematic: 86.0379 deg (at least 45) at ff_hot_low_supply
-      row az_fast_gm, met on the schematic: 6.40246 uS (at most 40) at ff_hot_low_supply
+      row az_cm_margin_fast, met on the schematic: 86.0507 deg (at least 45) at ff_hot_low_supply
+      row az_fast_gm, met on the schematic: 6.41963 uS (at most 40) at ff_hot_low_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -344,10 +344,10 @@ ss_low_rc
 
    ::
 
-      az_ac ss_low_rc: gm_low=0.14539..5.566, f_cm=2.0397e+05..1.1514e+06, phase_cm=-123.02..-95.581, gm_track_us=0.14538, pm_cm_deg=56.981, f_cm_track_khz=203.97, gm_fast_us=5.566, pm_cm_fast_deg=84.419, f_cm_fast_khz=1151.4
+      az_ac ss_low_rc: gm_low=0.14539..5.6042, f_cm=2.0397e+05..1.1562e+06, phase_cm=-123.02..-95.559, gm_track_us=0.14538, pm_cm_deg=56.981, f_cm_track_khz=203.97, gm_fast_us=5.6042, pm_cm_fast_deg=84.441, f_cm_fast_khz=1156.2
       row az_cm_margin, met on the schematic: 56.9814 deg (at least 45) at ss_low_rc
-      row az_cm_margin_fast, met on the schematic: 84.4193 deg (at least 45) at ss_low_rc
-      row az_fast_gm, met on the schematic: 5.56603 uS (at most 40) at ss_low_rc
+      row az_cm_margin_fast, met on the schematic: 84.4413 deg (at least 45) at ss_low_rc
+      row az_fast_gm, met on the schematic: 5.60419 uS (at most 40) at ss_low_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_low_rc/spec
 
 ff_high_rc
@@ -355,8 +355,8 @@ ff_high_rc
 
    ::
 
-      az_ac ff_high_rc: gm_low=0.17322..6.387, f_cm=1.4598e+05..6.301e+05, phase_cm=-105.25..-92.476, gm_track_us=0.17322, pm_cm_deg=74.749, f_cm_track_khz=145.98, gm_fast_us=6.387, pm_cm_fast_deg=87.524, f_cm_fast_khz=630.1
-      row az_cm_margin, met on the schematic: 74.7489 deg (at least 45) at ff_high_rc
-      row az_cm_margin_fast, met on the schematic: 87.5243 deg (at least 45) at ff_high_rc
-      row az_fast_gm, met on the schematic: 6.38696 uS (at most 40) at ff_high_rc
+      az_ac ff_high_rc: gm_low=0.17322..6.4041, f_cm=1.4598e+05..6.2984e+05, phase_cm=-105.25..-92.466, gm_track_us=0.17322, pm_cm_deg=74.749, f_cm_track_khz=145.98, gm_fast_us=6.404, pm_cm_fast_deg=87.534, f_cm_fast_khz=629.85
+      row az_cm_margin, met on the schematic: 74.749 deg (at least 45) at ff_high_rc
+      row az_cm_margin_fast, met on the schematic: 87.5337 deg (at least 45) at ff_high_rc
+      row az_fast_gm, met on the schematic: 6.40405 uS (at most 40) at ff_high_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_high_rc/spec
