@@ -175,7 +175,7 @@ The table holds every row of the specification and the design's own rows, each w
 Typical is the value nearest to the limit at tt, over the row's light levels and samples.
 Worst is the value nearest to the limit over every corner, light level and mismatch sample, with the place where it occurs.
 Basis says what was simulated: the schematic (with junction areas and estimated wire loads), the extracted core in place of its schematic, or the Verilog-A model fitted to block simulations at the same corner.
-Status is the sign-off verdict on the row.
+Status is the sign-off verdict on the row. The sign-off table itself calls every receiver row "met on the schematic", because the other blocks are schematics, so the Basis column is read from each bench's own netlist instead.
 A stretch row is printed and gates nothing.
 
 .. include:: spec_table.rst
@@ -224,7 +224,7 @@ The auto-zero loop nulls the mean of the limiter output by sinking the average p
      - Test. The loop is frozen and the injector drives the code times 10 uA into INP while TEST_CLK is high.
 
 In normal use you raise BRST for the first 50 ns of each burst, as the benches do, and leave the receiver in track mode for the rest of it.
-In the ``stability`` bench of the sign-off run of 2026-12-21 (schematic) the loop crossed over at 75 to 274 kHz in track mode and at 2.1 to 11.3 MHz in burst acquisition, over the corners at 50 and 500 uA.
+In the ``stability`` bench of the sign-off run of 2026-12-21 (extracted core, other blocks schematic) the loop crossed over at 74 to 273 kHz in track mode and at 2.1 to 11.4 MHz in burst acquisition, over the corners at 50 and 500 uA, and each TIA half's own loop at 406 to 650 MHz.
 
 Power-down and wake
 -------------------
@@ -237,8 +237,9 @@ The input clamps let go only once the TIA's own bias is up.
 From 150 ns after the release, the offset and the amplitude are within the specification's wake limits, as the ``wake_offset`` and ``wake_amplitude`` rows show.
 The wake bench releases PD twice in each data phase.
 The first release follows about 340 ns of power-down after a settled burst at the other light level, which is the shortest power-down that the loop sees.
-The park switches are small to keep their leakage low, so that short park leaves VGP up to about 240 mV above the replica level after a burst at 500 uA.
-The second release starts from the operating point in power-down, the state that a power-down of any length ends in, where both integrators sit on the replica level.
+The park switches are small to keep their leakage low, so that short park leaves VGP 77 to 241 mV above the replica level after a burst at 500 uA.
+The second release starts from the operating point in power-down, the state that a power-down of any length ends in, where both integrators sit within 1.6 mV of the replica level.
+Both figures are from the ``wake`` bench of the sign-off run of 2026-12-21 (extracted core, other blocks schematic).
 
 Production test
 ---------------

@@ -34,7 +34,7 @@ A finding whose covering run has not passed yet says so.
      - Input capacitance without the Miller term, and TOP without the follower's body effect: bandwidth 650 to 730 MHz at ss_hot and 380 to 640 MHz at ss_cold.
      - high
      - Cascoded input device, devices on INP within 150 fF, PMOS current-source load. The follower sits in its own p-well with its body on its source.
-     - ``ac`` bench, every corner (row ``bandwidth``), met on the schematic in the sign-off run of 2026-12-21; ``tia_ac`` block bench prints the INP capacitance. Not closed on the extracted core, which is not drawn yet
+     - ``ac`` bench, every corner (row ``bandwidth``), met on the extracted core in the sign-off run of 2026-12-21, 879 MHz at ss_hot; ``tia_ac`` block bench prints the INP capacitance on the schematic
    * - 5
      - Until the loop acquires, up to 550 uA through Rf lifts INP to 2.1 to 2.4 V; at the PD edge the clamp let go before the bias was up.
      - medium
@@ -74,7 +74,7 @@ A finding whose covering run has not passed yet says so.
      - After a long power-down at ff_hot the integrators leak toward VSS, and 30 ns of BRST cannot lift the loaded gate to 0.85 V.
      - medium
      - Both integrators are parked in power-down on the level of a replica sink that is fed from VDD through a poly resistor and needs no IBIAS, so a long power-down ends at that level and only the loaded gate has to rise on release. Two wake runs start from a settled burst at the other level and hold PD for about 340 ns. Two more start from the operating point in power-down with the burst's average light present, which is where a power-down of any length ends. Light in power-down reaches only the clamped input, and a dark operating point with the burst arriving 12 ns before release gave the same figures within 0.1 mV at ff_hot and ss_cold. Each run prints the integrators against the replica.
-     - ``wake`` bench (``park_vgp_mv``, ``park_vgn_mv``, ``long_park_vgp_mv``, ``long_park_vgn_mv``, ``long_offset_mv``). From the power-down operating point both integrators start within 1.6 mV of the replica at every corner, but the wake_offset row is missed at ss_cold and 50 uA (40.2 mV), so this case is not closed
+     - ``wake`` bench (``park_vgp_mv``, ``park_vgn_mv``, ``long_park_vgp_mv``, ``long_park_vgn_mv``, ``long_offset_mv``). From the power-down operating point both integrators start within 1.6 mV of the replica at every corner. The wake_offset row first missed there at ss_cold and 50 uA (40.2 mV), and with the gear decay lengthened to about 95 ns it is met at 36.9 mV in the sign-off run of 2026-12-21 (extracted core)
    * - 13
      - The plan first asked for TOP at or below 1.26 V at ss_cold, to leave room above TOP for an injector that sinks its code current from INP (0.28 V at code 7). Two low-Vt Vgs cannot lose 0.26 V without about ten times lower current density, which costs about 0.8 pF on INP and the bandwidth with it. Left at 1.52 V, the load's 35 mV of margin covers about 9 uA, so codes 5 to 7 give almost no step.
      - high
@@ -88,5 +88,8 @@ A finding whose covering run has not passed yet says so.
    * - 15
      - A bound on each device's fT does not bound the BRST phase margin. At ss_hot and 500 uA the BRST crossover is 36 to 46 MHz, a mirror node with a diode and two copies sits near fT/3, and the lags together with the hold's pole-zero pair leave 5 to 35 deg.
      - medium
-     - Every non-dominant node's pole, counting every gate and junction on it, sits at least five times above the crossover of its mode, and the lags together leave at least 45 deg at every corner. The loop as built crosses at 5.4 to 11.3 MHz in BRST at 500 uA and 2.1 to 4.6 MHz at 50 uA (``stability``, sign-off run of 2026-12-21), below the plan's 30 MHz, because a larger linear BRST transconductance cost margin at ff_hot, and the acquisition comes from the dead-zone currents.
+     - Every non-dominant node's pole, counting every gate and junction on it, sits at least five times above the crossover of its mode, and the lags together leave at least 45 deg at every corner. The loop as built crosses at 5.4 to 11.4 MHz in BRST at 500 uA and 2.1 to 4.6 MHz at 50 uA (``stability``, sign-off run of 2026-12-21, extracted core), below the plan's 30 MHz, because a larger linear BRST transconductance cost margin at ff_hot, and the acquisition comes from the dead-zone currents.
      - ``stability`` bench in BRST at 50 and 500 uA, every corner (row ``stability``), which also prints each loop's crossover, met in the sign-off run of 2026-12-21
+
+The reading of the second revision left open whether netgen flags the planted layout fault, the two injection sinks' gates crossed in the core's common-centroid wiring.
+It does: with ``tests/faults/crossed_sink_gates.patch`` applied, LVS reports the INP sink on VGN and the INN sink on VGP, and the fault entry of ``signoff/tia_core.toml`` was caught in the sign-off run of 2026-12-21.

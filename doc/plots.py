@@ -179,6 +179,11 @@ def conditions_of(spec):
     return ", ".join(words)
 
 
+def verdict(status):
+    """The sign-off verdict without its netlist words, which the Basis column gives per bench."""
+    return re.sub(r" on the [a-z ]+?(?= \(|$)", "", status)
+
+
 def row_label(spec):
     condition = conditions_of(spec)
     return f"{spec['about']}, {condition} (``{spec['name']}``)" if condition else f"{spec['about']} (``{spec['name']}``)"
@@ -227,7 +232,7 @@ def table_rows(folder, config, missing_status=None):
             "typical": typical(found, direction),
             "worst": worst(entry, spec),
             "basis": basis(spec, found, folder),
-            "status": entry["Status"],
+            "status": verdict(entry["Status"]),
         })
     return rows
 
