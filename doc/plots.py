@@ -26,10 +26,7 @@ SCRIPT = "doc/plots.py"
 # netlist kinds that values.csv gives, in the datasheet's words
 BASIS_WORDS = {
     "schematic": "schematic",
-    "extracted": "extracted core",
     "layout": "extracted core",
-    "c": "extracted core",
-    "rc": "extracted core",
 }
 
 # benches whose figures come from something other than the receiver netlist
@@ -62,10 +59,9 @@ def number(value):
 
 
 def basis_words(label):
-    words = BASIS_WORDS.get(label.lower())
-    if words is None and "extract" in label.lower():
-        words = "extracted core"
-    return words or label
+    if label.lower() not in BASIS_WORDS:
+        raise PlotError(f"values.csv gives a netlist kind {label!r} that the datasheet has no words for")
+    return BASIS_WORDS[label.lower()]
 
 
 def condition(where):
