@@ -313,6 +313,6 @@ A hold stage compares each gate with ``vref`` through common-source copies of th
 In track mode a small pair on the limiter outputs pulls the integrators through mirrors that divide its current by fourteen.
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
 They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
-After BRST falls the geared currents decay with a time constant of about 95 ns, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
+After BRST falls the geared currents decay with a time constant of about 95 ns, an estimate scaled from the gear's discharge current, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
 In power-down two long switches park both integrators on ``vref``, so on release only the loaded gate has to rise.

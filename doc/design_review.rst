@@ -68,7 +68,7 @@ A finding whose covering run has not passed yet says so.
    * - 11
      - With data, the BRST loop follows the last bits: two equal bits pull the threshold toward a level, and if BRST falls there about 45 uA of error is held, 80 to 160 mV at the limiter. A wake bench with one PRBS phase can pass by luck.
      - high
-     - The fast currents decay exponentially with a time constant of about 95 ns after BRST (60 ns until a release from a long power-down showed the need for more), so the loop averages the data before it holds. The wake bench runs twice, with BRST ending just after PRBS7's run of seven ones and just after its run of six zeros.
+     - The fast currents decay exponentially with a time constant of about 95 ns after BRST, estimated from the discharge current (60 ns until a release from a long power-down showed the need for more), so the loop averages the data before it holds. The wake bench runs twice, with BRST ending just after PRBS7's run of seven ones and just after its run of six zeros.
      - ``wake`` bench (rows ``wake_offset``, ``wake_amplitude``); ``benches/behavioural/az_acquisition.sp`` over six burst phases
    * - 12
      - After a long power-down at ff_hot the integrators leak toward VSS, and 30 ns of BRST cannot lift the loaded gate to 0.85 V.

@@ -245,7 +245,7 @@ Wake offset after a long power-down at ss_cold
    The wake bench now also releases from the operating point in power-down with the burst's average light present, which is where a power-down of any length ends. There both integrators sit within 0.01 mV of the replica at ss_cold and within 1.6 mV at ff_hot. At ss_cold and 50 uA the offset from 150 ns on is 38.6 mV with BRST ending after the ones and 40.2 mV after the zeros, against 20.2 and 24.5 mV after the 340 ns park (``wake``, 2026-12-21, schematic), so the wake_offset row is missed there.
    The loaded integrator starts to rise only about 30 ns after release, once the TIA is back (about 24 ns) and the gear gate has charged, so the geared path has about 20 ns of BRST to lift VGP by about 86 mV and the decay must finish the acquisition. Once the gear has run down, the offset that it leaves stays (35.5 mV from 140 to 460 ns after release), so with limited data the loop has almost no restoring force and the figure depends on where the integrators started. After the short park VGN ends 27 mV above the replica, where the hold pushed it as it rose from its park, and the residual is about 20 mV.
    Attempt 1 kept the design and gave the figures above. Attempt 2, a gear source and unit of twice the width, which charge the gear gate sooner, gave 42.0 mV after the zeros in a copy. A gear discharge device of L = 20 um failed the operating point at ss_cold, as the long track tail's had.
-   Attempt 3 lengthens the gear discharge device from L = 9.5 to 15 um, so the geared currents decay over about 95 ns instead of 60 ns and the loop keeps its fast currents until the offset has been pulled in. On the extracted core (``wake``, 2026-12-21) the worst offset at ss_cold went from 40.7 mV at 50 uA to 36.9 mV, while 500 uA rose from 29.0 to 34.9 mV, and ff_hot at 50 uA rose from 29.3 to 32.9 mV. The burst bench at ss_cold and ff_hot and the held-gate bench kept their figures. This is taken into the design, and its margin is small.
+   Attempt 3 lengthens the gear discharge device from L = 9.5 to 15 um, so the geared currents decay over about 95 ns instead of 60 ns, as estimated from the discharge current and the loop keeps its fast currents until the offset has been pulled in. On the extracted core (``wake``, 2026-12-21) the worst offset at ss_cold went from 40.7 mV at 50 uA to 36.9 mV, while 500 uA rose from 29.0 to 34.9 mV, and ff_hot at 50 uA rose from 29.3 to 32.9 mV. The burst bench at ss_cold and ff_hot and the held-gate bench kept their figures. This is taken into the design, and its margin is small.
 
 The rows that the loop's rules bind stand as follows, each at its worst corner and level. Figures marked A are from the design before the dead-zone tails were widened, which changed only the geared path, and figures marked B from the design as committed.
 
