@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 BENCHES := ac noise offset stability burst wake testmode powerdown
 CORNER ?= tt
 
-.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings $(BENCHES)
+.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings wake-mismatch az-study $(BENCHES)
 
 all: build
 
@@ -67,6 +67,14 @@ check: build test signoff
 # each block's shortest bench at the corner crossings, outside CI; rewrites doc/crossings.rst
 crossings: build
 	$(PYTHON) benches/crossings.py
+
+# the wake bench with mismatch samples at ss_cold and ff_hot, outside CI; rewrites doc/wake_mismatch.rst
+wake-mismatch: build
+	$(PYTHON) -m benches.wake_mismatch
+
+# behavioural acquisition study of the auto-zero loop, outside CI
+az-study: stimuli
+	cd benches/behavioural && ngspice -b az_acquisition.sp
 
 # one receiver bench at one corner, e.g. make burst CORNER=ss_hot
 $(BENCHES): build

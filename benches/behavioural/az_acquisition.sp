@@ -1,4 +1,7 @@
-AZ loop acquisition with data
+AZ loop acquisition with data, behavioural design study outside CI
+
+* supply of the study, which runs alone in ngspice
+.param vdd=1.8
 
 * burst cases
 .param iprev=50u iavg=500u wake=0
