@@ -62,6 +62,10 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 
 `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out (slow and cold at 1.89 V, fast and hot at 1.71 V, and slow or fast devices with the opposite passives). It is not part of CI, and it rewrites [doc/crossings.rst](doc/crossings.rst) with every line that `signoff sim` printed.
 
+`make wake-mismatch` runs the wake bench with six fixed-seed mismatch samples at ss_cold and ff_hot, at 50 and 500 uA (`benches/wake_mismatch.toml`), and rewrites [doc/wake_mismatch.rst](doc/wake_mismatch.rst) with every sample's figures, failures included. It is not part of CI, because it takes 28 wake runs.
+
+`make az-study` runs the behavioural acquisition study of the auto-zero loop (`benches/behavioural/az_acquisition.sp`) in ngspice alone. It is a design study outside CI.
+
 ## Repository
 
 | Folder | Contents |
