@@ -5,7 +5,7 @@ BOURX wake from power-down into a burst
 .include ../build/stimuli/wake_phases.inc
 
 * short park: settled at 550 uA - iavg from the operating point, PD raised at 20 ns as that light ends,
-* the burst at iavg from 40 ns, about 340 ns of park, then BRST from 10 ns before release to 50 ns after,
+* the burst at iavg from 40 ns, about 135 ns of park, then BRST from 10 ns before release to 50 ns after,
 * released so that BRST ends just after the longest run of ones (phase 0) or of zeros (phase 1)
 * long park: the operating point is in power-down with the burst's average light present, which is where
 * a power-down of any length ends; the data starts at 2 ns and the same BRST and release follow about 50 ns later

@@ -9,16 +9,19 @@ XMPB pb pb VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.
 XMPBPD pb PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
 * replica sink level, alive in power-down
-* The feed is a plain resistor, so the park level needs no IBIAS.
-XRPARK VDD vref VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 uA from VDD
-XMREP vref vref rep_source VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ a sixth of the injection sink, so the idle sink carries about 7 uA
-XRREP rep_source rep_switch VSS sky130_fd_pr__res_high_po w=1.41 l=3.4 $ 1.2 kohm, six times the sink degeneration
-XMREPSW rep_switch VDD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a sixth of the sink cut switch, always on
+* The feed is a plain resistor, so the park level needs no IBIAS. When PD rises the loaded
+* integrator's charge lands on vref and lifts it by up to 0.18 V, and the replica drains the last
+* of it with a time constant of C nUT / I over about 21 pF, so its current sets how soon vref and
+* both integrators come back.
+XRPARK VDD vref VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ about 6 uA, so the parked charge drains six times faster than at 1 uA
+XMREP vref vref rep_source VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ copy of the injection sink, so the idle sink carries the feed current
+XRREP rep_source rep_switch VSS sky130_fd_pr__res_high_po w=5.73 l=2.3 $ 200 ohm, copy of the sink degeneration
+XMREPSW rep_switch VDD VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the sink cut switch, always on
 XCREF vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps the hold pair's kicks off the reference
 
 * park both integrators at the replica level in power-down
-XMPARKP VGP PDI vref VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so its leakage off is a few pA at ff_hot
-XMPARKN VGN PDI vref VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XMPARKP
+XMPARKP VGP PDI vref VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ widest allowed on an integrator node, so VGP follows vref within 5 mV 63 ns after PD rises at ss_cold
+XMPARKN VGN PDI vref VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMPARKP
 
 * gear, 25 uA while FAST is high
 * Once FAST falls the gear gate is held only by the shape diode and a 0.09 uA sink. The
