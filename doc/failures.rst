@@ -144,6 +144,14 @@ Wake park taken from zero input
    On the second loop both integrators parked at -623 mV from the replica at tt and both levels of iavg (``wake``, 2026-12-20, schematic), because they were pulled to VSS while the replica sat at 0.66 V in power-down against 0.58 V in operation.
    The third loop parks both integrators on the replica through two long switches. In the sign-off run of 2026-12-21 VGN ends within 37 mV of the replica at every corner. VGP, parked from the 500 uA level before a wake into 50 uA, is still 126 mV (tt) to 240 mV (ss_hot) above it after the 340 ns of power-down, because the switches are small to keep their leakage low. The wake rows are met from there, and a longer power-down parks it further.
 
+Park too slow after a burst at 500 uA
+   In the sign-off run of 2026-12-21 (``wake``, extracted core) the park of about 340 ns left VGP 126 mV (tt) to 241 mV (ss_hot) above vref, and vref itself 23 to 81 mV above the level that a long power-down ends at.
+   The switches of W = 0.42 um, L = 1 um discharged 10 pF with a time constant of about 300 ns. Wider switches alone do not fix it, because the loaded integrator's charge then lands on vref, and the replica drains the last of it with a time constant of C nUT / I, about 0.75 us for the 21 pF of both integrators and vref at 1 uA and tt.
+   Attempt 1 widened the switches to W = 2 um, L = 0.15 um. At tt and 50 uA VGP came within 5 mV of vref 114 ns after PD rose, but vref was still 82 mV above its level 230 ns after PD rose, and both integrators with it. Attempt 2 scaled the replica's feed, device, degeneration and cut switch together to 4 and 8 uA, which keeps its level, and left vref 69 and 45 mV high 80 ns after PD rose at tt. Keeping VGN's switch small while VGP's was widened left VGN 18 to 32 mV above the level at release, because the small switch could not bring it back once vref had lifted it. These attempts were run in copies of the wake run, cut to the park, with KLU and a 40 ps step.
+   The replica is now a full copy of the injection sink, with its 200 ohm degeneration and cut switch, fed about 6 uA, and both switches are W = 10 um, L = 0.15 um. WAKE_PARK_S is 100 ns, which places the releases 133.6 and 138.4 ns after PD rises. In the wake runs (2026-12-21, extracted core) VGP and VGN are within 5 mV of vref 22 ns (tt), 47 ns (ss_hot), 63 ns (ss_cold) and 15 ns (ff_hot) after PD rises at 50 uA, and within 14 ns at 500 uA, and park_vgp_mv and park_vgn_mv read 0.1 to 1.2 mV at every corner and level. When PD falls the switches move both integrators by -0.1 to -0.9 mV, within 0.3 mV of each other, and vref is back within 3 mV in 20 ns. The power-down current is 7.5 uA at tt and 14.2 uA at ff_hot (``powerdown``).
+   The replica level itself is not back by release. vref, and both integrators with it, are still 12 to 50 mV above the level that a long power-down ends at, against 23 to 81 mV for vref in the design before, so a short power-down still does not end where a long one does. By the same time constant a resistor-fed replica would need about 20 uA, more than the power-down current allows, to bring 21 pF within 5 mV in 100 ns, so that would take amplifier gain in the park path, which is not done.
+   The long-park wake offset, which starts from the power-down operating point, rose from 36.9 to 37.2 mV at ss_cold and 50 uA, and at ff_hot from 31.9 to 33.4 mV (50 uA) and from 25.1 to 27.4 mV (500 uA). In copies at ff_hot and 500 uA about 1.7 mV of that came from the replica and 0.6 mV from the switches. The stronger replica no longer sits 2.5 mV higher in power-down than in operation at ff_hot, and VGP no longer parks 1.5 mV above it, and the loop's residual after the gear decay depends on where the integrators start.
+
 Block stand-ins keyed on the supply
    At the corner crossings the ``la_ac`` and ``pk_tran`` benches took their TIA output level from the supply alone, so slow and cold at 1.89 V was fed the fast and hot level of 0.95 V, where the TIA block gives 1.53 V (``tia_ac``), and the first limiter tail sat at 0.12 V.
    Their figures at the crossings therefore did not show those corners.
