@@ -21,9 +21,14 @@ vcode2_drive code2_drive 0 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vsupply) v(xdut.lop) v(xdut.lon)
-tran 20p 630n 0 20p
-write burst.raw v(outp) v(outn) i(vsupply) v(xdut.lop) v(xdut.lon)
+
+* step at most a tenth of a bit
+* The eye is read at bit centres and the power over 300 bits, and the data's breakpoints
+* still resolve each 80 ps edge.
+save v(outp) v(outn) i(vsupply)
+option klu
+tran 20p 630n 0 80p
+write burst.raw v(outp) v(outn) i(vsupply)
 .endc
 
 .end

@@ -16,7 +16,16 @@ vcode2_drive code2_drive 0 0
 
 .control
 set num_threads=1
+
+* leave the HSPICE mode before the sweep
+* In that mode ngspice solves every sweep point as a new operating point, through gmin stepping
+* each time. Reading any file after the change clears the mode, so Newton starts each point
+* from the one before.
+set ngbehavior=a
+source /dev/null
+
 save v(xdut.lop) v(xdut.lon)
+option klu
 dc iph 0 500u 50u
 let vos = abs(v(xdut.lop) - v(xdut.lon))
 let vos_mv = vecmax(vos) * 1000

@@ -15,13 +15,18 @@ vcode2_drive code2_drive 0 0
 
 .control
 set num_threads=1
+
+* take each current as a mean over a settled state, stepping at most 1 ns
+* KLU is set again after reset, which drops it.
 save i(vsupply) v(inp)
-tran 0.1n 200n
+option klu
+tran 0.1n 200n 0 1n
 write powerdown_dark.raw i(vsupply) v(inp)
 alterparam ilight=500u
 reset
 save i(vsupply) v(inp)
-tran 0.1n 200n
+option klu
+tran 0.1n 200n 0 1n
 write powerdown_lit.raw i(vsupply) v(inp)
 .endc
 

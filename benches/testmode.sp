@@ -17,8 +17,13 @@ bcode2_drive code2_drive 0 v = {vdd} * v(code2_unit)
 
 .control
 set num_threads=1
+
+* step at most 2 ns
+* The monitor is read as a mean over the last 0.4 us of each code, and the clock's
+* breakpoints still resolve each edge.
 save v(mon) v(refmon)
-tran 0.2n 9.4u 0 0.2n
+option klu
+tran 0.2n 9.4u 0 2n
 write testmode.raw v(mon) v(refmon)
 .endc
 

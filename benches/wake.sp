@@ -41,13 +41,17 @@ set num_threads=1
 optran 1 1 1 0 0 0
 
 * park briefly, BRST after the ones and after the zeros
+* Each transient steps at most 30 ps, as a 40 ps step moved the amplitude error after the long
+* park at ss_cold by 0.13 %. KLU is set before each one, because reset drops it.
 save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
-tran 20p 830n 0 20p
+option klu
+tran 20p 830n 0 30p
 write wake_ones.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 alterparam phase=1
 reset
 save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
-tran 20p 830n 0 20p
+option klu
+tran 20p 830n 0 30p
 write wake_zeros.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 
 * park from the power-down operating point
@@ -55,12 +59,14 @@ alterparam long=1
 alterparam phase=0
 reset
 save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref) v(pd)
-tran 20p 530n 0 20p
+option klu
+tran 20p 530n 0 30p
 write wake_long_ones.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref) v(pd)
 alterparam phase=1
 reset
 save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref) v(pd)
-tran 20p 530n 0 20p
+option klu
+tran 20p 530n 0 30p
 write wake_long_zeros.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref) v(pd)
 
 * take the final amplitude
@@ -68,7 +74,8 @@ alterparam long=0
 alterparam final=1
 reset
 save v(xdut.lop) v(xdut.lon)
-tran 20p 300n 0 20p
+option klu
+tran 20p 300n 0 30p
 write wake_final.raw v(xdut.lop) v(xdut.lon)
 .endc
 

@@ -318,3 +318,20 @@ Vias closer than their spacing
 Tap contacts at the strip ends
    li.5 failed at the ends of the tap strips, where the centred contact row left less than 0.08 um of li beyond the last contact.
    The tap contacts now start 0.12 um inside the tap.
+
+Simulation budget
+-----------------
+
+The plan budgets ``bash .ci/run`` at 120 CPU-minutes, with no single ngspice process over 8 minutes. These were met on 2026-12-21 while each bench's step and solver were chosen, on the receiver benches with the drawn TIA core's extraction and the other blocks as schematics. The CPU times are from this machine, an 8-core guest shared with other jobs at a load of about 6, and vary by about 30 % with that load. The steps, the solvers and every figure before and after are given in *Simulation budget*.
+
+Wake run over 8 minutes
+   A wake run, five transients in one ngspice process, took 17.7 to 20.8 CPU-minutes at a 20 ps step, and with KLU and a 30 ps step it takes 13.2 to 15.6 minutes (``wake``, every corner and level).
+   Attempt 1, a 40 ps step, moved the amplitude error after the long park at ss_cold and 50 uA from 0.41 to 0.54 %, beyond the 0.1 % resolution of that figure, and a 60 ps step moved it to 0.75 %. Sparse 1.3 at 40 ps gave the same figures as KLU, so the step alone moves them.
+   Attempt 2, an 80 ps step with KLU, still took 8.2 minutes at tt and moved the offset there by 0.8 mV.
+   Attempt 3, a 0.2 ns step with trtol = 1, which lets the truncation error set the step, took 10.2 minutes at tt and moved the long-park offset by 0.56 mV.
+   Attempt 4, device bypass (``option bypass=1``) with KLU and a 40 ps step, parked VGP 33 mV above the replica at tt and 50 uA against 128 mV, and read an amplitude error of 3.4 % against 0.05 %. The cause was not isolated, and bypass is used in no bench.
+   No step that keeps every wake figure within its resolution brings a run under 8 minutes here, and this stays open.
+
+Sign-off over 120 CPU-minutes
+   ``bash .ci/run`` is estimated at 341 CPU-minutes before the steps and solvers were chosen and 180 after, from every bench's runs measured one by one, and the eight wake runs take 116 of them.
+   On the machine of the plan's estimate, where the same sign-off took 186 CPU-minutes, the same cut would give about 98. Here the wake bench alone nearly fills the budget, and this stays open.

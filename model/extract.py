@@ -62,11 +62,19 @@ rib_dac ib_dac 0 30k
 
 
 def closed_loop(folder):
-    """Sink law from the closed loop, and the transimpedance of the front end."""
+    """Sink law from the closed loop, and the transimpedance of the front end.
+
+    The deck leaves the HSPICE mode before its sweep, because that mode solves every sweep
+    point afresh through gmin stepping. ngspice reads the mode again whenever it reads a file,
+    so sourcing /dev/null after the change clears it.
+    """
     body = FRONT_END + """
 .param fast=0
 iph vpd pda dc 0 ac 1
 .control
+set ngbehavior=a
+source /dev/null
+option klu
 dc iph 0 500u 25u
 write sink.raw v(vgp) v(vgn) v(top) v(ton) v(lop) v(lon)
 op

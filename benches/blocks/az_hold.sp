@@ -24,7 +24,9 @@ foreach level 0 500u
   alterparam iavg = $level
   reset
   save v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
-  tran 0.2n 2u 0 0.2n
+  * step at most 1 ns, as the gates are read at three instants
+  option klu
+  tran 0.2n 2u 0 1n
   let lower = (v(xdut.vgp) + v(xdut.vgn) - abs(v(xdut.vgp) - v(xdut.vgn)))/2
   let held = 1000*(lower - v(xdut.xaz.vref))
   meas tran track_mv find held at=15n

@@ -82,7 +82,8 @@ foreach case step500 step50 data500 data50
   end
   alterparam holdrun=0
   reset
-  tran 10p 420n
+  * step at most 20 ps, since the acquisition time is the last exit from a narrow band
+  tran 10p 420n 0 20p
   let diff = v(lop) - v(lon)
   let outside = time*(v(err) gt band)
   let acq_s = vecmax(outside)
