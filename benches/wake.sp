@@ -45,13 +45,13 @@ optran 1 1 1 0 0 0
 * park at ss_cold by 0.13 %. KLU is set before each one, because reset drops it.
 save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 option klu
-tran 20p 830n 0 30p
+tran 20p 630n 0 30p
 write wake_ones.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 alterparam phase=1
 reset
 save v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 option klu
-tran 20p 830n 0 30p
+tran 20p 630n 0 30p
 write wake_zeros.raw v(xdut.lop) v(xdut.lon) v(inp) v(xdut.vgp) v(xdut.vgn) v(xdut.xaz.vref)
 
 * park from the power-down operating point
@@ -75,7 +75,7 @@ alterparam final=1
 reset
 save v(xdut.lop) v(xdut.lon)
 option klu
-tran 20p 300n 0 30p
+tran 20p 270n 0 30p
 write wake_final.raw v(xdut.lop) v(xdut.lon)
 .endc
 
