@@ -4,10 +4,10 @@ PYTHON ?= python3
 LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
-BENCHES := ac noise offset stability burst wake testmode powerdown
+BENCHES := ac noise offset stability burst wake wake_long testmode powerdown
 CORNER ?= tt
 
-.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings wake-mismatch az-study $(BENCHES)
+.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings wake-mismatch wake-long az-study $(BENCHES)
 
 all: build
 
@@ -71,6 +71,10 @@ crossings: build
 # the wake bench with mismatch samples at ss_cold and ff_hot, outside CI; rewrites doc/wake_mismatch.rst
 wake-mismatch: build
 	$(PYTHON) -m benches.wake_mismatch
+
+# the long burst after a wake at every corner, outside CI; rewrites doc/wake_long.rst
+wake-long: build
+	$(PYTHON) -m benches.wake_long
 
 # behavioural acquisition study of the auto-zero loop, outside CI
 az-study: stimuli

@@ -27,6 +27,11 @@ WAKE_PARK_READ_S = 1e-9
 WAKE_SHORT_RUNS = ("ones", "zeros")
 WAKE_LONG_RUNS = ("long_ones", "long_zeros")
 
+# long burst bench: released from the power-down operating point, every window to 2 us after release
+BURST_RUN = "long_ones"
+BURST_S = 2e-6
+BURST_REPORT_S = (0.2e-6, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6)
+
 # stability bench: the loop gains in the order that the deck writes them
 LOOPS = ["tia_p_0", "tia_n_0", "tia_p_500u", "tia_n_500u", "az_track_50u", "az_track_500u", "az_fast_50u", "az_fast_500u"]
 
@@ -211,6 +216,37 @@ def wake(folder):
         say("long_park_vgn_mv", parks[run]["vgn"])
 
 
+def wake_long(folder):
+    bits = bits_of("wake")
+    release = wake_releases()[BURST_RUN]
+    plot = raw.read(folder / "wake_long.raw", "tran")
+    end = release + BURST_S
+    if plot["time"][-1] < end:
+        raise signal.MeasureError(f"the run ends at {plot['time'][-1] * 1e9:.1f} ns, before the burst ends at {end * 1e9:.1f} ns")
+    keep = plot["time"] <= end
+    time = plot["time"][keep]
+    data = (plot["v(xdut.lon)"] - plot["v(xdut.lop)"])[keep]
+
+    # take the latency from the burst's last full window
+    last = int((end - MAX_LATENCY_S) / BIT_S) - WINDOW_BITS
+    delay, _, _ = signal.align(time, data, bits, 0.0, BIT_S, last, WINDOW_BITS, MAX_LATENCY_S)
+    start = int(np.ceil((release + WAKE_JUDGED_AFTER_S) / BIT_S))
+    offsets, amplitudes = signal.burst_offsets(time, data, bits, delay, BIT_S, start, WINDOW_BITS)
+    if amplitudes[-1] < LIMITED_SWING_V:
+        raise signal.MeasureError(f"the amplitude at the end of the burst, {amplitudes[-1] * 1e3:.1f} mV, is below the limited swing {LIMITED_SWING_V * 1e3:.1f} mV")
+
+    # report the windows that end at a few times after release, then the worst
+    ends = (start + np.arange(len(offsets)) + WINDOW_BITS) * BIT_S + delay - release
+    for after in BURST_REPORT_S:
+        index = min(int(np.searchsorted(ends, after)), len(offsets) - 1)
+        print(f"wake long: window ending {ends[index] * 1e9:.0f} ns after release, offset {offsets[index] * 1e3:.1f} mV, amplitude {amplitudes[index] * 1e3:.1f} mV")
+    worst = int(np.argmax(np.abs(offsets)))
+    print(f"wake long: {len(offsets)} windows from {WAKE_JUDGED_AFTER_S * 1e9:.0f} ns after release, latency {delay * 1e12:.0f} ps, "
+          f"worst offset {offsets[worst] * 1e3:.1f} mV in the window ending {ends[worst] * 1e9:.0f} ns after release")
+    say("offset_mv", signal.worst(np.abs(offsets) * 1e3, "max"))
+    say("end_offset_mv", abs(offsets[-1]) * 1e3)
+
+
 def testmode(folder):
     plot = raw.read(folder / "testmode.raw", "tran")
     time, monitor = plot["time"], plot["v(mon)"] - plot["v(refmon)"]
@@ -242,7 +278,7 @@ def powerdown(folder):
     say("ipd_ua", signal.worst(currents, "max"))
 
 
-BENCHES = {"ac": ac, "stability": stability, "burst": burst, "wake": wake, "testmode": testmode, "powerdown": powerdown}
+BENCHES = {"ac": ac, "stability": stability, "burst": burst, "wake": wake, "wake_long": wake_long, "testmode": testmode, "powerdown": powerdown}
 
 
 def main():

@@ -122,6 +122,42 @@ def wake_figures(time, volts, bits, first_bit_s, bit_s, windows, final_amplitude
     return worst(offsets, "max"), worst(errors, "max")
 
 
+def burst_offsets(time, volts, bits, first_bit_s, bit_s, start_bit, window_bits=127):
+    """Offset and amplitude of every window of window_bits from start_bit on, as far as the run reaches.
+
+    bits are the bits sent from first_bit_s on, and window k covers bits start_bit + k onwards.
+    The offset is the window's mean less the mean that a receiver with no offset shows for the
+    same bits, half the amplitude times the window's ones less zeros over its length.
+    """
+    time, volts, bits = np.asarray(time, float), np.asarray(volts, float), np.asarray(bits, bool)
+    last_bit = min(len(bits), int(np.floor((time[-1] - first_bit_s) / bit_s + 1e-9)))
+    count = last_bit - window_bits - start_bit + 1
+    if start_bit < 0 or count < 1:
+        raise MeasureError(f"the run holds no window of {window_bits} bits from bit {start_bit} on")
+
+    # integrate the waveform exactly between its points, and read the integral at each bit boundary
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (volts[1:] + volts[:-1]) / 2)))
+    edges = first_bit_s + np.arange(start_bit, last_bit + 1) * bit_s
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, len(time) - 2)
+    at_edges = np.interp(edges, time, volts)
+    integral = area[index] + (edges - time[index]) * (volts[index] + at_edges) / 2
+    means = (integral[window_bits:] - integral[:-window_bits]) / (window_bits * bit_s)
+
+    # mean high less mean low at bit centres, window by window
+    values = samples(time, volts, first_bit_s + start_bit * bit_s, bit_s, last_bit - start_bit)
+    ones = bits[start_bit:last_bit]
+    def sliding(array):
+        total = np.concatenate(([0.0], np.cumsum(array)))
+        return total[window_bits:] - total[:-window_bits]
+    high_count, high_sum = sliding(ones.astype(float)), sliding(np.where(ones, values, 0.0))
+    low_count, low_sum = window_bits - high_count, sliding(np.where(ones, 0.0, values))
+    if np.any(high_count == 0) or np.any(low_count == 0):
+        raise MeasureError("a window needs both ones and zeros")
+    amplitudes = high_sum / high_count - low_sum / low_count
+    pattern = amplitudes / 2 * (high_count - low_count) / window_bits
+    return means - pattern, amplitudes
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees and crossover frequency of a negative-feedback loop gain, at its first unity crossing."""
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)

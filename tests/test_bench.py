@@ -295,3 +295,48 @@ def test_wake_with_a_long_run_that_starts_awake_fails(tmp_path, monkeypatch):
     write_raw(path, "Transient Analysis", list(plot.vectors), list(plot.vectors.values()))
     with pytest.raises(signal.MeasureError, match="power-down"):
         bench.wake(tmp_path)
+
+
+def wake_long_case(folder, offset_mv, amplitude_v=0.6, end_s=2.06e-6):
+    """The long burst's raw file: on the rail until release, then data whose offset steps to offset_mv at 1 us."""
+    stimuli.write_all(folder / "build" / "stimuli")
+    bits = stimuli.prbs7(int(stimuli.WAKE_END_S / stimuli.BIT_S) + 1)
+    release = bench.wake_releases(folder / "build" / "stimuli")[bench.BURST_RUN]
+    time = np.arange(0, end_s, 25e-12)
+    point_times, point_values = zip(*stimuli.pwl_points(bits, stimuli.BIT_S, stimuli.EDGE_S))
+    data = np.interp(time - 0.4e-9, point_times, point_values) - 0.5
+    output = np.where(time > release + 20e-9, amplitude_v * data + np.where(time > 1e-6, offset_mv * 1e-3, 0.0), -0.45)
+    replica = np.full_like(time, 0.6)
+    write_raw(folder / "wake_long.raw", "Transient Analysis", ["time", "v(xdut.lop)", "v(xdut.lon)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.xaz.vref)"],
+              [time, -output / 2, output / 2, replica + 0.3, replica, replica])
+
+
+@pytest.mark.parametrize("offset", [25.0, -45.0])
+def test_wake_long_offset_is_the_worst_window(tmp_path, monkeypatch, capsys, offset):
+    monkeypatch.chdir(tmp_path)
+    wake_long_case(tmp_path, offset)
+    bench.wake_long(tmp_path)
+    output = capsys.readouterr().out
+    assert printed(output, "offset_mv") == [pytest.approx(abs(offset), abs=0.3)]
+    assert printed(output, "end_offset_mv") == [pytest.approx(abs(offset), abs=0.3)]
+
+
+def test_wake_long_of_a_clean_burst_reads_no_offset(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    wake_long_case(tmp_path, 0.0)
+    bench.wake_long(tmp_path)
+    assert printed(capsys.readouterr().out, "offset_mv")[0] < 0.3
+
+
+def test_wake_long_run_ending_before_the_burst_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    wake_long_case(tmp_path, 0.0, end_s=1.5e-6)
+    with pytest.raises(signal.MeasureError, match="before the burst ends"):
+        bench.wake_long(tmp_path)
+
+
+def test_wake_long_of_a_dead_receiver_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    wake_long_case(tmp_path, 0.0, amplitude_v=0.1)
+    with pytest.raises(signal.MeasureError, match="limited swing"):
+        bench.wake_long(tmp_path)

@@ -145,3 +145,48 @@ def test_positive_feedback_with_dc_gain_has_no_margin():
     gain = -100 / (1 + 1j * frequency / 1e5)
     margin, _ = signal.phase_margin(frequency, gain)
     assert margin < 5
+
+
+def burst_case(offset, count=3000, step=25e-12):
+    """A PRBS7 burst of 0.6 V amplitude with an offset given as a function of time."""
+    bits = np.array(stimuli.prbs7(count), bool)
+    time, volts = nrz(bits, 0.3, -0.3, delay=0.0, step=step)
+    return bits, time, volts + offset(time)
+
+
+def test_burst_of_no_offset_reads_zero_where_a_plain_mean_does_not():
+    bits, time, volts = burst_case(lambda time: 0.0 * time)
+    offsets, amplitudes = signal.burst_offsets(time, volts, bits, 0.0, BIT, 200)
+    assert np.abs(offsets).max() < 0.1e-3
+    assert amplitudes == pytest.approx(0.6, rel=1e-3)
+    window = (time >= 200 * BIT) & (time <= 327 * BIT)
+    assert np.trapezoid(volts[window], time[window]) / (127 * BIT) == pytest.approx(0.3 / 127, rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_burst_offset_that_grows_late_is_found_with_its_sign(sign):
+    # zero until 1 us, then rising as 1 - exp(-t / 300 ns) toward 50 mV
+    tau, final = 300e-9, 0.05
+    bits, time, volts = burst_case(lambda time: sign * final * np.where(time > 1e-6, 1 - np.exp(-(time - 1e-6) / tau), 0.0))
+    offsets, _ = signal.burst_offsets(time, volts, bits, 0.0, BIT, 200)
+    assert np.abs(offsets[:int(1e-6 / BIT) - 327]).max() < 0.1e-3
+
+    # the last window's mean of the offset, in closed form
+    end = np.floor(time[-1] / BIT) * BIT
+    start = end - 127 * BIT
+    expected = final * (1 - tau / (end - start) * (np.exp(-(start - 1e-6) / tau) - np.exp(-(end - 1e-6) / tau)))
+    assert offsets[-1] == pytest.approx(sign * expected, abs=0.2e-3)
+    assert np.abs(offsets).max() == pytest.approx(expected, abs=0.2e-3)
+
+
+def test_burst_windows_reach_the_end_of_the_run():
+    bits, time, volts = burst_case(lambda time: 0.0 * time)
+    run = time <= 2.0e-6
+    offsets, _ = signal.burst_offsets(time[run], volts[run], bits, 0.0, BIT, 200)
+    assert len(offsets) == 2500 - 127 - 200 + 1
+
+
+def test_burst_run_too_short_for_one_window_fails():
+    bits, time, volts = burst_case(lambda time: 0.0 * time, count=300)
+    with pytest.raises(signal.MeasureError):
+        signal.burst_offsets(time, volts, bits, 0.0, BIT, 200)
