@@ -1,7 +1,7 @@
 BOURX loop stability
 
 * The receiver's blocks are wired here as in circuits/bourx.spice, because the auto-zero loop
-* is opened on the wire to the loaded sink gate. A 1 GH choke keeps it closed at DC, and the
+* is opened on the wire to the loaded sink gate. A 1 TH choke keeps it closed at DC, and the
 * 1 F capacitor injects on the sink side. Each loop gain is -returned/injected.
 
 .include ../circuits/bourx.spice
@@ -59,7 +59,7 @@ itia_n xtia.fn xtia.rmn dc 0 ac 0
 xrf_half rf_half_a 0 0 sky130_fd_pr__res_high_po w=1.41 l=6.76
 
 * auto-zero loop break
-lbreak vgp_loop vgp_sink 1e9
+lbreak vgp_loop vgp_sink 1e12
 cinject inject vgp_sink 1
 vinject inject 0 dc 0 ac 0
 

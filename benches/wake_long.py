@@ -30,7 +30,21 @@ def simulate(jobs, out):
     return done.wait(), lines
 
 
-def write_page(path, date, status, lines):
+def run_lines(out):
+    """What the post script printed in each run, by run folder."""
+    folders = sorted((out / "spec" / "wake_long").glob("*"))
+    if not folders:
+        raise SystemExit(f"wake long: {out / 'spec' / 'wake_long'} holds no runs")
+    runs = {}
+    for folder in folders:
+        log = folder / "post.log"
+        if not log.is_file():
+            raise SystemExit(f"wake long: {log} is missing")
+        runs[folder.name] = [line for line in log.read_text().splitlines() if line.startswith("wake long:")]
+    return runs
+
+
+def write_page(path, date, status, lines, runs):
     rows = [line for line in lines if line.startswith("row ")]
     text = [
         "Long burst after a wake",
@@ -40,7 +54,7 @@ def write_page(path, date, status, lines):
         "This run holds the burst for 2 us after the release from the power-down operating point, with BRST ending after the longest run of ones, "
         "and judges the offset in every 127-bit window from 150 ns after release to the end of the burst.",
         "Each window's mean is taken less the mean that a receiver with no offset shows for the same bits (half the amplitude over 127, as a PRBS7 period holds one more one than zeros).",
-        "CI runs this bench at ff_hot alone (row ``burst_offset``), and this page adds tt, ss_hot and ss_cold at 50 and 500 uA against the same 40 mV limit.",
+        "CI runs this bench at ff_hot alone (row ``burst_offset``), and this page holds every corner at 50 and 500 uA against the same 40 mV limit (row ``burst_offset_every_corner``).",
         "",
         f"You can repeat the run with ``make wake-long``, which rewrites this page. The figures below are from the run of {date}, "
         "on the drawn TIA core's C-only extraction with the other blocks as schematics.",
@@ -49,7 +63,10 @@ def write_page(path, date, status, lines):
         "Rows",
         "----",
         "",
-    ] + literal(rows) + ["Printed by signoff sim", "----------------------", ""] + literal(lines)
+    ] + literal(rows) + ["Windows", "-------", "", "The post script's lines of each run, with the windows that end about 0.25, 0.5, 1, 1.5 and 2 us after release.", ""]
+    for name, printed in runs.items():
+        text += [name, ""] + literal(printed)
+    text += ["Printed by signoff sim", "----------------------", ""] + literal(lines)
     path.write_text("\n".join(text).rstrip("\n") + "\n")
 
 
@@ -61,9 +78,10 @@ def main():
     arguments = parser.parse_args()
 
     date = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
-    status, lines = simulate(arguments.jobs, pathlib.Path(arguments.out))
+    out = pathlib.Path(arguments.out)
+    status, lines = simulate(arguments.jobs, out)
     page = pathlib.Path(arguments.page)
-    write_page(page, date, status, lines)
+    write_page(page, date, status, lines, run_lines(out))
     print(f"wake long: {page} written")
     if status != 0:
         print("wake long: a run missed a row or could not run", flush=True)

@@ -50,20 +50,39 @@ XMTRA track_load_a LOP track_source VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=
 XMTRB track_load_b LON track_source VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMTRA
 XMTRSW track_source HOLDB track_tail VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMTRT track_tail IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 130 nA, on IB itself so it is back with the bias
-XMTRTF track_tail gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 30 uA, about 25 uS differential at the origin after the pull copies
+XMTRTF track_tail gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 30 uA, about 6 uS differential at the origin after the copies
 
-* track pulls, two mirrors a side
-* The pair runs at fourteen times the pull current, so both mirror nodes sit above 2 MHz in track.
+* track mirrors, two a side
+* The pair runs at twenty times the copy current, which keeps the track crossover under 300 kHz.
 XMTLA track_load_a track_load_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt leaves the pair room at 15 uA; no integrator node touches it
 XMTLB track_load_b track_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMTLA
 XMTCA track_pull_a track_load_a VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMTLA, one-to-one copy
 XMTCB track_pull_b track_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMTLA, one-to-one copy
-XMTNA track_pull_a track_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=1 nf=14 ad=2.03 as=2.175 pd=16.32 ps=17.48 $ fourteen units, each like the pull
-XMTNB track_pull_b track_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=1 nf=14 ad=2.03 as=2.175 pd=16.32 ps=17.48 $ matches XMTNA
-XMTPULLP VGP track_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, LOP side pulls VGP
-XMTPULLN VGN track_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, LON side pulls VGN
+XMTNA track_pull_a track_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=20 ad=2.9 as=3.045 pd=23.31 ps=24.47 $ twenty units, each like the copies
+XMTNB track_pull_b track_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=20 ad=2.9 as=3.045 pd=23.31 ps=24.47 $ matches XMTNA
 XMTNAOFF track_pull_a HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge
 XMTNBOFF track_pull_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge
+
+* track push and pull on VGP, pull on VGN
+* VGP gets the LOP side as a pull and the LON side as a push, so its null is the pair's own
+* and the hold on VGN never reaches it. With data the pair switches fully, and a ratio error
+* between the two chains then costs about a quarter of the limited swing per unit, so every
+* unit copy works into a cascode at the same drain level, whatever VGP and VGN are.
+XMTPULLP track_pull_p track_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, LOP side pulls VGP
+XMTCASCP VGP track_cascode track_pull_p VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ like the unit, holds its drain near 0.3 V
+XMTPUSHS track_push_source track_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, LON side
+XMTCASCS track_push track_cascode track_push_source VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMTCASCP
+XMTPUSHD track_push track_push VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching and low leakage
+XMTPUSHP VGP track_push VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTPUSHD, LON side pushes VGP
+XMTPULLN VGN track_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, LON side pulls VGN against the hold
+
+* switches of the track push, long because at ff_hot a short one leaks nanoamperes into the diode
+XMTPUSHHOLD track_push HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off leakage of femtoamperes at ff_hot
+XMTPUSHPD track_push PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XMTPUSHHOLD
+
+* cascode gate, about a Vt and 0.3 V, off with pb in power-down
+XMTCASCFEED track_cascode pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1.2 uA
+XMTCASCD track_cascode track_cascode VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leaves the cascodes 0.2 V or more above their units at ff_hot
 
 * level shift for the dead zone, 0.3 V
 XRSHIFTP LOP shift_p VSS sky130_fd_pr__res_high_po w=0.35 l=30.6 $ 30 kohm, well inside the limiter swing at ss_hot
@@ -109,37 +128,30 @@ XMFPUSHOFF fast_push gear_run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 XMFNAOFF fast_pull_a gear_stop VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge
 XMFNBOFF fast_pull_b gear_stop VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge
 
-* hold comparators
-* Each integrator drives a common-source copy of the replica sink and is compared with a
-* copy on vref. A side keeps only what its copy draws short of the vref copy, so the push
-* follows the lower gate and is zero for a gate a few millivolts above the replica. The
-* geared legs raise the hold's gain and reach while FAST is high and decay with the gear.
+* hold comparator on VGN
+* VGN drives a common-source copy of the replica sink and is compared with a copy on vref.
+* Only what its copy draws short of the vref copy is pushed back, so the push is zero for a
+* gate a few millivolts above the replica. The geared legs raise the hold's gain and reach
+* while FAST is high and decay with the gear.
 XMHR hold_ref vref VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.15 uA at the replica level, 4 uS
-XMHP hold_p VGP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMHR
 XMHN hold_n VGN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMHR
 XMHRF hold_ref vref hold_geared_r VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ 1.5 uA while geared
-XMHPF hold_p VGP hold_geared_p VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMHRF
 XMHNF hold_n VGN hold_geared_n VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMHRF
 XMHRG hold_geared_r gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near triode at full gear
-XMHPG hold_geared_p gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMHRG
 XMHNG hold_geared_n gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMHRG
 
-* vref share to each side
+* vref share
 XMHRD hold_ref hold_ref hold_supply VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard Vt keeps the comparator drains near the same level
-XMHCP hold_p hold_ref hold_supply VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMHRD
 XMHCN hold_n hold_ref hold_supply VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMHRD
 XMHSW hold_supply HOLD hold_cut VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
 XMHPD hold_cut PDI VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
 
-* rectified requests, summed on one push diode
-XMHDP hold_p hold_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the shortfall, so it is off for a high gate
-XMHDN hold_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMHDP
-XMHQP push hold_p VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMHDP
+* rectified request
+XMHDN hold_n hold_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries only the shortfall, so it is off for a high gate
 XMHQN push hold_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMHDN
 
-* common push into both integrators
+* push into VGN
 XMPUSHD push push VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to 3 uA, long for matching and low leakage
-XMPUSHP VGP push VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMPUSHD
 XMPUSHN VGN push VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMPUSHD
 XMPUSHHOLD push HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMPUSHPD push PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge

@@ -308,9 +308,12 @@ Auto-zero loop
 The loop senses LOP - LON at the last limiter stage and drives the gates VGP and VGN of two degenerated injection sinks at INP and INN, each held on a 10 pF MIM integrator.
 When LOP - LON is negative on average, VGP rises and the INP sink removes more current.
 A replica sink at a sixth of the injection sink's size, fed about 1.2 uA from VDD through a poly resistor, sets the level ``vref`` of the idle gate, so the idle sink keeps a standing current of about 7 to 10 uA by design.
-A hold stage compares each gate with ``vref`` through common-source copies of the replica and pushes both integrators by what the lower gate lacks, so only the loaded gate moves away from the replica level.
+Only INP carries photocurrent, so VGN is always the idle gate.
+A hold stage compares VGN with ``vref`` through common-source copies of the replica and pushes VGN by what it lacks, so the idle sink stays at its standing current.
 
-In track mode a small pair on the limiter outputs pulls the integrators through mirrors that divide its current by fourteen.
+In track mode a small pair on the limiter outputs drives VGP through mirrors that divide its current by twenty, with its LOP side as a pull and its LON side as a push, and its LON side also pulls VGN against the hold.
+With data the pair switches fully and balances the time that the limiter spends on each side, so its gain for the mean is low and the offset over a long burst rests on how well the two chains into VGP match.
+Each of them therefore works into a cascode at the same drain level, whatever the level of VGP, and the hold, whose level moves with the gear, does not reach VGP.
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
 They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
 After BRST falls the geared currents decay with a time constant of about 95 ns, an estimate scaled from the gear's discharge current, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification and the locked limits before any circuit was drawn.
 Each finding below is a failing case worked by hand from the kit's model files, with the fix that the plan took and the bench or test that shows it closed.
-Findings 11 and 12 come from a second review after the first transistor receiver, and findings 13 to 15 from a reading of the plan's second revision.
+Findings 11 and 12 come from a second review after the first transistor receiver, findings 13 to 15 from a reading of the plan's second revision, and finding 23 from a long-burst run.
 A finding whose covering run has not passed yet says so.
 
 .. list-table::
@@ -90,6 +90,11 @@ A finding whose covering run has not passed yet says so.
      - medium
      - Every non-dominant node's pole, counting every gate and junction on it, sits at least five times above the crossover of its mode, and the lags together leave at least 45 deg at every corner. The loop as built crosses at 5.4 to 11.4 MHz in BRST at 500 uA and 2.1 to 4.6 MHz at 50 uA (``stability``, sign-off run of 2026-12-21, extracted core), below the plan's 30 MHz, because a larger linear BRST transconductance cost margin at ff_hot, and the acquisition comes from the dead-zone currents.
      - ``stability`` bench in BRST at 50 and 500 uA, every corner (row ``stability``), which also prints each loop's crossover, met in the sign-off run of 2026-12-21
+   * - 23
+     - A 2 us burst at ff_hot ends at 54 mV, because the common push carries VGN's gear-dependent level onto VGP.
+     - high
+     - VGP gets its own cascoded push and pull, and the hold pushes VGN alone.
+     - ``wake_long`` (row ``burst_offset``), ``make wake-long``
 
 The reading of the second revision left open whether netgen flags the planted layout fault, the two injection sinks' gates crossed in the core's common-centroid wiring.
 It does: with ``tests/faults/crossed_sink_gates.patch`` applied, LVS reports the INP sink on VGN and the INN sink on VGP, and the fault entry of ``signoff/tia_core.toml`` was caught in the sign-off run of 2026-12-21.

@@ -73,6 +73,13 @@ On 8 cores of its own the receiver configuration needs about 21 minutes for its 
 The budget is not met here. The eight wake runs take 116 CPU-minutes, and each takes 13.2 to 15.6 minutes against the 8-minute limit. The steps that were tried are in *Design failures*, section Simulation budget.
 On the machine of the plan's estimate, where the sign-off took 186 CPU-minutes before the change, the same cut would give about 98.
 
+Long burst bench
+----------------
+
+The ``wake_long`` bench came after the steps and solvers above were chosen, and takes the wake bench's choices: one transient of 2.06 us with KLU and a 30 ps maximum step.
+CI runs it at ff_hot alone, two runs a sign-off, and ``make wake-long`` runs all four corners outside CI.
+Copies of the run timed with ``/usr/bin/time`` on this machine at a load of about 4 (2026-12-22) took 220 to 263 CPU-seconds a run over the four corners and both levels, so the bench adds about 7.5 CPU-minutes to a sign-off.
+
 Figures before and after
 ------------------------
 

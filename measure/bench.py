@@ -30,7 +30,7 @@ WAKE_LONG_RUNS = ("long_ones", "long_zeros")
 # long burst bench: released from the power-down operating point, every window to 2 us after release
 BURST_RUN = "long_ones"
 BURST_S = 2e-6
-BURST_REPORT_S = (0.2e-6, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6)
+BURST_REPORT_S = (0.25e-6, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6)
 
 # stability bench: the loop gains in the order that the deck writes them
 LOOPS = ["tia_p_0", "tia_n_0", "tia_p_500u", "tia_n_500u", "az_track_50u", "az_track_500u", "az_fast_50u", "az_fast_500u"]

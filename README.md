@@ -64,6 +64,8 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 
 `make wake-mismatch` runs the wake bench with six fixed-seed mismatch samples at ss_cold and ff_hot, at 50 and 500 uA (`benches/wake_mismatch.toml`), and rewrites [doc/wake_mismatch.rst](doc/wake_mismatch.rst) with every sample's figures, failures included. It is not part of CI, because it takes 28 wake runs.
 
+`make wake-long` runs the long-burst bench (`benches/wake_long.sp`) at every corner, at 50 and 500 uA, and rewrites [doc/wake_long.rst](doc/wake_long.rst) with every line that `signoff sim` printed. CI runs it at ff_hot alone, because each run takes about 4 CPU-minutes.
+
 `make az-study` runs the behavioural acquisition study of the auto-zero loop (`benches/behavioural/az_acquisition.sp`) in ngspice alone. It is a design study outside CI.
 
 ## Repository
@@ -90,6 +92,7 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 | stability | Loop gain of each TIA half at 0 and 500 uA, and of the auto-zero loop in track and BRST at 50 and 500 uA | pm_deg, crossover_mhz |
 | burst | PRBS7 of 100 uApp at `iavg` after 200 ns at the other extreme and 25.6 ns dark, BRST at each burst start | bit_errors, eye_mv, supply_mw |
 | wake | Settled at the other level (550 uA less iavg), PD held for about 340 ns, then released into a burst at iavg with BRST ending after the longest run of ones and, in a second run, of zeros. Two more runs start from the operating point in power-down with the burst's average light present, the state that a power-down of any length ends in, and are released the same way about 50 ns later. A last run from the settled point gives the final amplitude | offset_mv and amplitude_error_pct (the worst of the four runs), inp_peak_v, park_vgp_mv, park_vgn_mv, long_offset_mv, long_amplitude_error_pct, long_park_vgp_mv, long_park_vgn_mv |
+| wake_long | Released from the power-down operating point into a burst at iavg, BRST ending after the longest run of ones, and the burst held for 2 us. Every 127-bit window from 150 ns after release to the end of the burst is taken less the pattern's own mean | offset_mv (the worst window), end_offset_mv |
 | testmode | The tester procedure, codes 1 to 7 | min_step_mv |
 | powerdown | PD high, dark and with 500 uA present | ipd_ua |
 | model | Block simulations at the corner, the fitted Verilog-A model, and its figures | zt_error_db, zt_model_dbohm, lf_cutoff_khz, wander_mv |
