@@ -54,6 +54,20 @@ def simulate(bench, corner, out_root):
     return done.returncode, done.stdout.splitlines()
 
 
+def stream(command, prefix):
+    """Run a command, echoing each line it prints; its exit status and every line it printed."""
+    print(f"{prefix}: " + " ".join(command), flush=True)
+    try:
+        done = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        return None, [f"{command[0]} could not be started: {error}"]
+    lines = []
+    for line in done.stdout:
+        print(f"{prefix}: | {line.rstrip()}", flush=True)
+        lines.append(line.rstrip("\n"))
+    return done.wait(), lines
+
+
 def outcome(status):
     if status is None:
         return "not started"

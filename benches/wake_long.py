@@ -5,10 +5,9 @@ import argparse
 import datetime
 import pathlib
 import shutil
-import subprocess
 import sys
 
-from benches.crossings import literal, outcome
+from benches.crossings import literal, outcome, stream
 
 CONFIG = "benches/wake_long.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot"]
@@ -18,16 +17,7 @@ def simulate(jobs, out):
     """One signoff sim run at every corner; its exit status and every line it printed."""
     shutil.rmtree(out, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, "wake_long", "--corner", ",".join(CORNERS), "-j", str(jobs), "--out", str(out)]
-    print("wake long: " + " ".join(command), flush=True)
-    try:
-        done = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        return None, [f"signoff sim could not be started: {error}"]
-    lines = []
-    for line in done.stdout:
-        print(f"wake long: | {line.rstrip()}", flush=True)
-        lines.append(line.rstrip("\n"))
-    return done.wait(), lines
+    return stream(command, "wake long")
 
 
 def run_lines(out):

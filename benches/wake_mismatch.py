@@ -6,11 +6,10 @@ import csv
 import datetime
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
-from benches.crossings import literal, outcome
+from benches.crossings import literal, outcome, stream
 
 CONFIG = "benches/wake_mismatch.toml"
 ROWS = {"wake_offset_mismatch": "offset_mv", "wake_amplitude_mismatch": "amplitude_error_pct"}
@@ -40,16 +39,7 @@ def simulate(corners, samples, jobs, out):
     """One signoff sim run over every corner and sample; its exit status and every line it printed."""
     command = ["signoff", "sim", CONFIG, "wake", "--corner", ",".join(corners), "--samples", str(samples),
                "-j", str(jobs), "--out", str(out)]
-    print("wake mismatch: " + " ".join(command), flush=True)
-    try:
-        done = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except OSError as error:
-        return None, [f"signoff sim could not be started: {error}"]
-    lines = []
-    for line in done.stdout:
-        print(f"wake mismatch: | {line.rstrip()}", flush=True)
-        lines.append(line.rstrip("\n"))
-    return done.wait(), lines
+    return stream(command, "wake mismatch")
 
 
 def run_figures(folder):
