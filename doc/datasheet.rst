@@ -224,7 +224,7 @@ The auto-zero loop nulls the mean of the limiter output by sinking the average p
      - Test. The loop is frozen and the injector drives the code times 10 uA into INP while TEST_CLK is high.
 
 In normal use you raise BRST for the first 50 ns of each burst, as the benches do, and leave the receiver in track mode for the rest of it.
-In the ``stability`` bench of the sign-off run of 2026-12-21 (extracted core, other blocks schematic) the loop crossed over at 74 to 273 kHz in track mode and at 2.1 to 11.4 MHz in burst acquisition, over the corners at 50 and 500 uA, and each TIA half's own loop at 406 to 650 MHz.
+In the ``stability`` bench of the sign-off run of 2026-12-22 (extracted core, other blocks schematic) the loop crossed over at 61 to 294 kHz in track mode and at 2.4 to 11.8 MHz in burst acquisition, over the corners at 50 and 500 uA, and each TIA half's own loop at 406 to 650 MHz.
 
 Power-down and wake
 -------------------
@@ -240,6 +240,11 @@ The first release follows about 340 ns of power-down after a settled burst at th
 The park switches are small to keep their leakage low, so that short park leaves VGP 77 to 241 mV above the replica level after a burst at 500 uA.
 The second release starts from the operating point in power-down, the state that a power-down of any length ends in, where both integrators sit within 1.6 mV of the replica level.
 Both figures are from the ``wake`` bench of the sign-off run of 2026-12-21 (extracted core, other blocks schematic).
+
+The offset stays within the same limit for the rest of the burst.
+The ``burst_offset`` row holds a burst for 2 us after a release from the power-down operating point and takes every 127-bit window from 150 ns on, less the pattern's own mean.
+CI runs it at ff_hot, and ``make wake-long`` runs it at every corner (*Long burst after a wake*, run of 2026-12-22, extracted core, other blocks schematic).
+There the worst window is 35.4 mV at ff_hot and 50 uA, about 500 ns after the release, and from about 500 ns on the offset is level or falling at every corner and level.
 
 Production test
 ---------------
@@ -298,6 +303,7 @@ The project's pending list holds no open item for the run named in the table.
 
 Only the TIA core is drawn. The limiting amplifier, the buffer, the loop, the monitor, the injector and the bias are simulated as schematics with junction areas and estimated wire loads.
 The wake offset after a long power-down has the smallest margin of any row, at ss_cold and 50 uA, as the table shows.
+Over a long burst the offset stays near where the acquisition leaves it about 500 ns after release and falls only slowly, because with data the track loop's gain for the mean is low. At ff_hot and 50 uA that is 34 to 35 mV for the rest of a 2 us burst.
 Noise is taken from ``.noise``, because ngspice's devices are silent in transient.
 The mismatch figure is the worst of 12 fixed-seed samples at each corner, not a yield.
 The 2.5 Gb/s range is not part of this release.

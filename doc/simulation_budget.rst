@@ -79,6 +79,7 @@ Long burst bench
 The ``wake_long`` bench came after the steps and solvers above were chosen, and takes the wake bench's choices: one transient of 2.06 us with KLU and a 30 ps maximum step.
 CI runs it at ff_hot alone, two runs a sign-off, and ``make wake-long`` runs all four corners outside CI.
 Copies of the run timed with ``/usr/bin/time`` on this machine at a load of about 4 (2026-12-22) took 220 to 263 CPU-seconds a run over the four corners and both levels, so the bench adds about 7.5 CPU-minutes to a sign-off.
+The whole ``time bash .ci/run`` of 2026-12-22 on a clean clone, with this bench, took 14.1 minutes and 79.8 CPU-minutes (78.7 user and 1.1 system) on this machine, which was otherwise idle, against the 120 CPU-minutes of the budget.
 
 Figures before and after
 ------------------------
