@@ -146,9 +146,11 @@ def burst_offsets(time, volts, bits, first_bit_s, bit_s, start_bit, window_bits=
     # mean high less mean low at bit centres, window by window
     values = samples(time, volts, first_bit_s + start_bit * bit_s, bit_s, last_bit - start_bit)
     ones = bits[start_bit:last_bit]
+
     def sliding(array):
         total = np.concatenate(([0.0], np.cumsum(array)))
         return total[window_bits:] - total[:-window_bits]
+
     high_count, high_sum = sliding(ones.astype(float)), sliding(np.where(ones, values, 0.0))
     low_count, low_sum = window_bits - high_count, sliding(np.where(ones, 0.0, values))
     if np.any(high_count == 0) or np.any(low_count == 0):
