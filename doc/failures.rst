@@ -282,10 +282,10 @@ Auto-zero loop over a long burst
 The wake rows judge the first three 127-bit windows after release. The ``wake_long`` bench holds the burst for 2 us after a release from the power-down operating point and judges every window from 150 ns on, each taken less the pattern's own mean.
 
 Offset drifting through a long burst
-   On the loop as it stood, ``wake_long`` read 44.4 mV at ff_hot and 50 uA and 54.2 mV at 500 uA in the windows that end 2 us after release, still rising, against 40 mV (``signoff sim``, extracted core, 2026-12-22). Copies of the bench at tt and ss_cold, 500 uA, were still rising at 2 us as well.
+   On the loop as it stood, ``wake_long`` read 44.4 mV at ff_hot and 50 uA and 54.2 mV at 500 uA in the windows that end 2 us after release, still rising, against 40 mV (``signoff sim``, extracted core, 2026-12-22). A copy of the bench at tt and 500 uA was still rising at 2 us as well, while one at ss_cold held near 20 mV.
    With data the limited swing switches the track pair fully, so the pair balances the time that the limiter spends on each side, and a current error of one part in a hundred on VGP costs about 2.5 mV of mean. The pair's gain for the mean is then so low that the loop corrects almost nothing within microseconds, and VGP moves with whatever else reaches it.
    Two currents reached it. The hold pushed both integrators by what VGN lacked, so VGP followed every move of VGN, and VGN's held level moved by 5 to 7 mV after the 150 ns mark, because the hold's shortfall is the geared pull on VGN over the geared hold's gain, and both decay with the gear over about 2 us. Each millivolt of VGP is about 5 mV of mean. The unit copies that pulled VGP and VGN also had their drains 0.1 to 0.45 V apart, which put 2.7 % (50 uA) to 9 % (500 uA) between the two chains at ff_hot, from the copies' output conductance. These were found in copies of the receiver with VGP held by a source and every device current on VGP and VGN read over whole PRBS periods.
-   Attempt 1, taken into the design: VGP now takes the LOP side as a pull and the LON side as a push of its own, through a unit copy and a PMOS mirror, and the hold acts on VGN alone, so its moves no longer reach VGP. The pull copy and the push copy each work into a cascode, so their drains sit at the same level (about 0.3 V) whatever VGP and VGN are, and the two chains now differ by 0.4 % at ff_hot and 500 uA. With the mirror diodes of the next entry, ``make wake-long`` on the extracted core (2026-12-22) gives at most 35.4 mV at ff_hot and 50 uA, in the window that ends 518 ns after release, and at every corner and level the offset is level or falling from about 500 ns on, to 34.1 mV at 2 us there.
+   Attempt 1, taken into the design: VGP now takes the LOP side as a pull and the LON side as a push of its own, through a unit copy and a PMOS mirror, and the hold acts on VGN alone, so its moves no longer reach VGP. The pull copy and the push copy each work into a cascode, so their drains sit at the same level (about 0.3 V) whatever VGP and VGN are. Without data the pair now splits its current within 0.2 % at ff_hot and 500 uA, against 10 % before (receiver operating point, with the diodes of fourteen units). With the mirror diodes of the next entry, ``make wake-long`` on the extracted core (2026-12-22) gives at most 35.4 mV at ff_hot and 50 uA, in the window that ends 518 ns after release, and at every corner and level the offset is level or falling from about 500 ns on, to 34.1 mV at 2 us there.
    What stays is the offset that the acquisition leaves when the gear runs down, 23 to 35 mV at ss_cold and ff_hot at 50 uA.
 
 Track crossover up with the direct push
@@ -294,7 +294,7 @@ Track crossover up with the direct push
 
 Leaking switches on the track push
    The first cut of the push mirror read 48 mV of offset without data at ff_hot (receiver operating point), with the pair split 36 to 104 nA. Its two off switches, W = 1 um and L = 0.15 um PMOS devices, leaked about 10 nA into a diode that carries about 15 nA.
-   The switches are now L = 1 um, and the offset is 0.46 mV there.
+   The switches are now L = 1 um, and the offset at zero light is 0.46 mV there.
 
 Loop break resonating below the band
    With the track push on VGP the ``stability`` bench read -274.8 deg for the track loop at ss_hot and 50 uA, against 85 deg at its 87 kHz crossover. The 1 GH choke of the loop break and the 10 pF integrator resonate at 1.6 Hz, and with the node's lower conductance the loop gain's phase at the sweep's first point was +45 deg, one step past the measurement's reference.
