@@ -319,7 +319,7 @@ A hold stage compares VGN with ``vref`` through common-source copies of the repl
 
 In track mode a small pair on the limiter outputs drives VGP through mirrors that divide its current by twenty, with its LOP side as a pull and its LON side as a push, and its LON side also pulls VGN against the hold.
 With data the pair switches fully and balances the time that the limiter spends on each side, so its gain for the mean is low and the offset over a long burst rests on how well the two chains into VGP match.
-Each of them therefore works into a cascode at the same drain level, whatever the level of VGP, and the hold, whose level moves with the gear, does not reach VGP.
+The unit copies that feed both chains therefore work into cascodes at the same drain level, whatever the level of VGP, and the hold, whose level moves with the gear, does not reach VGP.
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
 They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
 After BRST falls the geared currents decay with a time constant of about 95 ns, an estimate scaled from the gear's discharge current, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.

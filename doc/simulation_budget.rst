@@ -70,7 +70,7 @@ The table leaves out the set-up of ``.ci/run`` (``make build`` and the tests tak
 The whole ``.ci/run`` is therefore estimated at about 180 CPU-minutes after the change, against about 341 before.
 On 8 cores of its own the receiver configuration needs about 21 minutes for its CPU time, and the longest run, a wake run at ss_hot and 500 uA, takes 15.6 minutes, so the whole run should end in about 26 minutes.
 
-The budget is not met here. The eight wake runs take 116 CPU-minutes, and each takes 13.2 to 15.6 minutes against the 8-minute limit. The steps that were tried are in *Design failures*, section Simulation budget.
+At that load the budget is not met. The eight wake runs take 116 CPU-minutes, and each takes 13.2 to 15.6 minutes against the 8-minute limit. The steps that were tried are in *Design failures*, section Simulation budget. The whole run of 2026-12-22 on the idle machine, in *Long burst bench* below, met the CPU budget, and its single runs were not timed.
 On the machine of the plan's estimate, where the sign-off took 186 CPU-minutes before the change, the same cut would give about 98.
 
 Long burst bench

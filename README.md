@@ -63,7 +63,7 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 
 `make wake-mismatch` runs the wake bench with six fixed-seed mismatch samples at ss_cold and ff_hot, at 50 and 500 uA (`benches/wake_mismatch.toml`), and rewrites [doc/wake_mismatch.rst](doc/wake_mismatch.rst) with every sample's figures, failures included. It is not part of CI, because it takes 28 wake runs.
 
-`make wake-long` runs the long-burst bench (`benches/wake_long.sp`) at every corner, at 50 and 500 uA, and rewrites [doc/wake_long.rst](doc/wake_long.rst) with every line that `signoff sim` printed. CI runs it at ff_hot alone, because each run takes about 4 CPU-minutes.
+`make wake-long` runs the long-burst bench (`benches/wake_long.sp`) at every corner, at 50 and 500 uA, and rewrites [doc/wake_long.rst](doc/wake_long.rst) with every line that `signoff sim` printed. CI runs it at ff_hot alone, because each run takes about 4 CPU-minutes (copies of the run timed on 2026-12-22, in *Simulation budget*).
 
 `make az-study` runs the behavioural acquisition study of the auto-zero loop (`benches/behavioural/az_acquisition.sp`) in ngspice alone. It is a design study outside CI.
 
