@@ -13,6 +13,7 @@ rpd pda inp 15
 * reference current from VDD, stopped while PD is high
 .param ibias=50u
 bibias vdd ibias i = {ibias} * max(0, min(1, 1 - v(pd_drive) / {vdd}))
+cibias ibias 0 0.2p $ the pin's pad and wiring, which the current must charge at each release
 
 * tester drive through 50 ohm
 rpd_drive pd_drive pd 50

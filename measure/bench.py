@@ -27,6 +27,10 @@ WAKE_PARK_READ_S = 1e-9
 WAKE_SHORT_RUNS = ("ones", "zeros")
 WAKE_LONG_RUNS = ("long_ones", "long_zeros")
 
+# and every 32-bit window that starts in the period from 150 ns, against the same bits one period later
+WAKE_SHORT_BITS = 32
+WAKE_SHORT_STARTS = WINDOW_BITS
+
 # long burst bench: released from the power-down operating point, every window to 2 us after release
 BURST_RUN = "long_ones"
 BURST_S = 2e-6
@@ -182,17 +186,22 @@ def wake(folder):
     _, amplitude = signal.window_levels(final["time"], final_data, chosen, WAKE_FINAL_FROM_BIT * BIT_S + delay, BIT_S)
     print(f"wake: final amplitude {amplitude * 1e3:.1f} mV, latency {delay * 1e12:.0f} ps")
 
-    offsets, errors, peaks, parks = {}, {}, [], {}
+    offsets, shorts, errors, peaks, parks = {}, {}, {}, [], {}
     for run in WAKE_SHORT_RUNS + WAKE_LONG_RUNS:
         first = raw.read(folder / f"wake_{run}.raw", "tran")
         first_data = first["v(xdut.lon)"] - first["v(xdut.lop)"]
         start = int(np.ceil((releases[run] + WAKE_JUDGED_AFTER_S) / BIT_S))
         windows = [start + index * WINDOW_BITS for index in range(WAKE_WINDOW_COUNT)]
         offset, error = signal.wake_figures(first["time"], first_data, bits, delay, BIT_S, windows, amplitude, LIMITED_SWING_V)
+        short = signal.short_offsets(first["time"], first_data, bits, delay, BIT_S, start, WAKE_SHORT_STARTS, WAKE_SHORT_BITS, WINDOW_BITS)
+        worst = int(np.argmax(np.abs(short)))
         phase = run.removeprefix("long_")
         park = "long" if run in WAKE_LONG_RUNS else "short"
         print(f"wake: {park} park, BRST ending after the longest run of {phase}, offset {offset * 1e3:.1f} mV, amplitude error {error:.2f} %")
+        print(f"wake: {park} park, BRST ending after the longest run of {phase}, {WAKE_SHORT_BITS}-bit windows: first {short[0] * 1e3:.1f} mV, "
+              f"worst {short[worst] * 1e3:.1f} mV in the window from {((start + worst) * BIT_S + delay - releases[run]) * 1e9:.1f} ns after release")
         offsets[run] = offset * 1e3
+        shorts[run] = abs(short[worst]) * 1e3
         errors[run] = error
         peaks.append(float(first["v(inp)"].max()))
         before = park_levels(first, releases[run])
@@ -205,6 +214,7 @@ def wake(folder):
             print(f"wake: parked against the replica before release after the longest run of {phase}, VGP {before['vgp']:.1f} mV, VGN {before['vgn']:.1f} mV")
     say("offset_mv", signal.worst(offsets.values(), "max"))
     say("amplitude_error_pct", signal.worst(errors.values(), "max"))
+    say("short_offset_mv", signal.worst(shorts.values(), "max"))
     say("inp_peak_v", signal.worst(peaks, "max"))
     say("long_offset_mv", signal.worst([offsets[run] for run in WAKE_LONG_RUNS], "max"))
     say("long_amplitude_error_pct", signal.worst([errors[run] for run in WAKE_LONG_RUNS], "max"))

@@ -122,6 +122,15 @@ def wake_figures(time, volts, bits, first_bit_s, bit_s, windows, final_amplitude
     return worst(offsets, "max"), worst(errors, "max")
 
 
+def bit_integrals(time, volts, first_bit_s, bit_s, start_bit, last_bit):
+    """Integral of the waveform from its first point to each bit boundary start_bit to last_bit, exact between its points."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (volts[1:] + volts[:-1]) / 2)))
+    edges = first_bit_s + np.arange(start_bit, last_bit + 1) * bit_s
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, len(time) - 2)
+    at_edges = np.interp(edges, time, volts)
+    return area[index] + (edges - time[index]) * (volts[index] + at_edges) / 2
+
+
 def burst_offsets(time, volts, bits, first_bit_s, bit_s, start_bit, window_bits=127):
     """Offset and amplitude of every window of window_bits from start_bit on, as far as the run reaches.
 
@@ -135,12 +144,7 @@ def burst_offsets(time, volts, bits, first_bit_s, bit_s, start_bit, window_bits=
     if start_bit < 0 or count < 1:
         raise MeasureError(f"the run holds no window of {window_bits} bits from bit {start_bit} on")
 
-    # integrate the waveform exactly between its points, and read the integral at each bit boundary
-    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (volts[1:] + volts[:-1]) / 2)))
-    edges = first_bit_s + np.arange(start_bit, last_bit + 1) * bit_s
-    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, len(time) - 2)
-    at_edges = np.interp(edges, time, volts)
-    integral = area[index] + (edges - time[index]) * (volts[index] + at_edges) / 2
+    integral = bit_integrals(time, volts, first_bit_s, bit_s, start_bit, last_bit)
     means = (integral[window_bits:] - integral[:-window_bits]) / (window_bits * bit_s)
 
     # mean high less mean low at bit centres, window by window
@@ -158,6 +162,38 @@ def burst_offsets(time, volts, bits, first_bit_s, bit_s, start_bit, window_bits=
     amplitudes = high_sum / high_count - low_sum / low_count
     pattern = amplitudes / 2 * (high_count - low_count) / window_bits
     return means - pattern, amplitudes
+
+
+def short_offsets(time, volts, bits, first_bit_s, bit_s, start_bit, count, short_bits=32, period_bits=127):
+    """Offset of each short window of short_bits that starts at bits start_bit to start_bit + count - 1.
+
+    A short window of data carries the pattern's own mean, from its run lengths and edges. So each
+    one is taken less the mean of the same bits one pattern period later, and the balanced mean of
+    the period_bits window centred on that later window (as burst_offsets reads it) is added back.
+    The reading is the short window's own mean where the offset one period later is level over the
+    balanced window; a slope there is read as it is, a curvature adds its difference between the two
+    windows. The run must reach the end of the last of those balanced windows.
+    """
+    time, volts, bits = np.asarray(time, float), np.asarray(volts, float), np.asarray(bits, bool)
+    if count < 1 or short_bits < 1 or short_bits >= period_bits:
+        raise MeasureError(f"{count} windows of {short_bits} bits against a period of {period_bits} bits cannot be read")
+    later = start_bit + period_bits
+    balanced_start = later - (period_bits - short_bits) // 2
+    needed = balanced_start + count - 1 + period_bits
+    reached = min(len(bits), int(np.floor((time[-1] - first_bit_s) / bit_s + 1e-9)))
+    if start_bit < 0 or time[0] > first_bit_s + start_bit * bit_s or needed > reached:
+        raise MeasureError(f"windows of {short_bits} bits from bit {start_bit} need bits {start_bit} to {needed} one period on, "
+                           f"and the run holds bits up to {reached}")
+    integral = bit_integrals(time, volts, first_bit_s, bit_s, start_bit, later + count - 1 + short_bits)
+
+    def means(first):
+        at = first - start_bit + np.arange(count)
+        return (integral[at + short_bits] - integral[at]) / (short_bits * bit_s)
+
+    balanced, _ = burst_offsets(time, volts, bits[:needed], first_bit_s, bit_s, balanced_start, period_bits)
+    if len(balanced) != count:
+        raise MeasureError(f"{len(balanced)} balanced windows were read where {count} are needed")
+    return means(start_bit) - means(later) + balanced
 
 
 def phase_margin(frequency, gain):

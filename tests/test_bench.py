@@ -207,8 +207,11 @@ def test_power_down_start_without_pd_fails():
 WAKE_VECTORS = ["time", "v(xdut.lop)", "v(xdut.lon)", "v(inp)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.xaz.vref)"]
 
 
-def wake_case(folder, offsets_mv, amplitudes_v, long_start=(2.0, -1.0)):
-    """Raw files of the wake bench: a receiver on the rail until release, then data of the given offset and amplitude."""
+def wake_case(folder, offsets_mv, amplitudes_v, long_start=(2.0, -1.0), decays=None):
+    """Raw files of the wake bench: a receiver on the rail until release, then data of the given offset and amplitude.
+
+    decays gives a run an added offset of (mV, s): that much at 150 ns after release, decaying with that time constant.
+    """
     stimuli.write_all(folder / "build" / "stimuli")
     bits = stimuli.prbs7(int(stimuli.WAKE_END_S / stimuli.BIT_S) + 1)
     releases = bench.wake_releases(folder / "build" / "stimuli")
@@ -224,6 +227,9 @@ def wake_case(folder, offsets_mv, amplitudes_v, long_start=(2.0, -1.0)):
     for run, release in releases.items():
         awake = time > release + 20e-9
         output = np.where(awake, amplitudes_v[run] * data + offsets_mv[run] * 1e-3, -0.45)
+        if decays and run in decays:
+            size, tau = decays[run]
+            output = output + np.where(awake, size * 1e-3 * np.exp(-(time - release - 150e-9) / tau), 0.0)
         long = run in bench.WAKE_LONG_RUNS
         start = long_start if long else (30.0, -5.0)
         columns = [time, -output / 2, output / 2, np.full_like(time, 0.7),
@@ -248,6 +254,31 @@ def test_wake_offset_is_the_worst_of_every_run(tmp_path, monkeypatch, capsys, of
     assert printed(output, "offset_mv") == [pytest.approx(worst, abs=3.0)]
     assert printed(output, "long_offset_mv") == [pytest.approx(long_worst, abs=3.0)]
     assert printed(output, "amplitude_error_pct")[0] < 1.0
+
+
+@pytest.mark.parametrize("run", ["ones", "long_zeros"])
+def test_wake_short_windows_catch_an_offset_that_the_long_windows_dilute(tmp_path, monkeypatch, capsys, run):
+    monkeypatch.chdir(tmp_path)
+    runs = bench.WAKE_SHORT_RUNS + bench.WAKE_LONG_RUNS
+    offsets = dict.fromkeys(runs, 5.0)
+    wake_case(tmp_path, offsets, dict.fromkeys(runs, 0.6), decays={run: (100.0, 15e-9)})
+    bench.wake(tmp_path)
+    output = capsys.readouterr().out
+
+    # 100 mV decaying over 15 ns from the mark: about 48 mV over the first 32 bits, 15 mV over 127
+    assert printed(output, "offset_mv")[0] < 25.0
+    assert printed(output, "short_offset_mv") == [pytest.approx(5.0 + 47.7, abs=2.0)]
+
+
+def test_wake_short_windows_of_a_settled_run_read_its_offset(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    runs = bench.WAKE_SHORT_RUNS + bench.WAKE_LONG_RUNS
+    wake_case(tmp_path, {"ones": 5.0, "zeros": -12.0, "long_ones": 3.0, "long_zeros": 8.0}, dict.fromkeys(runs, 0.6))
+    bench.wake(tmp_path)
+    output = capsys.readouterr().out
+    # the short windows read the offset itself; the 127-bit plain mean also holds the pattern's own 2 mV or so
+    assert printed(output, "short_offset_mv") == [pytest.approx(12.0, abs=0.3)]
+    assert printed(output, "offset_mv") == [pytest.approx(12.0, abs=2.5)]
 
 
 @pytest.mark.parametrize("amplitudes, worst, long_worst", [

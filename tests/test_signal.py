@@ -190,3 +190,58 @@ def test_burst_run_too_short_for_one_window_fails():
     bits, time, volts = burst_case(lambda time: 0.0 * time, count=300)
     with pytest.raises(signal.MeasureError):
         signal.burst_offsets(time, volts, bits, 0.0, BIT, 200)
+
+
+def limited_case(offset, count=700, tau=0.12e-9, step=10e-12):
+    """A PRBS7 stream of 0.6 V amplitude, low-pass filtered so that each window's mean depends on its pattern, plus an offset of time."""
+    bits = np.array(stimuli.prbs7(count), bool)
+    time, volts = nrz(bits, 0.3, -0.3, delay=0.0, step=step)
+    filtered = np.empty_like(volts)
+    filtered[0] = volts[0]
+    decay = np.exp(-step / tau)
+    for index in range(1, len(volts)):
+        filtered[index] = decay * filtered[index - 1] + (1 - decay) * volts[index]
+    # the filtered stream's highs and lows differ by run length, so clip them the way a limiter does
+    return bits, time, np.tanh(2.5 * filtered) / np.tanh(0.75) * 0.3 + offset(time)
+
+
+def exponential_mean(amplitude, tau, start, end):
+    """Mean of amplitude * exp(-t / tau) from start to end."""
+    return amplitude * tau / (end - start) * (np.exp(-start / tau) - np.exp(-end / tau))
+
+
+def test_short_windows_of_a_pattern_read_zero_where_their_plain_means_do_not():
+    bits, time, volts = limited_case(lambda time: 0.0 * time)
+    offsets = signal.short_offsets(time, volts, bits, 0.0, BIT, 100, 127)
+    assert np.abs(offsets).max() < 0.2e-3
+    plain = [np.mean(volts[(time >= k * BIT) & (time < (k + 32) * BIT)]) for k in range(100, 227)]
+    assert np.abs(plain).max() > 20e-3
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_short_windows_follow_a_decaying_offset(sign):
+    # 100 mV decaying as exp(-t / 12 ns), gone one period on: each window must read its own mean of that offset
+    amplitude, tau = sign * 0.1, 12e-9
+    bits, time, volts = limited_case(lambda time: amplitude * np.exp(-time / tau))
+    start, count = 10, 127
+    offsets = signal.short_offsets(time, volts, bits, 0.0, BIT, start, count)
+    expected = [exponential_mean(amplitude, tau, k * BIT, (k + 32) * BIT) for k in range(start, start + count)]
+    assert offsets == pytest.approx(expected, abs=0.2e-3)
+    assert abs(offsets[0]) > 15e-3
+
+
+def test_short_windows_need_the_run_to_reach_the_balanced_windows():
+    bits, time, volts = limited_case(lambda time: 0.0 * time)
+    # 127 windows from bit 100 need bits up to 100 + 127 - 47 + 126 + 127 = 433
+    enough = time <= 434 * BIT
+    assert len(signal.short_offsets(time[enough], volts[enough], bits, 0.0, BIT, 100, 127)) == 127
+    short = time <= 420 * BIT
+    with pytest.raises(signal.MeasureError, match="run holds"):
+        signal.short_offsets(time[short], volts[short], bits, 0.0, BIT, 100, 127)
+
+
+def test_short_windows_before_the_run_starts_fail():
+    bits, time, volts = limited_case(lambda time: 0.0 * time)
+    late = time >= 60 * BIT
+    with pytest.raises(signal.MeasureError):
+        signal.short_offsets(time[late], volts[late], bits, 0.0, BIT, 50, 127)
