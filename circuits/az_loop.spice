@@ -23,16 +23,18 @@ XCREF vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps the hold pair
 XMPARKP VGP PDI vref VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ widest allowed on an integrator node, so VGP follows vref within 5 mV 63 ns after PD rises at ss_cold
 XMPARKN VGN PDI vref VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMPARKP
 
-* gear, 25 uA while FAST is high
-* Once FAST falls the gear gate is held only by the shape diode and a 0.09 uA sink. The
-* diode drops the gate out of strong inversion within a few ns, then the sink ramps it
-* down so the geared currents decay as exp(-t/95 ns) and end at nothing.
-XMGEARSW gear_supply FASTB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small for low charge
-XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMPB, 25 uA
-XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the geared devices
-XMGEARPASS gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+* gear, 50 uA while FAST is high
+* The gear gate carries about 0.6 pF of geared tails, so the diode runs at two units to
+* charge it within 10 ns of the bias. Once FAST falls the gate is held only by the shape
+* diode and a 0.22 uA sink. The diode drops the gate out of strong inversion within a few
+* ns, then the sink ramps it down so the geared currents decay with a time constant of
+* about 45 ns and end at nothing.
+XMGEARSW gear_supply FASTB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, sized for 50 uA
+XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ twice XMPB, 50 uA
+XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units of the geared devices
+XMGEARPASS gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, sized for 50 uA
 XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a 19th of the unit, ends the strong-inversion part of the decay
-XMGEARDIS gear_gate IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.09 uA sets a decay of about 95 ns
+XMGEARDIS gear_gate IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.22 uA sets a decay of about 45 ns
 XMGEARHOLD gear_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 
@@ -114,12 +116,12 @@ XMFCB fast_pull_b fast_load_b VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=
 * not in the loop at all.
 XMFTHA fast_pull_a gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the unit, 12 uA
 XMFTHB fast_pull_b gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMFTHA
-XMFNA fast_pull_a fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 150 uA at 0.3 V overdrive
-XMFNB fast_pull_b fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMFNA
-XMFPULLP VGP fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMFNA
-XMFPUSHF fast_push fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMFNB
-XMFPUSHD fast_push fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ short enough for 150 uA at ss_cold
-XMFPUSHP VGP fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.3 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMFPUSHD
+XMFNA fast_pull_a fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 150 uA at 0.3 V overdrive; long, so its copies match at drains of 0.35 to 1.1 V
+XMFNB fast_pull_b fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNA
+XMFPULLP VGP fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNA
+XMFPUSHF fast_push fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNB
+XMFPUSHD fast_push fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, so its drain sits near VGP's level at ss_cold; long for output resistance
+XMFPUSHP VGP fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches XMFPUSHD
 
 * park the fast mirrors
 XMFLAOFF fast_load_a gear_run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge
