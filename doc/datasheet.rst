@@ -235,6 +235,8 @@ The TIA loads open, an NMOS clamp holds each TIA input below 0.2 V so that photo
 To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
 The input clamps let go only once the TIA's own bias is up.
 From 150 ns after the release, the offset and the amplitude are within the specification's wake limits, as the ``wake_offset`` and ``wake_amplitude`` rows show.
+The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
+Its worst window reads 32.9 mV at ff_hot and 500 uA, and the 127-bit windows 28.6 mV there (sign-off run of 2026-12-22, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.
 The first release follows about 340 ns of power-down after a settled burst at the other light level, which is the shortest power-down that the loop sees.
 The park switches are small to keep their leakage low, so that short park leaves VGP 77 to 241 mV above the replica level after a burst at 500 uA.
@@ -244,7 +246,7 @@ Both figures are from the ``wake`` bench of the sign-off run of 2026-12-21 (extr
 The offset stays within the same limit for the rest of the burst.
 The ``burst_offset`` row holds a burst for 2 us after a release from the power-down operating point and takes every 127-bit window from 150 ns on, less the pattern's own mean.
 CI runs it at ff_hot, and ``make wake-long`` runs it at every corner (*Long burst after a wake*, run of 2026-12-22, extracted core, other blocks schematic).
-There the worst window is 35.4 mV at ff_hot and 50 uA, about 500 ns after the release, and from about 500 ns on the offset is level or falling at every corner and level.
+There the worst window is 31.3 mV at ff_hot and 500 uA, about 500 ns after the release, and from about 500 ns on the offset stays within 1 mV of its level at every corner and level.
 
 Production test
 ---------------
@@ -322,6 +324,8 @@ With data the pair switches fully and balances the time that the limiter spends 
 The unit copies that feed both chains therefore work into cascodes at the same drain level, whatever the level of VGP, and the hold, whose level moves with the gear, does not reach VGP.
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
 They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
-After BRST falls the geared currents decay with a time constant of about 95 ns, an estimate scaled from the gear's discharge current, so the loop averages the data before it settles, and a gear sense then parks the fast mirrors at the rails.
+With data the dead-zone pairs switch on every bit, so while they are geared they are the loop, and their pull and push copies are long devices sized to match over the range of VGP.
+The gear is up within 10 ns of the bias, and after BRST falls the geared currents decay with a time constant of about 45 ns, read from the gear gate's slope in the wake runs, so that the loop has handed over to the track pair when the offset is judged from 150 ns on.
+A gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
 In power-down two long switches park both integrators on ``vref``, so on release only the loaded gate has to rise.

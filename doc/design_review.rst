@@ -95,6 +95,11 @@ A finding whose covering run has not passed yet says so.
      - high
      - VGP gets its own cascoded push and pull, and the hold pushes VGN alone.
      - ``wake_long`` (row ``burst_offset``), ``make wake-long``
+   * - 24
+     - 32-bit windows from 150 ns read 51.1 mV at ss_hot, while the decaying fast path still tracked the pattern.
+     - high
+     - Matched fast mirrors, the gear up sooner, a 45 ns decay.
+     - ``wake`` (row ``wake_offset_short``)
 
 The reading of the second revision left open whether netgen flags the planted layout fault, the two injection sinks' gates crossed in the core's common-centroid wiring.
 It does: with ``tests/faults/crossed_sink_gates.patch`` applied, LVS reports the INP sink on VGN and the INN sink on VGP, and the fault entry of ``signoff/tia_core.toml`` was caught in the sign-off run of 2026-12-21.

@@ -300,6 +300,20 @@ Loop break resonating below the band
    With the track push on VGP the ``stability`` bench read -274.8 deg for the track loop at ss_hot and 50 uA, against 85 deg at its 87 kHz crossover. The 1 GH choke of the loop break and the 10 pF integrator resonate at 1.6 Hz, and with the node's lower conductance the loop gain's phase at the sweep's first point was +45 deg, one step past the measurement's reference.
    The choke is now 1 TH, which moves the resonance to 0.05 Hz, below the sweep. At ss_hot and ss_cold every other loop's margin is the same with either choke.
 
+Auto-zero loop in the first tens of nanoseconds
+-----------------------------------------------
+
+The wake rows average 127-bit windows from 150 ns after release, which dilutes the first 10 to 30 ns with settled data. The ``wake`` bench now also reads every 32-bit window that starts in the 127 bits from the mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there (row ``wake_offset_short``).
+
+Offset out of the limit just after the mark
+   On the loop as it stood, with 0.2 pF on the IBIAS pin, the short windows read 51.1 mV at ss_hot and 500 uA, 43.0 mV at ss_cold and 500 uA and 41.0 mV at ss_cold and 50 uA, against 40 mV, while the 127-bit windows read at most 38.2 mV (``signoff sim``, every corner, extracted core, 2026-12-22). The worst windows started 160 to 165 ns after release at every corner.
+   With data the dead-zone pairs switch on every bit, so while the gear decays the fast path is the loop, and the offset followed the fast path's null and its tracking of the pattern. The fast push mirror (W = 10 um, L = 0.3 um) ran its diode at up to 1.36 V against 0.7 V on VGP at ss_cold, and its NMOS copies (L = 0.5 um) sat at drains from 0.35 to 1 V, so the push and the pull differed by several percent and the null moved with the gear. A copy with an ideal push mirror read 20 mV less at ss_cold and 500 uA. At ss_hot the gear still carried about a third of its current at 150 ns, and the loop followed the zero-rich bits that fall 140 to 160 ns after release, which the window one period later no longer saw. At ss_cold the gear gate, about 0.6 pF of geared tails, rose on 25 uA until 30 ns after release.
+   These were found in single wake runs of copies of the receiver, with the integrators, the gear gate and the fast mirror nodes saved. The figures of each attempt below are the worst short window in the runs at ss_cold, ss_hot and ff_hot that had missed or come nearest, extracted core, 2026-12-22.
+   Attempt 1: fast mirrors sized for matching (NMOS W = 12 um, L = 1 um, push mirror W = 40 um, L = 0.6 um). ss_cold read 27.7 mV (500 uA) and 32.4 mV (50 uA), but ss_hot at 500 uA still 49.8 mV.
+   Attempt 2: as 1, with twice the gear discharge (L = 7.5 um). Met at every corner, at worst 38.1 mV at ss_hot and 500 uA and 36.8 mV at ss_cold and 50 uA.
+   Attempt 3: as 2, with twice the gear source, so the gear gate is up 20 ns after release instead of 27. ss_cold at 50 uA fell to 23.3 mV, but ss_hot at 500 uA rose to 41.3 mV.
+   Attempt 4, taken into the design: as 3, with 2.5 times the old gear discharge (L = 6 um), a decay of about 45 ns. At worst 32.7 mV at ff_hot and 500 uA, where the window at the mark holds the fast path's null frozen as the gear dies. With three times the discharge (L = 5 um) that window read 41.2 mV.
+
 Failures of the first sign-off run
 ----------------------------------
 

@@ -20,7 +20,7 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 
 The results of the latest sign-off run are in [doc/spec_table.md](doc/spec_table.md), whose caption names the run.
 
-In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone with an empty HOME, 14.1 minutes on this 8-core machine and 79.8 CPU-minutes of user and system time), all three configurations ended in SIGNOFF PASS with nothing pending, and all five planted faults were caught.
+In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone with an empty HOME, 19.6 minutes on this 8-core machine while `make wake-long` ran beside it, and 88.2 CPU-minutes of user and system time), all three configurations ended in SIGNOFF PASS with nothing pending, and all five planted faults were caught.
 Every receiver row was simulated with the drawn TIA core's C-only extraction and the other blocks' schematics: the transimpedance was 70.3 dBohm at its worst corner (ff_hot) and the bandwidth 879 MHz (ss_hot).
 The model rows are the Verilog-A model fitted to that netlist, and the block design rows of `signoff/blocks.toml` are on the schematics.
 It is the same table as the datasheet's electrical characteristics: every row of the specification and the design's own rows, each with its limit, its value at tt, its worst corner, what was simulated (schematic, extracted core or model) and the verdict.
@@ -90,7 +90,7 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 | offset | DC sweep of 0 to 500 uA, closed loop | vos_mv |
 | stability | Loop gain of each TIA half at 0 and 500 uA, and of the auto-zero loop in track and BRST at 50 and 500 uA | pm_deg, crossover_mhz |
 | burst | PRBS7 of 100 uApp at `iavg` after 200 ns at the other extreme and 25.6 ns dark, BRST at each burst start | bit_errors, eye_mv, supply_mw |
-| wake | Settled at the other level (550 uA less iavg), PD held for about 340 ns, then released into a burst at iavg with BRST ending after the longest run of ones and, in a second run, of zeros. Two more runs start from the operating point in power-down with the burst's average light present, the state that a power-down of any length ends in, and are released the same way about 50 ns later. A last run from the settled point gives the final amplitude | offset_mv and amplitude_error_pct (the worst of the four runs), inp_peak_v, park_vgp_mv, park_vgn_mv, long_offset_mv, long_amplitude_error_pct, long_park_vgp_mv, long_park_vgn_mv |
+| wake | Settled at the other level (550 uA less iavg), PD held for about 135 ns, then released into a burst at iavg with BRST ending after the longest run of ones and, in a second run, of zeros. Two more runs start from the operating point in power-down with the burst's average light present, the state that a power-down of any length ends in, and are released the same way about 50 ns later. A last run from the settled point gives the final amplitude. Each run is read in 127-bit windows from 150 ns after release, and in every 32-bit window that starts in the 127 bits from that mark, less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there | offset_mv, amplitude_error_pct and short_offset_mv (the worst of the four runs), inp_peak_v, park_vgp_mv, park_vgn_mv, long_offset_mv, long_amplitude_error_pct, long_park_vgp_mv, long_park_vgn_mv |
 | wake_long | Released from the power-down operating point into a burst at iavg, BRST ending after the longest run of ones, and the burst held for 2 us. Every 127-bit window from 150 ns after release to the end of the burst is taken less the pattern's own mean | offset_mv (the worst window), end_offset_mv |
 | testmode | The tester procedure, codes 1 to 7 | min_step_mv |
 | powerdown | PD high, dark and with 500 uA present | ipd_ua |
