@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 BENCHES := ac noise offset stability burst wake wake_long testmode powerdown
 CORNER ?= tt
 
-.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings wake-mismatch wake-long az-study $(BENCHES)
+.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings wake-mismatch wake-long powerup az-study $(BENCHES)
 
 all: build
 
@@ -75,6 +75,10 @@ wake-mismatch: build
 # the long burst after a wake at every corner, outside CI; rewrites doc/wake_long.rst
 wake-long: build
 	$(PYTHON) -m benches.wake_long
+
+# power-up with PD held high and light present, at every corner, outside CI
+powerup: build
+	signoff sim benches/powerup.toml powerup --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/powerup
 
 # behavioural acquisition study of the auto-zero loop, outside CI
 az-study: stimuli

@@ -3,7 +3,8 @@
 .include ../circuits/bourx.spice
 
 * supplies
-vsupply vdd 0 {vdd}
+.param vdd_rise=0
+vsupply vdd 0 pwl(0 {vdd_rise > 0 ? 0 : vdd} {max(vdd_rise, 1p)} {vdd})
 vbias_pd vpd 0 3.3
 
 * photodiode model: 250 fF and 15 ohm, its current source is the deck's
@@ -13,7 +14,8 @@ rpd pda inp 15
 * reference current from VDD, stopped while PD is high
 .param ibias=50u
 bibias vdd ibias i = {ibias} * max(0, min(1, 1 - v(pd_drive) / {vdd}))
-cibias ibias 0 0.2p $ the pin's pad and wiring, which the current must charge at each release
+.param cibias=0.2p
+cibias ibias 0 {cibias} $ the pin's pad and wiring, which the current must charge at each release
 
 * tester drive through 50 ohm
 rpd_drive pd_drive pd 50

@@ -36,6 +36,11 @@ BURST_RUN = "long_ones"
 BURST_S = 2e-6
 BURST_REPORT_S = (0.25e-6, 0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6)
 
+# power-up bench: VDD in range at 99 % of the corner's supply; parked once both integrators and the
+# replica level stay within 2 mV of where the run ends
+POWERUP_IN_RANGE = 0.99
+POWERUP_PARKED_V = 2e-3
+
 # stability bench: the loop gains in the order that the deck writes them
 LOOPS = ["tia_p_0", "tia_n_0", "tia_p_500u", "tia_n_500u", "az_track_50u", "az_track_500u", "az_fast_50u", "az_fast_500u"]
 
@@ -257,6 +262,30 @@ def wake_long(folder):
     say("end_offset_mv", abs(offsets[-1]) * 1e3)
 
 
+def powerup(folder):
+    plot = raw.read(folder / "powerup.raw", "tran")
+    time, supply = plot["time"], plot["v(vdd)"]
+    rising = np.flatnonzero(supply >= POWERUP_IN_RANGE * corner_vdd())
+    if not len(rising):
+        raise signal.MeasureError(f"VDD never reaches {POWERUP_IN_RANGE * 100:.0f} % of {corner_vdd()} V")
+    in_range = time[rising[0]]
+
+    # parked from the last time that a node was more than the margin from its end level
+    replica = plot["v(xdut.xaz.vref)"]
+    away = (np.abs(replica - replica[-1]) > POWERUP_PARKED_V)
+    for side in ("vgp", "vgn"):
+        away |= np.abs(plot[f"v(xdut.{side})"] - replica) > POWERUP_PARKED_V
+    if away[-1] or not away.any():
+        raise signal.MeasureError("the integrators do not park within the run, or start parked")
+    parked = time[np.flatnonzero(away)[-1] + 1]
+    if parked > time[-1] - 0.25 * (time[-1] - in_range):
+        raise signal.MeasureError(f"the integrators park at {parked * 1e6:.2f} us, too near the end of the run to show that they stay")
+    print(f"powerup: VDD in range at {in_range * 1e9:.0f} ns, integrators within {POWERUP_PARKED_V * 1e3:.0f} mV of the replica level "
+          f"from {parked * 1e9:.0f} ns, VGP {plot['v(xdut.vgp)'][-1]:.4f} V at the end")
+    say("park_after_ns", (parked - in_range) * 1e9)
+    say("inp_over_vdd_v", float(np.max(plot["v(inp)"] - supply)))
+
+
 def testmode(folder):
     plot = raw.read(folder / "testmode.raw", "tran")
     time, monitor = plot["time"], plot["v(mon)"] - plot["v(refmon)"]
@@ -288,7 +317,7 @@ def powerdown(folder):
     say("ipd_ua", signal.worst(currents, "max"))
 
 
-BENCHES = {"ac": ac, "stability": stability, "burst": burst, "wake": wake, "wake_long": wake_long, "testmode": testmode, "powerdown": powerdown}
+BENCHES = {"ac": ac, "stability": stability, "burst": burst, "wake": wake, "wake_long": wake_long, "powerup": powerup, "testmode": testmode, "powerdown": powerdown}
 
 
 def main():

@@ -371,3 +371,53 @@ def test_wake_long_of_a_dead_receiver_fails(tmp_path, monkeypatch):
     wake_long_case(tmp_path, 0.0, amplitude_v=0.1)
     with pytest.raises(signal.MeasureError, match="limited swing"):
         bench.wake_long(tmp_path)
+
+
+POWERUP_VECTORS = ["time", "v(vdd)", "v(inp)", "v(xdut.vgp)", "v(xdut.vgn)", "v(xdut.xaz.vref)"]
+
+
+def powerup_case(folder, park_s, end_s=8e-6, inp_peak=1.0):
+    """A power-up raw file: VDD up in 100 ns, INP above VDD during the rise, both integrators on the replica level from park_s."""
+    time = np.arange(0, end_s, 1e-9)
+    supply = 1.71 * np.clip(time / 100e-9, 0, 1)
+    replica = 0.63 * np.clip(time / park_s, 0, 1)
+    inp = np.where(time < 80e-9, supply + inp_peak, 0.03)
+    write_raw(folder / "powerup.raw", "Transient Analysis", POWERUP_VECTORS, [time, supply, inp, replica, replica, np.full_like(time, 0.63)])
+
+
+@pytest.mark.parametrize("park_s", [1.2e-6, 2.4e-6])
+def test_powerup_park_is_read_from_the_supply_in_range(tmp_path, monkeypatch, capsys, park_s):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    powerup_case(tmp_path, park_s)
+    bench.powerup(tmp_path)
+    output = capsys.readouterr().out
+    # 2 mV short of 0.63 V on a linear rise, less the 99 ns that VDD takes to reach 99 %
+    assert printed(output, "park_after_ns") == [pytest.approx(park_s * (1 - 2e-3 / 0.63) * 1e9 - 99, abs=2)]
+    assert printed(output, "inp_over_vdd_v") == [pytest.approx(1.0, abs=1e-3)]
+
+
+def test_powerup_that_never_parks_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    powerup_case(tmp_path, 20e-6)
+    with pytest.raises(signal.MeasureError, match="park"):
+        bench.powerup(tmp_path)
+
+
+def test_powerup_that_parks_at_the_end_of_the_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    powerup_case(tmp_path, 7.5e-6)
+    with pytest.raises(signal.MeasureError, match="end of the run"):
+        bench.powerup(tmp_path)
+
+
+def test_powerup_whose_supply_stays_low_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    powerup_case(tmp_path, 1.2e-6)
+    with pytest.raises(signal.MeasureError, match="VDD never reaches"):
+        bench.powerup(tmp_path)
+
+
+def test_powerup_without_its_raw_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    with pytest.raises(raw.RawError):
+        bench.powerup(tmp_path)
