@@ -103,7 +103,7 @@ Ports
      - CMOS, 0 and VDD
    * - IBIAS
      - input
-     - Bias reference. The current is drawn from VDD into the pin, and must stop while PD is high.
+     - Bias reference. The current is drawn from VDD into the pin, and must stop while PD is high. At most 1 pF on the pin.
      - 50 uA
    * - VDD, VSS
      - supply
@@ -128,7 +128,7 @@ Operating conditions
    * - Average photocurrent
      - 0 to 500 uA, with 100 uApp of data on top
    * - IBIAS
-     - 50 uA from VDD, stopped while PD is high
+     - 50 uA from VDD, stopped while PD is high, with at most 1 pF on the pin
    * - Output load
      - 100 ohm differential across OUTP and OUTN, with 200 fF of pad on each
    * - Monitor load
@@ -230,23 +230,33 @@ Power-down and wake
 -------------------
 
 While PD is high every bias mirror is off, and the IBIAS source must stop.
-The TIA loads open, an NMOS clamp holds each TIA input below 0.2 V so that photocurrent cannot lift a node above the supply, and both loop integrators park at the replica sink's level through a path that needs no IBIAS.
+The TIA loads open, and both loop integrators park at the replica sink's level through a path that needs no IBIAS.
+Once VDD is up, an NMOS clamp holds each TIA input below 0.2 V, so photocurrent cannot lift a node above the supply.
+While VDD rises, light lifts INP above VDD, by up to 1.07 V with PD high in the power-up runs below.
 
 To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
 The input clamps let go only once the TIA's own bias is up.
+The loop's fast path is geared only while BRST is high and for a few tens of nanoseconds after, so IBIAS must charge its pin and bring the bias up well within those 50 ns.
+With 1 pF on the IBIAS pin the wake rows still hold at every corner, at worst 35.1 mV in the 32-bit windows at ss_cold and 50 uA, and with 2 pF the receiver does not wake at ss_cold (546 mV at 500 uA).
+These are runs of ``signoff sim signoff/bourx.toml wake --at cibias=1p`` at every corner and ``--at cibias=2p`` at ss_cold, of 2026-12-22 (extracted core, other blocks schematic), and every bench carries 0.2 pF.
 From 150 ns after the release, the offset and the amplitude are within the specification's wake limits, as the ``wake_offset`` and ``wake_amplitude`` rows show.
 The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
 Its worst window reads 32.9 mV at ff_hot and 500 uA, and the 127-bit windows 28.6 mV there (sign-off run of 2026-12-22, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.
-The first release follows about 340 ns of power-down after a settled burst at the other light level, which is the shortest power-down that the loop sees.
-The park switches are small to keep their leakage low, so that short park leaves VGP 77 to 241 mV above the replica level after a burst at 500 uA.
-The second release starts from the operating point in power-down, the state that a power-down of any length ends in, where both integrators sit within 1.6 mV of the replica level.
-Both figures are from the ``wake`` bench of the sign-off run of 2026-12-21 (extracted core, other blocks schematic).
+The first release follows about 135 ns of power-down after a settled burst at the other light level.
+The park switches are W = 10 um, so that even this short park leaves VGP within 1.2 mV of the replica level.
+The second release starts from the operating point in power-down, the state that a power-down of any length ends in, where both integrators sit within 0.01 mV of the replica level.
+Both figures are from the ``wake`` bench of the sign-off run of 2026-12-22 (extracted core, other blocks schematic).
 
 The offset stays within the same limit for the rest of the burst.
 The ``burst_offset`` row holds a burst for 2 us after a release from the power-down operating point and takes every 127-bit window from 150 ns on, less the pattern's own mean.
 CI runs it at ff_hot, and ``make wake-long`` runs it at every corner (*Long burst after a wake*, run of 2026-12-22, extracted core, other blocks schematic).
 There the worst window is 31.3 mV at ff_hot and 500 uA, about 500 ns after the release, and from about 500 ns on the offset stays within 1 mV of its level at every corner and level.
+
+Hold PD high while VDD comes up and for at least 3 us after VDD is in range, so that both integrators have parked at the replica level before the first release.
+In the power-up runs (``make powerup``, 2026-12-22, extracted core, other blocks schematic) VDD rises from 0 in 100 ns with 500 uA of light present, and both integrators come within 2 mV of the replica level 1.2 us (ff_hot) to 2.3 us (ss_cold) after VDD reaches 99 % of its level.
+That is the power-down operating point from which the wake bench's second release starts.
+Powering up with PD low while light is present fails, because both integrators start empty and without BRST the loop cannot lift the loaded gate within any wake time.
 
 Production test
 ---------------
@@ -315,7 +325,7 @@ Auto-zero loop
 
 The loop senses LOP - LON at the last limiter stage and drives the gates VGP and VGN of two degenerated injection sinks at INP and INN, each held on a 10 pF MIM integrator.
 When LOP - LON is negative on average, VGP rises and the INP sink removes more current.
-A replica sink at a sixth of the injection sink's size, fed about 1.2 uA from VDD through a poly resistor, sets the level ``vref`` of the idle gate, so the idle sink keeps a standing current of about 7 to 10 uA by design.
+A replica sink, a full copy of the injection sink fed about 6 uA from VDD through a poly resistor, sets the level ``vref`` of the idle gate, so the idle sink keeps the same standing current by design.
 Only INP carries photocurrent, so VGN is always the idle gate.
 A hold stage compares VGN with ``vref`` through common-source copies of the replica and pushes VGN by what it lacks, so the idle sink stays at its standing current.
 
@@ -328,4 +338,4 @@ With data the dead-zone pairs switch on every bit, so while they are geared they
 The gear is up within 10 ns of the bias, and after BRST falls the geared currents decay with a time constant of about 45 ns, read from the gear gate's slope in the wake runs, so that by 150 ns, 100 ns after BRST falls, the fast path is down to about a tenth of its current.
 A gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
-In power-down two long switches park both integrators on ``vref``, so on release only the loaded gate has to rise.
+In power-down two W = 10 um switches park both integrators on ``vref``, so on release only the loaded gate has to rise.

@@ -73,7 +73,7 @@ A finding whose covering run has not passed yet says so.
    * - 12
      - After a long power-down at ff_hot the integrators leak toward VSS, and 30 ns of BRST cannot lift the loaded gate to 0.85 V.
      - medium
-     - Both integrators are parked in power-down on the level of a replica sink that is fed from VDD through a poly resistor and needs no IBIAS, so a long power-down ends at that level and only the loaded gate has to rise on release. Two wake runs start from a settled burst at the other level and hold PD for about 340 ns. Two more start from the operating point in power-down with the burst's average light present, which is where a power-down of any length ends. Light in power-down reaches only the clamped input, and a dark operating point with the burst arriving 12 ns before release gave the same figures within 0.1 mV at ff_hot and ss_cold. Each run prints the integrators against the replica.
+     - Both integrators are parked in power-down on the level of a replica sink that is fed from VDD through a poly resistor and needs no IBIAS, so a long power-down ends at that level and only the loaded gate has to rise on release. Two wake runs start from a settled burst at the other level and hold PD for about 135 ns. Two more start from the operating point in power-down with the burst's average light present, which is where a power-down of any length ends. Light in power-down reaches only the clamped input, and a dark operating point with the burst arriving 12 ns before release gave the same figures within 0.1 mV at ff_hot and ss_cold. Each run prints the integrators against the replica.
      - ``wake`` bench (``park_vgp_mv``, ``park_vgn_mv``, ``long_park_vgp_mv``, ``long_park_vgn_mv``, ``long_offset_mv``). From the power-down operating point both integrators start within 1.6 mV of the replica at every corner. The wake_offset row first missed there at ss_cold and 50 uA (40.2 mV), and with the gear decay lengthened to about 95 ns it is met at 36.9 mV in the sign-off run of 2026-12-21 (extracted core)
    * - 13
      - The plan first asked for TOP at or below 1.26 V at ss_cold, to leave room above TOP for an injector that sinks its code current from INP (0.28 V at code 7). Two low-Vt Vgs cannot lose 0.26 V without about ten times lower current density, which costs about 0.8 pF on INP and the bandwidth with it. Left at 1.52 V, the load's 35 mV of margin covers about 9 uA, so codes 5 to 7 give almost no step.

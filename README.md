@@ -65,6 +65,8 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 
 `make wake-long` runs the long-burst bench (`benches/wake_long.sp`) at every corner, at 50 and 500 uA, and rewrites [doc/wake_long.rst](doc/wake_long.rst) with every line that `signoff sim` printed. CI runs it at ff_hot alone, because each run takes about 4 CPU-minutes (copies of the run timed on 2026-12-22, in *Simulation budget*).
 
+`make powerup` runs the power-up bench (`benches/powerup.sp`, `benches/powerup.toml`) at every corner. VDD rises from 0 in 100 ns with 500 uA of light present and PD held high, and the post script prints how long after VDD reaches 99 % of its level both integrators take to come within 2 mV of the replica level (park_after_ns), and how far INP rises above VDD (inp_over_vdd_v). It is not part of CI, and its runs are left in `build/powerup`.
+
 `make az-study` runs the behavioural acquisition study of the auto-zero loop (`benches/behavioural/az_acquisition.sp`) in ngspice alone. It is a design study outside CI.
 
 ## Repository
