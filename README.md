@@ -20,7 +20,7 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 
 The results of the latest sign-off run are in [doc/spec_table.md](doc/spec_table.md), whose caption names the run.
 
-In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone with an empty HOME, 19.6 minutes on this 8-core machine while `make wake-long` ran beside it, and 88.2 CPU-minutes of user and system time), all three configurations ended in SIGNOFF PASS with nothing pending, and all five planted faults were caught.
+In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone of c516b43 with an empty HOME, 12.3 minutes on this 8-core machine and 69.7 CPU-minutes of user and system time), all three configurations ended in SIGNOFF PASS with nothing pending, and all five planted faults were caught.
 Every receiver row was simulated with the drawn TIA core's C-only extraction and the other blocks' schematics: the transimpedance was 70.3 dBohm at its worst corner (ff_hot) and the bandwidth 879 MHz (ss_hot).
 The model rows are the Verilog-A model fitted to that netlist, and the block design rows of `signoff/blocks.toml` are on the schematics.
 It is the same table as the datasheet's electrical characteristics: every row of the specification and the design's own rows, each with its limit, its value at tt, its worst corner, what was simulated (schematic, extracted core or model) and the verdict.
