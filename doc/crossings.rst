@@ -5,7 +5,7 @@ The blocks are judged at four sign-off corners that pair slow devices with low s
 The specification's ranges also allow the crossings below, so each block's shortest bench is run once at each of them, outside CI.
 ``signoff sim`` judges every figure against the block's design rows, and its lines are copied here as it printed them, failures included.
 
-You can repeat the run with ``make crossings``, which rewrites this page. The figures below are from the run of 2026-12-21, on the schematic.
+You can repeat the run with ``make crossings``, which rewrites this page. The figures below are from the run of 2026-12-22, on the schematic.
 
 Corners
 -------
@@ -322,10 +322,10 @@ ss_cold_high_supply
 
    ::
 
-      az_ac ss_cold_high_supply: gm_low=0.15627..6.8729, f_cm=1.7368e+05..9.7277e+05, phase_cm=-117.57..-93.737, gm_track_us=0.15627, pm_cm_deg=62.432, f_cm_track_khz=173.68, gm_fast_us=6.8729, pm_cm_fast_deg=86.263, f_cm_fast_khz=972.77
-      row az_cm_margin, met on the schematic: 62.4318 deg (at least 45) at ss_cold_high_supply
-      row az_cm_margin_fast, met on the schematic: 86.2628 deg (at least 45) at ss_cold_high_supply
-      row az_fast_gm, met on the schematic: 6.87294 uS (at most 40) at ss_cold_high_supply
+      az_ac ss_cold_high_supply: gm_low=0.15126..6.684, f_cm=54844..2.3255e+05, phase_cm=-97.972..-90.688, gm_track_us=0.15126, pm_cm_deg=82.028, f_cm_track_khz=54.844, gm_fast_us=6.684, pm_cm_fast_deg=89.312, f_cm_fast_khz=232.55
+      row az_cm_margin, met on the schematic: 82.0277 deg (at least 45) at ss_cold_high_supply
+      row az_cm_margin_fast, met on the schematic: 89.3124 deg (at least 45) at ss_cold_high_supply
+      row az_fast_gm, met on the schematic: 6.68402 uS (at most 40) at ss_cold_high_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -333,10 +333,10 @@ ff_hot_low_supply
 
    ::
 
-      az_ac ff_hot_low_supply: gm_low=0.17377..6.4196, f_cm=2.1421e+05..1.0274e+06, phase_cm=-111.69..-93.949, gm_track_us=0.17377, pm_cm_deg=68.308, f_cm_track_khz=214.21, gm_fast_us=6.4196, pm_cm_fast_deg=86.051, f_cm_fast_khz=1027.4
-      row az_cm_margin, met on the schematic: 68.3079 deg (at least 45) at ff_hot_low_supply
-      row az_cm_margin_fast, met on the schematic: 86.0507 deg (at least 45) at ff_hot_low_supply
-      row az_fast_gm, met on the schematic: 6.41963 uS (at most 40) at ff_hot_low_supply
+      az_ac ff_hot_low_supply: gm_low=0.17823..6.2757, f_cm=62473..2.4373e+05, phase_cm=-95.251..-90.718, gm_track_us=0.17823, pm_cm_deg=84.749, f_cm_track_khz=62.473, gm_fast_us=6.2757, pm_cm_fast_deg=89.282, f_cm_fast_khz=243.73
+      row az_cm_margin, met on the schematic: 84.749 deg (at least 45) at ff_hot_low_supply
+      row az_cm_margin_fast, met on the schematic: 89.2818 deg (at least 45) at ff_hot_low_supply
+      row az_fast_gm, met on the schematic: 6.27568 uS (at most 40) at ff_hot_low_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -344,10 +344,10 @@ ss_low_rc
 
    ::
 
-      az_ac ss_low_rc: gm_low=0.14539..5.6042, f_cm=2.0397e+05..1.1562e+06, phase_cm=-123.02..-95.559, gm_track_us=0.14538, pm_cm_deg=56.981, f_cm_track_khz=203.97, gm_fast_us=5.6042, pm_cm_fast_deg=84.441, f_cm_fast_khz=1156.2
-      row az_cm_margin, met on the schematic: 56.9814 deg (at least 45) at ss_low_rc
-      row az_cm_margin_fast, met on the schematic: 84.4413 deg (at least 45) at ss_low_rc
-      row az_fast_gm, met on the schematic: 5.60419 uS (at most 40) at ss_low_rc
+      az_ac ss_low_rc: gm_low=0.14047..5.9333, f_cm=67359..2.9774e+05, phase_cm=-100.12..-91.004, gm_track_us=0.14047, pm_cm_deg=79.878, f_cm_track_khz=67.359, gm_fast_us=5.9333, pm_cm_fast_deg=88.996, f_cm_fast_khz=297.74
+      row az_cm_margin, met on the schematic: 79.8781 deg (at least 45) at ss_low_rc
+      row az_cm_margin_fast, met on the schematic: 88.9961 deg (at least 45) at ss_low_rc
+      row az_fast_gm, met on the schematic: 5.93327 uS (at most 40) at ss_low_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_low_rc/spec
 
 ff_high_rc
@@ -355,8 +355,8 @@ ff_high_rc
 
    ::
 
-      az_ac ff_high_rc: gm_low=0.17322..6.4041, f_cm=1.4598e+05..6.2984e+05, phase_cm=-105.25..-92.466, gm_track_us=0.17322, pm_cm_deg=74.749, f_cm_track_khz=145.98, gm_fast_us=6.404, pm_cm_fast_deg=87.534, f_cm_fast_khz=629.85
-      row az_cm_margin, met on the schematic: 74.749 deg (at least 45) at ff_high_rc
-      row az_cm_margin_fast, met on the schematic: 87.5337 deg (at least 45) at ff_high_rc
-      row az_fast_gm, met on the schematic: 6.40405 uS (at most 40) at ff_high_rc
+      az_ac ff_high_rc: gm_low=0.17804..6.264, f_cm=40571..1.4251e+05, phase_cm=-93.471..-90.429, gm_track_us=0.17804, pm_cm_deg=86.529, f_cm_track_khz=40.571, gm_fast_us=6.264, pm_cm_fast_deg=89.571, f_cm_fast_khz=142.51
+      row az_cm_margin, met on the schematic: 86.5292 deg (at least 45) at ff_high_rc
+      row az_cm_margin_fast, met on the schematic: 89.5706 deg (at least 45) at ff_high_rc
+      row az_fast_gm, met on the schematic: 6.26397 uS (at most 40) at ff_high_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_high_rc/spec

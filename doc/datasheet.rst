@@ -335,7 +335,8 @@ The unit copies that feed both chains therefore work into cascodes at the same d
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
 They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
 With data the dead-zone pairs switch on every bit, so while they are geared they are the loop, and their pull and push copies are long devices sized to match over the range of VGP.
-The gear is up within 10 ns of the bias, and after BRST falls the geared currents decay with a time constant of about 45 ns, read from the gear gate's slope in the wake runs, so that by 150 ns, 100 ns after BRST falls, the fast path is down to about a tenth of its current.
+The gear is up about 20 ns after the release, and after BRST falls the geared currents decay with a time constant of about 45 ns, read from the gear gate's slope in single wake runs at ss_cold, ss_hot and ff_hot and 500 uA (2026-12-22, extracted core, other blocks schematic).
+By that estimate the fast path is down to about a tenth of its current at 150 ns, 100 ns after BRST falls.
 A gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
 In power-down two W = 10 um switches park both integrators on ``vref``, so on release only the loaded gate has to rise.

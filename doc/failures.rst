@@ -314,6 +314,10 @@ Offset out of the limit just after the mark
    Attempt 3: as 2, with twice the gear source, so the gear gate is up 20 ns after release instead of 27. ss_cold at 50 uA fell to 23.3 mV, but ss_hot at 500 uA rose to 41.3 mV.
    Attempt 4, taken into the design: as 3, with 2.5 times the old gear discharge (L = 6 um), a decay of about 45 ns. At worst 32.7 mV at ff_hot and 500 uA, where the window at the mark holds the fast path's null frozen as the gear dies. With three times the discharge (L = 5 um) that window read 41.2 mV.
 
+No wake with 2 pF on IBIAS
+   With the IBIAS pin at 2 pF the receiver did not wake at ss_cold (546 mV at 500 uA), while 1 pF held the wake rows at every corner (``signoff sim signoff/bourx.toml wake --at cibias=...``, 2026-12-22, extracted core). The pin then charges so slowly that the bias, and with it the gear, comes up after most of BRST has passed, and without the gear the loop cannot lift the loaded gate.
+   Not mended in the circuit. The datasheet limits the pin to 1 pF, and the benches carry 0.2 pF.
+
 Wake offset with mismatch
    ``make wake-mismatch`` (six fixed-seed samples at ss_cold and ff_hot, 50 and 500 uA, extracted core, 2026-12-22) reads at most 65.7 mV at ss_cold and 500 uA, with 6 of 24 samples over 40 mV. The same run on the loop before the four attempts above read 72.5 mV, with 11 of 24 over.
    The worst samples hold about -60 mV from the mark to the end of the run and grow as the gear fades, which points at the track pair's null rather than the acquisition. With data the track pair switches fully, and its null is where the pull and push chains, unit copies of a few nanoamperes in weak inversion, carry equal charge, so mirror mismatch moves it by about a quarter of the limited swing per unit of ratio error. This was not isolated sample by sample.

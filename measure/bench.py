@@ -27,7 +27,7 @@ WAKE_PARK_READ_S = 1e-9
 WAKE_SHORT_RUNS = ("ones", "zeros")
 WAKE_LONG_RUNS = ("long_ones", "long_zeros")
 
-# and every 32-bit window that starts in the period from 150 ns, against the same bits one period later
+# wake bench, short windows: every 32-bit window that starts in the period from 150 ns, against the same bits one period later
 WAKE_SHORT_BITS = 32
 WAKE_SHORT_STARTS = WINDOW_BITS
 

@@ -396,24 +396,16 @@ def test_powerup_park_is_read_from_the_supply_in_range(tmp_path, monkeypatch, ca
     assert printed(output, "inp_over_vdd_v") == [pytest.approx(1.0, abs=1e-3)]
 
 
-def test_powerup_that_never_parks_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
-    powerup_case(tmp_path, 20e-6)
-    with pytest.raises(signal.MeasureError, match="park"):
-        bench.powerup(tmp_path)
-
-
-def test_powerup_that_parks_at_the_end_of_the_run_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
-    powerup_case(tmp_path, 7.5e-6)
-    with pytest.raises(signal.MeasureError, match="end of the run"):
-        bench.powerup(tmp_path)
-
-
-def test_powerup_whose_supply_stays_low_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
-    powerup_case(tmp_path, 1.2e-6)
-    with pytest.raises(signal.MeasureError, match="VDD never reaches"):
+@pytest.mark.parametrize("supply, park_s, message", [
+    ("1.71", 20e-6, "do not park"),
+    ("1.71", 7.5e-6, "end of the run"),
+    ("1.89", 1.2e-6, "VDD never reaches"),
+])
+def test_powerup_that_cannot_be_read_fails(tmp_path, monkeypatch, supply, park_s, message):
+    # never parked, parked in the run's last quarter, and a supply short of the corner's
+    monkeypatch.setenv("SIGNOFF_VDD", supply)
+    powerup_case(tmp_path, park_s)
+    with pytest.raises(signal.MeasureError, match=message):
         bench.powerup(tmp_path)
 
 

@@ -20,7 +20,7 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 
 The results of the latest sign-off run are in [doc/spec_table.md](doc/spec_table.md), whose caption names the run.
 
-In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone of c516b43 with an empty HOME, 12.3 minutes on this 8-core machine and 69.7 CPU-minutes of user and system time), all three configurations ended in SIGNOFF PASS with nothing pending, and all five planted faults were caught.
+In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone of c516b43 with an empty HOME, 12.3 minutes on this 8-core machine and 69.7 CPU-minutes of user and system time, while three more runs of the same design on 2026-12-22 took 71.5 to 96.7 CPU-minutes, all within the plan's 120), all three configurations ended in SIGNOFF PASS with nothing pending, and all five planted faults were caught.
 Since then `signoff/pending` lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 6 of 24 samples.
 Every receiver row was simulated with the drawn TIA core's C-only extraction and the other blocks' schematics: the transimpedance was 70.3 dBohm at its worst corner (ff_hot) and the bandwidth 879 MHz (ss_hot).
 The model rows are the Verilog-A model fitted to that netlist, and the block design rows of `signoff/blocks.toml` are on the schematics.
