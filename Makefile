@@ -6,8 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 BENCHES := ac noise offset stability burst wake wake_long testmode powerdown
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings wake-mismatch wake-long powerup az-study $(BENCHES)
+.PHONY: all build stimuli ctrl model layout test signoff check pending logic flow crossings wake-mismatch wake-long wake-points powerup az-study $(BENCHES)
 
 all: build
 
@@ -75,6 +76,10 @@ wake-mismatch: build
 # the long burst after a wake at every corner, outside CI; rewrites doc/wake_long.rst
 wake-long: build
 	$(PYTHON) -m benches.wake_long
+
+# the wake released at every 16th bit of the data, at every corner, outside CI; rewrites doc/wake_points.rst
+wake-points: build
+	$(PYTHON) -m benches.wake_points --jobs $(JOBS)
 
 # power-up with PD held high and light present, at every corner, outside CI
 powerup: build

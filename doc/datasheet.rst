@@ -237,9 +237,10 @@ While VDD rises, light lifts INP above VDD, by up to 1.07 V with PD high in the 
 To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
 The input clamps let go only once the TIA's own bias is up.
 The loop's fast path is geared only while BRST is high and for a few tens of nanoseconds after, so IBIAS must charge its pin and bring the bias up well within those 50 ns.
-With 1 pF on the IBIAS pin the wake rows still hold at every corner, at worst 35.1 mV in the 32-bit windows at ss_cold and 50 uA, and with 2 pF the receiver does not wake at ss_cold (546 mV at 500 uA).
-These are runs of ``signoff sim signoff/bourx.toml wake --at cibias=1p`` at every corner and ``--at cibias=2p`` at ss_cold, of 2026-12-22 (extracted core, other blocks schematic), and every bench carries 0.2 pF.
-From 150 ns after the release, the offset and the amplitude are within the specification's wake limits, as the ``wake_offset`` and ``wake_amplitude`` rows show.
+With 2 pF on the IBIAS pin the receiver does not wake at ss_cold (546 mV at 500 uA, ``signoff sim signoff/bourx.toml wake --at cibias=2p`` of 2026-12-22, extracted core, other blocks schematic), and every bench carries 0.2 pF.
+The wake does not yet meet the specification's offset limit for a release at every point of the data.
+Released from the power-down operating point at the start of bit 41 of the PRBS7 pattern at 500 uA, the worst 32-bit window reads 58.6 mV at ss_hot and 56.1 mV at ff_hot, against the 40 mV limit (``wake_point`` bench, ``signoff sim`` of 2026-12-22, extracted core, other blocks schematic).
+The wake bench's own releases, which end BRST just after the longest run of ones or of zeros, hold the limits, as the ``wake_offset`` and ``wake_amplitude`` rows show, and so does 1 pF on the IBIAS pin at those releases, but a release elsewhere in the data can fail, with 0.2 or 1 pF on the pin.
 The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
 Its worst window reads 32.9 mV at ff_hot and 500 uA, and the 127-bit windows 28.6 mV there (sign-off run of 2026-12-22, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.

@@ -31,6 +31,9 @@ WAKE_LONG_RUNS = ("long_ones", "long_zeros")
 WAKE_SHORT_BITS = 32
 WAKE_SHORT_STARTS = WINDOW_BITS
 
+# wake at a chosen bit: the PD pin's 50 % crossing lies within this of the bit's start
+RELEASE_EDGE_S = 0.2e-9
+
 # long burst bench: released from the power-down operating point, every window to 2 us after release
 BURST_RUN = "long_ones"
 BURST_S = 2e-6
@@ -179,9 +182,8 @@ def burst(folder):
     say("supply_mw", current * corner_vdd() * 1e3)
 
 
-def wake(folder):
-    bits = bits_of("wake")
-    releases = wake_releases()
+def wake_final(folder, bits):
+    """Latency and amplitude of the final run, PD low from the operating point."""
     final = raw.read(folder / "wake_final.raw", "tran")
 
     # a one drives LOP down, so the data reads on LON - LOP
@@ -190,21 +192,35 @@ def wake(folder):
     chosen = bits[WAKE_FINAL_FROM_BIT:WAKE_FINAL_FROM_BIT + WINDOW_BITS]
     _, amplitude = signal.window_levels(final["time"], final_data, chosen, WAKE_FINAL_FROM_BIT * BIT_S + delay, BIT_S)
     print(f"wake: final amplitude {amplitude * 1e3:.1f} mV, latency {delay * 1e12:.0f} ps")
+    return delay, amplitude
+
+
+def wake_run_figures(plot, bits, release, delay, amplitude):
+    """Worst 127-bit offset, amplitude error and worst 32-bit offset from 150 ns after a release, with the worst window's start."""
+    data = plot["v(xdut.lon)"] - plot["v(xdut.lop)"]
+    start = int(np.ceil((release + WAKE_JUDGED_AFTER_S) / BIT_S))
+    windows = [start + index * WINDOW_BITS for index in range(WAKE_WINDOW_COUNT)]
+    offset, error = signal.wake_figures(plot["time"], data, bits, delay, BIT_S, windows, amplitude, LIMITED_SWING_V)
+    short = signal.short_offsets(plot["time"], data, bits, delay, BIT_S, start, WAKE_SHORT_STARTS, WAKE_SHORT_BITS, WINDOW_BITS)
+    worst = int(np.argmax(np.abs(short)))
+    return offset, error, short, (start + worst) * BIT_S + delay - release
+
+
+def wake(folder):
+    bits = bits_of("wake")
+    releases = wake_releases()
+    delay, amplitude = wake_final(folder, bits)
 
     offsets, shorts, errors, peaks, parks = {}, {}, {}, [], {}
     for run in WAKE_SHORT_RUNS + WAKE_LONG_RUNS:
         first = raw.read(folder / f"wake_{run}.raw", "tran")
-        first_data = first["v(xdut.lon)"] - first["v(xdut.lop)"]
-        start = int(np.ceil((releases[run] + WAKE_JUDGED_AFTER_S) / BIT_S))
-        windows = [start + index * WINDOW_BITS for index in range(WAKE_WINDOW_COUNT)]
-        offset, error = signal.wake_figures(first["time"], first_data, bits, delay, BIT_S, windows, amplitude, LIMITED_SWING_V)
-        short = signal.short_offsets(first["time"], first_data, bits, delay, BIT_S, start, WAKE_SHORT_STARTS, WAKE_SHORT_BITS, WINDOW_BITS)
+        offset, error, short, worst_at = wake_run_figures(first, bits, releases[run], delay, amplitude)
         worst = int(np.argmax(np.abs(short)))
         phase = run.removeprefix("long_")
         park = "long" if run in WAKE_LONG_RUNS else "short"
         print(f"wake: {park} park, BRST ending after the longest run of {phase}, offset {offset * 1e3:.1f} mV, amplitude error {error:.2f} %")
         print(f"wake: {park} park, BRST ending after the longest run of {phase}, {WAKE_SHORT_BITS}-bit windows: first {short[0] * 1e3:.1f} mV, "
-              f"worst {short[worst] * 1e3:.1f} mV in the window from {((start + worst) * BIT_S + delay - releases[run]) * 1e9:.1f} ns after release")
+              f"worst {short[worst] * 1e3:.1f} mV in the window from {worst_at * 1e9:.1f} ns after release")
         offsets[run] = offset * 1e3
         shorts[run] = abs(short[worst]) * 1e3
         errors[run] = error
@@ -229,6 +245,41 @@ def wake(folder):
     for run in WAKE_LONG_RUNS:
         say("long_park_vgp_mv", parks[run]["vgp"])
         say("long_park_vgn_mv", parks[run]["vgn"])
+
+
+def release_of(plot):
+    """PD release time of a run that starts in power-down, from the PD pin's falling edge, on the bit grid."""
+    time, pd = plot["time"], plot["v(pd)"]
+    high = pd[0]
+    if not high > 0.5 * pd.max() or not pd[-1] < 0.5 * high:
+        raise signal.MeasureError("the run does not start in power-down and end released")
+    falls = np.flatnonzero((pd[:-1] >= 0.5 * high) & (pd[1:] < 0.5 * high))
+    if len(falls) != 1:
+        raise signal.MeasureError(f"PD falls {len(falls)} times in the run, where it must fall once")
+    index = falls[0]
+    crossing = time[index] + (0.5 * high - pd[index]) / (pd[index + 1] - pd[index]) * (time[index + 1] - time[index])
+    bit = int(round(crossing / BIT_S))
+    if abs(crossing - bit * BIT_S) > RELEASE_EDGE_S:
+        raise signal.MeasureError(f"PD falls at {crossing * 1e9:.3f} ns, not at the start of a bit")
+    return bit
+
+
+def wake_point(folder):
+    bits = bits_of("wake")
+    delay, amplitude = wake_final(folder, bits)
+    plot = raw.read(folder / "wake_point.raw", "tran")
+    bit = release_of(plot)
+    release = bit * BIT_S
+    offset, error, short, worst_at = wake_run_figures(plot, bits, release, delay, amplitude)
+    parked = power_down_start(plot)
+    print(f"wake point: released at the start of bit {bit}, {release * 1e9:.1f} ns, from the power-down operating point, "
+          f"VGP {parked['vgp']:.2f} mV and VGN {parked['vgn']:.2f} mV against the replica there")
+    print(f"wake point: offset {offset * 1e3:.1f} mV, amplitude error {error:.2f} %, {WAKE_SHORT_BITS}-bit windows: first "
+          f"{short[0] * 1e3:.1f} mV, worst {short[int(np.argmax(np.abs(short)))] * 1e3:.1f} mV in the window from {worst_at * 1e9:.1f} ns after release")
+    say("release_bit", bit)
+    say("offset_mv", offset * 1e3)
+    say("amplitude_error_pct", error)
+    say("short_offset_mv", float(np.max(np.abs(short))) * 1e3)
 
 
 def wake_long(folder):
@@ -317,7 +368,7 @@ def powerdown(folder):
     say("ipd_ua", signal.worst(currents, "max"))
 
 
-BENCHES = {"ac": ac, "stability": stability, "burst": burst, "wake": wake, "wake_long": wake_long, "powerup": powerup, "testmode": testmode, "powerdown": powerdown}
+BENCHES = {"ac": ac, "stability": stability, "burst": burst, "wake": wake, "wake_point": wake_point, "wake_long": wake_long, "powerup": powerup, "testmode": testmode, "powerdown": powerdown}
 
 
 def main():

@@ -328,6 +328,75 @@ def test_wake_with_a_long_run_that_starts_awake_fails(tmp_path, monkeypatch):
         bench.wake(tmp_path)
 
 
+def wake_point_case(folder, release_bit, offset_mv, decay=None, fall_s=0.0, end_after_s=470e-9):
+    """Raw files of the wake_point bench: PD falls at the start of release_bit (late by fall_s), then data of the given offset.
+
+    decay gives the run an added offset of (mV, s): that much at 150 ns after release, decaying with that time constant.
+    """
+    stimuli.write_all(folder / "build" / "stimuli")
+    bits = stimuli.prbs7(int(stimuli.WAKE_END_S / stimuli.BIT_S) + 1)
+    release = release_bit * stimuli.BIT_S
+    time = np.arange(0, release + end_after_s, 20e-12)
+    point_times, point_values = zip(*stimuli.pwl_points(bits, stimuli.BIT_S, stimuli.EDGE_S))
+    data = np.interp(time, point_times, point_values) - 0.5
+    final = 0.6 * data
+    write_raw(folder / "wake_final.raw", "Transient Analysis", ["time", "v(xdut.lop)", "v(xdut.lon)"], [time, -final / 2, final / 2])
+    awake = time > release + 20e-9
+    output = np.where(awake, 0.6 * data + offset_mv * 1e-3, -0.45)
+    if decay:
+        size, tau = decay
+        output = output + np.where(awake, size * 1e-3 * np.exp(-(time - release - 150e-9) / tau), 0.0)
+    edge = release + fall_s
+    pd = np.interp(time, [0.0, edge - 50e-12, edge + 50e-12, time[-1]], [1.8, 1.8, 0.0, 0.0])
+    replica = np.full_like(time, 0.6)
+    write_raw(folder / "wake_point.raw", "Transient Analysis", WAKE_VECTORS + ["v(pd)"],
+              [time, -output / 2, output / 2, np.full_like(time, 0.7), replica + np.where(awake, 0.3, 0.0), replica, replica, pd])
+
+
+@pytest.mark.parametrize("release_bit", [9, 41, 121])
+def test_wake_point_reads_the_release_bit_and_a_settled_offset(tmp_path, monkeypatch, capsys, release_bit):
+    monkeypatch.chdir(tmp_path)
+    wake_point_case(tmp_path, release_bit, -12.0)
+    bench.wake_point(tmp_path)
+    output = capsys.readouterr().out
+    assert printed(output, "release_bit") == [release_bit]
+    assert printed(output, "short_offset_mv") == [pytest.approx(12.0, abs=0.3)]
+    assert printed(output, "offset_mv") == [pytest.approx(12.0, abs=2.5)]
+    assert printed(output, "amplitude_error_pct")[0] < 1.0
+
+
+def test_wake_point_short_windows_catch_a_decaying_offset(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    wake_point_case(tmp_path, 41, 5.0, decay=(100.0, 15e-9))
+    bench.wake_point(tmp_path)
+    output = capsys.readouterr().out
+    # as in the wake bench: about 48 mV over the first 32 bits, 15 mV over 127
+    assert printed(output, "offset_mv")[0] < 25.0
+    assert printed(output, "short_offset_mv") == [pytest.approx(5.0 + 47.7, abs=2.0)]
+
+
+@pytest.mark.parametrize("fall_s, end_after_s, message", [
+    (0.4e-9, 470e-9, "not at the start of a bit"),
+    (0.0, 300e-9, "outside the run"),
+])
+def test_wake_point_that_cannot_be_read_fails(tmp_path, monkeypatch, fall_s, end_after_s, message):
+    monkeypatch.chdir(tmp_path)
+    wake_point_case(tmp_path, 41, 0.0, fall_s=fall_s, end_after_s=end_after_s)
+    with pytest.raises(signal.MeasureError, match=message):
+        bench.wake_point(tmp_path)
+
+
+def test_wake_point_that_never_releases_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    wake_point_case(tmp_path, 41, 0.0)
+    path = tmp_path / "wake_point.raw"
+    plot = raw.read(path, "tran")
+    plot.vectors["v(pd)"] = np.full_like(plot["time"], 1.8)
+    write_raw(path, "Transient Analysis", list(plot.vectors), list(plot.vectors.values()))
+    with pytest.raises(signal.MeasureError, match="end released"):
+        bench.wake_point(tmp_path)
+
+
 def wake_long_case(folder, offset_mv, amplitude_v=0.6, end_s=2.06e-6):
     """The long burst's raw file: on the rail until release, then data whose offset steps to offset_mv at 1 us."""
     stimuli.write_all(folder / "build" / "stimuli")
