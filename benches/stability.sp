@@ -37,7 +37,7 @@ xla1 top ton l1p l1n ib_la1 vdd 0 la_stage pair=15 tail=60 rlength=4.2
 xla2 l1p l1n l2p l2n ib_la2 vdd 0 la_stage pair=30 tail=80 rlength=2.0
 xla3 l2p l2n lop lon ib_la3 vdd 0 la_stage pair=80 tail=100 rlength=0.55
 xcml lon lop outp outn ib_cml vdd 0 cml_buffer
-xaz lop lon vgp_loop vgn fastc fastcb hold holdb ib_az pdi pdib vdd 0 az_loop
+xaz lop lon top vgp_loop vgn fastc fastcb hold holdb ib_az pdi pdib vdd 0 az_loop
 xpk top ton mon refmon ib_pk vdd 0 peak_detector
 xdac inp s0 s0b s1 s1b s2 s2b ib_dac vdd 0 test_dac
 cw_vgp vgp_loop 0 15f

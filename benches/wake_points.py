@@ -28,9 +28,10 @@ def case_of(name):
     corner = next((corner for corner in CORNERS if name.startswith(corner + "_")), None)
     iavg = re.search(r"_iavg_([0-9.e+-]+?)(_|$)", name)
     cibias = re.search(r"_cibias_([0-9.]+p)(_|$)", name)
-    if corner is None or iavg is None or cibias is None:
-        raise SystemExit(f"wake points: run folder {name} names no corner, iavg and cibias")
-    return corner, round(float(iavg.group(1)) * 1e6), cibias.group(1)
+    if corner is None or iavg is None:
+        raise SystemExit(f"wake points: run folder {name} names no corner and iavg")
+    # the sign-off rows that the configuration includes leave the pin at the harness's 0.2 pF
+    return corner, round(float(iavg.group(1)) * 1e6), cibias.group(1) if cibias else "0.2p"
 
 
 def read_runs(out):
@@ -88,7 +89,7 @@ def write_page(path, date, status, lines, cases):
         "",
         "The specification's wake rows name no point of the data at which PD is released, so they must hold for a release anywhere in the pattern.",
         "This run releases PD from the power-down operating point, with the burst's average light present, at the start of every 16th bit of the PRBS7 period (bit 0 starts at t = 0, the data at 2 ns), "
-        "with BRST held until 50 ns after the release and IBIAS started at the release, at every corner, at 50 and 500 uA, with 0.2 and 1 pF on the IBIAS pin.",
+        "with BRST held until 50 ns after the release and IBIAS started at the release, at every corner, at 50 and 500 uA, with 0.2 pF on the IBIAS pin, and at every 32nd bit with 1 pF, the datasheet's largest.",
         "Each run is read as the wake bench reads its own: three 127-bit windows from 150 ns after release for the offset and the amplitude against the final run's, "
         "and every 32-bit window that starts in the 127 bits from 150 ns, less the same bits one period later and plus the balanced 127-bit mean centred there.",
         "CI runs the release at bit 41 at ss_hot and ff_hot with 0.2 pF (rows ``wake_point_offset``, ``wake_point_amplitude`` and ``wake_point_offset_short``).",

@@ -1,6 +1,6 @@
 * Auto-zero loop
 
-.subckt az_loop LOP LON VGP VGN FAST FASTB HOLD HOLDB IB PDI PDIB VDD VSS
+.subckt az_loop LOP LON TOP VGP VGN FAST FASTB HOLD HOLDB IB PDI PDIB VDD VSS
 
 * bias input and PMOS reference
 XMIB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA diode
@@ -23,20 +23,34 @@ XCREF vref VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps the hold pair
 XMPARKP VGP PDI vref VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ widest allowed on an integrator node, so VGP follows vref within 5 mV 63 ns after PD rises at ss_cold
 XMPARKN VGN PDI vref VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ matches XMPARKP
 
-* gear, 50 uA while FAST is high
+* gear, 50 uA while FAST is high or the acquisition hold is on
 * The gear gate carries about 0.6 pF of geared tails, so the diode runs at two units to
-* charge it within 10 ns of the bias. Once FAST falls the gate is held only by the shape
-* diode and a 0.22 uA sink. The diode drops the gate out of strong inversion within a few
-* ns, then the sink ramps it down so the geared currents decay with a time constant of
-* about 45 ns and end at nothing.
+* charge it within 10 ns of the bias. Once FAST and the hold are off, the gate is held only
+* by the shape diode and a 0.22 uA sink. In subthreshold the diode discharges the gate so
+* that the geared currents fall as 1/t, and the loop then weighs the bits it has seen since
+* the gear began to fall about evenly; the sink ends the decay at nothing.
 XMGEARSW gear_supply FASTB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, sized for 50 uA
 XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ twice XMPB, 50 uA
 XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units of the geared devices
 XMGEARPASS gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, sized for 50 uA
-XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a 19th of the unit, ends the strong-inversion part of the decay
-XMGEARDIS gear_gate IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.22 uA sets a decay of about 45 ns
+XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 nf=1 ad=0.244 as=0.244 pd=2.68 ps=2.68 $ a tenth of the unit: the tails copy 143 times its 1/t current; 1.5 times as wide read 49 mV at tt and 50 uA
+XMGEARDIS gear_gate IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.22 uA, ends the 1/t decay once the shape diode carries less
 XMGEARHOLD gear_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+
+* acquisition hold
+* While the loop sinks far too little of the average light, the TIA output TOP sits near
+* 0.1 V. The slew to a 500 uA level then runs up to 30 ns past BRST at ss_cold with 1 pF
+* on IBIAS, so the gear stays at full until TOP is above about a Vt, and falls only from
+* there. A drop of the light within a burst takes the same path; PD and HOLD keep it off.
+XMAQN acq_b TOP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ conducts tens of uA at a normal TOP of 1 V or more, nothing below its Vt
+XMAQP acq_b pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1.3 uA lifts the node within a few ns, off in power-down with pb
+XMAQH acq_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, no hold in test mode
+XMAQPD acq_b PDI VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, no hold in power-down
+XMAQIN acq acq_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XMAQIP acq acq_b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, drives one switch gate
+XMGEARSWA gear_supply acq VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMGEARSW, on while the hold is
+XMGEARPASSA gear_gate acq_b gear_diode VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMGEARPASS, on while the hold is
 
 * gear sense
 * Park the fast mirrors once the geared tails are below about 2 uA, which is also the case
@@ -121,7 +135,7 @@ XMFNB fast_pull_b fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1
 XMFPULLP VGP fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNA
 XMFPUSHF fast_push fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNB
 XMFPUSHD fast_push fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, so its drain sits near VGP's level at ss_cold; long for output resistance
-XMFPUSHP VGP fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches XMFPUSHD
+XMFPUSHP VGP fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=38 L=0.6 nf=4 ad=5.51 as=8.265 pd=39.16 ps=58.74 $ 0.95 of XMFPUSHD, which brings the fast path's null with data near zero at 500 uA; at 40 um the hot corners read down to -49 mV
 
 * park the fast mirrors
 XMFLAOFF fast_load_a gear_run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge

@@ -23,14 +23,16 @@ XMPBS VPC PDIB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 
 * Outputs
 * Keep the output gates small: 50 uA must swing VP from VDD within a few ns of release.
+* Each limiter leg carries 100 uA, because its stage's tail gate (up to 400 um of gate) must
+* be charged within a few ns of release too; at 25 uA the last stage's took about 40 ns.
 XMP1 X1 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 25 uA at 4 uA/um
 XMC1 IB_TIA VPC X1 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ holds the current for loads of 0.5 to 1.0 V
-XMP2 X2 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMP1
-XMC2 IB_LA1 VPC X2 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMC1
-XMP3 X3 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMP1
-XMC3 IB_LA2 VPC X3 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMC1
-XMP4 X4 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMP1
-XMC4 IB_LA3 VPC X4 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMC1
+XMP2 X2 VP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units of XMP1, 100 uA
+XMC2 IB_LA1 VPC X2 VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units of XMC1
+XMP3 X3 VP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units of XMP1, 100 uA
+XMC3 IB_LA2 VPC X3 VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units of XMC1
+XMP4 X4 VP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units of XMP1, 100 uA
+XMC4 IB_LA3 VPC X4 VDD sky130_fd_pr__pfet_01v8 W=24 L=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ four units of XMC1
 XMP5 X5 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMP1
 XMC5 IB_CML VPC X5 VDD sky130_fd_pr__pfet_01v8 W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMC1
 XMP6 X6 VP VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMP1

@@ -28,7 +28,7 @@ xla3 L2P L2N LOP LON IB_LA3 VDD VSS la_stage pair=80 tail=100 rlength=0.55
 xcml LON LOP OUTP OUTN IB_CML VDD VSS cml_buffer
 
 * auto-zero loop, monitor and injector
-xaz LOP LON VGP VGN FAST FASTB HOLD HOLDB IB_AZ PDI PDIB VDD VSS az_loop
+xaz LOP LON TOP VGP VGN FAST FASTB HOLD HOLDB IB_AZ PDI PDIB VDD VSS az_loop
 xpk TOP TON MON REFMON IB_PK VDD VSS peak_detector
 xdac INP S0 S0B S1 S1B S2 S2B IB_DAC VDD VSS test_dac
 

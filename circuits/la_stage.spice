@@ -3,7 +3,7 @@
 .subckt la_stage INP INN OUTP OUTN IB VDD VSS pair=20 tail=60 rlength=2.3
 
 * Tail mirror
-XMD IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 4 um finger takes the 25 uA reference
+XMD IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ four 4 um fingers take the 100 uA reference, so the tail gate is charged within a few ns of release
 XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W={4*tail} L=0.5 nf={tail} ad={0.58*tail} as={0.58*tail} pd={4.58*tail} ps={4.58*tail} $ 25 uA a finger; wide fingers keep Vdsat near 0.15 V
 
 * Input pair

@@ -236,11 +236,13 @@ While VDD rises, light lifts INP above VDD, by up to 1.07 V with PD high in the 
 
 To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
 The input clamps let go only once the TIA's own bias is up.
-The loop's fast path is geared only while BRST is high and for a few tens of nanoseconds after, so IBIAS must charge its pin and bring the bias up well within those 50 ns.
+The loop's fast path is geared while BRST is high, and after it for as long as TOP sits low while the loop is still far short of a high light level, so IBIAS must charge its pin and bring the bias up well within those 50 ns.
 With 2 pF on the IBIAS pin the receiver does not wake at ss_cold (546 mV at 500 uA, ``signoff sim signoff/bourx.toml wake --at cibias=2p`` of 2026-12-22, extracted core, other blocks schematic), and every bench carries 0.2 pF.
-The wake does not yet meet the specification's offset limit for a release at every point of the data.
-Released from the power-down operating point at the start of bit 41 of the PRBS7 pattern at 500 uA, the worst 32-bit window reads 58.6 mV at ss_hot and 56.1 mV at ff_hot, against the 40 mV limit (``wake_point`` bench, ``signoff sim`` of 2026-12-22, extracted core, other blocks schematic).
-The wake bench's own releases, which end BRST just after the longest run of ones or of zeros, hold the limits, as the ``wake_offset`` and ``wake_amplitude`` rows show, and so does 1 pF on the IBIAS pin at those releases, but a release elsewhere in the data can fail, with 0.2 or 1 pF on the pin.
+The wake does not meet the specification's offset limit for every release point of the data.
+``make wake-points`` releases PD from the power-down operating point at every 16th bit of the PRBS7 period with 0.2 pF on the IBIAS pin, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (*Wake at every release point*, run of 2026-12-22, extracted core, other blocks schematic).
+With 0.2 pF, 63 of 64 runs hold the wake rows, and ss_cold at 50 uA with the release at bit 73 fails, at 54.6 mV.
+With 1 pF, 29 of 32 runs hold, and ss_cold and ss_hot at 50 uA with the release at bit 73 and ss_cold at 500 uA with the release at bit 9 fail, at up to 58.8 mV.
+CI releases at bit 41 at ss_hot and ff_hot and 500 uA, where the worst 32-bit window reads 24.9 mV (``wake_point`` rows).
 The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
 Its worst window reads 32.9 mV at ff_hot and 500 uA, and the 127-bit windows 28.6 mV there (sign-off run of 2026-12-22, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.
@@ -257,7 +259,7 @@ There the worst window is 31.3 mV at ff_hot and 500 uA, about 500 ns after the r
 Hold PD high while VDD comes up and for at least 3 us after VDD is in range, so that both integrators have parked at the replica level before the first release.
 In the power-up runs (``make powerup``, 2026-12-22, extracted core, other blocks schematic) VDD rises from 0 in 100 ns with 500 uA of light present, and both integrators come within 2 mV of the replica level 1.2 us (ff_hot) to 2.3 us (ss_cold) after VDD reaches 99 % of its level.
 That is the power-down operating point from which the wake bench's second release starts.
-Powering up with PD low while light is present fails, because both integrators start empty and without BRST the loop cannot lift the loaded gate within any wake time.
+Powering up with PD low fails, with or without light, because both integrators start empty and the hold then acts on VGN alone: it lifts VGN to the replica level while nothing lifts VGP from 0 V, so the INN sink's standing current meets no matching current at INP and holds the limiter output clipped negative.
 
 Production test
 ---------------
@@ -336,7 +338,8 @@ The unit copies that feed both chains therefore work into cascodes at the same d
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
 They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
 With data the dead-zone pairs switch on every bit, so while they are geared they are the loop, and their pull and push copies are long devices sized to match over the range of VGP.
-The gear is up about 20 ns after the release, and after BRST falls the geared currents decay with a time constant of about 45 ns, read from the gear gate's slope in single wake runs at ss_cold, ss_hot and ff_hot and 500 uA (2026-12-22, extracted core, other blocks schematic).
+The gear is up about 20 ns after the release. While TOP sits below about a Vt, which it does until the loop has sunk most of a high light level, an acquisition hold keeps the gear at full after BRST falls.
+Then a subthreshold shape diode discharges the gear gate so that the geared currents fall about as 1/t, and the loop weighs the bits since the decay began about evenly, until a 0.22 uA sink ends the decay.
 By that estimate the fast path is down to about a tenth of its current at 150 ns, 100 ns after BRST falls.
 A gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.

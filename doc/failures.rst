@@ -323,6 +323,16 @@ Wake offset with mismatch
    The worst samples hold about -60 mV from the mark to the end of the run and grow as the gear fades, which points at the track pair's null rather than the acquisition. With data the track pair switches fully, and its null is where the pull and push chains, unit copies of a few nanoamperes in weak inversion, carry equal charge, so mirror mismatch moves it by about a quarter of the limited swing per unit of ratio error. This was not isolated sample by sample.
    Not yet mended. A track pair that senses low-pass filtered limiter outputs, in its linear range, would turn the same ratio error into about nUT per unit. The row ``wake_offset_mismatch`` stays in ``signoff/pending``.
 
+Wake offset at other release points
+   The ``wake_point`` bench releases PD from the power-down operating point at the start of a chosen bit of the data. Released at bit 41 at 500 uA, the worst 32-bit window read 58.6 mV at ss_hot and 56.1 mV at ff_hot on the loop above (``signoff sim``, extracted core, 2026-12-22), while the wake bench's own two release points held.
+   Two causes were found in single runs of copies of the receiver with the gear gate, the limiter and bias nodes saved (ss_hot, bit 41). The last limiter stage's tail gate, 400 um of gate fed 25 uA, came up about 45 ns after release, so the slew of VGP began 36 ns after release and ended 22 ns after BRST, and the decaying gear finished the acquisition. After that the geared dead-zone path, a relay with data, followed the bits: in the 1/t part of the decay its tails carried about 286 times the shape diode's current, so at 150 ns the loop weighed only about the last 20 bits, and VGP moved by 10 mV between 160 and 200 ns.
+   The attempts below were single runs of copies at 500 uA unless said, extracted core, 2026-12-22, with the worst 32-bit window of each.
+   Attempt 1: the shape diode four times wider (W = 1.68 um), so the tails copy a quarter of the current. ff_hot at bit 41 read 9.2 mV, but the acquisition no longer ended in time: 162.5 mV at ss_hot and 42.1 mV at tt.
+   Attempt 2, taken into the design in part: the limiter legs of the bias at 100 uA into four-finger tail diodes, so every tail gate is up within a few ns of the bias. With the 1.68 um shape diode, bit 41 read 8.8 to 15.0 mV at ss_hot, ff_hot and tt, but ss_cold read 66.1 mV, ss_cold with 1 pF on IBIAS did not wake (546 mV at bit 10), and ss_hot at bit 89 read -57.1 mV. With 1.0 um, ss_cold with 1 pF read 73.0 mV and ss_hot at bit 89 -43.4 mV.
+   Attempt 3, taken into the design: an acquisition hold that keeps the gear at full while TOP sits low. With a 1.26 um shape diode ss_cold with 1 pF read 14.4 mV, but eight release points at ss_hot and ff_hot still read down to -50.3 mV (ss_hot, bit 89), and with 0.84 um down to -48.8 mV (ff_hot, bit 57). Ending the gear at once below 20 uA in the tails froze the loop earlier and read worse (-61.7 mV at ss_hot, bit 89).
+   Attempt 4: the fast push copy at 0.9 of its diode (W = 36 um), which moves the null with data by about +20 mV. Four points at ss_hot and ff_hot read within 31 mV, but in ``make wake-points`` ss_cold at bit 41 read 48.3 mV and tt at 50 uA and bit 73 56.5 mV, where the acquisition had not ended.
+   Attempt 5, taken into the design: a 0.84 um shape diode and the push copy at 0.95 (W = 38 um). The copies at bits 41, 73 and 89 read 17.9 to 33.6 mV at ss_cold, ss_hot, ff_hot and tt at 50 uA. ``make wake-points`` gives every corner, level and release point, in *Wake at every release point*.
+
 Failures of the first sign-off run
 ----------------------------------
 

@@ -50,7 +50,7 @@ xtia inp inn top ton vgp vgn ib_tia pdi pdib vdd 0 tia_core
 xla1 top ton l1p l1n ib_la1 vdd 0 la_stage pair=15 tail=60 rlength=4.2
 xla2 l1p l1n l2p l2n ib_la2 vdd 0 la_stage pair=30 tail=80 rlength=2.0
 xla3 l2p l2n lop lon ib_la3 vdd 0 la_stage pair=80 tail=100 rlength=0.55
-xaz lop lon vgp vgn fast fastb hold holdb ib_az pdi pdib vdd 0 az_loop
+xaz lop lon top vgp vgn fast fastb hold holdb ib_az pdi pdib vdd 0 az_loop
 rcml_p lop 0 1meg
 rcml_n lon 0 1meg
 cload_p lop 0 40f
@@ -94,9 +94,9 @@ def limiter(folder, common):
     """DC transfer and bandwidth of the three limiter stages."""
     body = f"""
 vsupply vdd 0 {{vdd}}
-iib1 vdd ib1 25u
-iib2 vdd ib2 25u
-iib3 vdd ib3 25u
+iib1 vdd ib1 100u
+iib2 vdd ib2 100u
+iib3 vdd ib3 100u
 vcm cm 0 {common:.6g}
 vin d 0 0 ac 1
 bp top 0 v = v(cm) + v(d) / 2
@@ -136,7 +136,9 @@ bp lop 0 v = v(cm) + v(d) / 2
 bn lon 0 v = v(cm) - v(d) / 2
 vgp_hold vgp 0 {standing:.6g}
 vgn_hold vgn 0 {standing:.6g}
-xaz lop lon vgp vgn fast fastb hold holdb ib pdi pdib vdd 0 az_loop
+* the TIA output at the supply, so the acquisition hold is off
+vtop top 0 {{vdd}}
+xaz lop lon top vgp vgn fast fastb hold holdb ib pdi pdib vdd 0 az_loop
 .control
 dc vin -0.4 0.4 0.01
 write gm_{mode}.raw i(vgp_hold) i(vgn_hold)

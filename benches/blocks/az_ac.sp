@@ -34,7 +34,9 @@ evgn vgn_hold 0 xdut.vref 0 1
 vsensep vgp_hold vgp 0
 vsensen vgn_hold vgn 0
 
-xdut lop lon vgp vgn fast fastb hold holdb ib pdi pdib vdd 0 az_loop
+* the TIA output at the supply, so the acquisition hold is off
+vtop top 0 {vdd}
+xdut lop lon top vgp vgn fast fastb hold holdb ib pdi pdib vdd 0 az_loop
 
 * common-mode loop, both integrators tied and driven by a test current
 ibias2 vdd ib2 25u
@@ -43,7 +45,7 @@ vtien vg vgn2 0
 itest 0 vg dc 0 ac 1
 vlop2 lop2 0 {vdd - 0.3}
 vlon2 lon2 0 {vdd - 0.3}
-xcm lop2 lon2 vgp2 vgn2 fast fastb hold holdb ib2 pdi pdib vdd 0 az_loop
+xcm lop2 lon2 top vgp2 vgn2 fast fastb hold holdb ib2 pdi pdib vdd 0 az_loop
 
 .control
 set num_threads=1

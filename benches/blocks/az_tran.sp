@@ -57,7 +57,9 @@ clon lon 0 50f
 * threshold error in uA
 berr err 0 V={1e6*abs((time < tstart ? 0 : iavg) + i(vinp) - i(vinn))}
 
-xdut lop lon vgp vgn fast fastb hold holdb ib pdi pdib vdd 0 az_loop
+* TIA output stand-in for the acquisition hold: 1.2 V less the stand-in's error, held above 0.1 V
+btop top 0 V={max(0.1, 1.2 + V(tia))}
+xdut lop lon top vgp vgn fast fastb hold holdb ib pdi pdib vdd 0 az_loop
 
 .control
 set num_threads=1

@@ -4,9 +4,9 @@ Limiting amplifier and CML buffer small signal
 
 * Supply and bias
 VDD VDD 0 {vdd}
-IB1 VDD IB1 25u
-IB2 VDD IB2 25u
-IB3 VDD IB3 25u
+IB1 VDD IB1 100u
+IB2 VDD IB2 100u
+IB3 VDD IB3 100u
 IBC VDD IBC 25u
 
 * TIA output level at zero light, from a dark TIA core at the corner

@@ -35,9 +35,9 @@ RSPL SPL TOPL 600
 RSNL SNL TONL 600
 
 * Small-signal chain
-IB1S VDD IB1S 25u
-IB2S VDD IB2S 25u
-IB3S VDD IB3S 25u
+IB1S VDD IB1S 100u
+IB2S VDD IB2S 100u
+IB3S VDD IB3S 100u
 IBCS VDD IBCS 25u
 X1S TOPS TONS A1PS A1NS IB1S VDD 0 la_stage pair=15 tail=60 rlength=4.2
 X2S A1PS A1NS A2PS A2NS IB2S VDD 0 la_stage pair=30 tail=80 rlength=2.0
@@ -50,9 +50,9 @@ CPPS OUTPS 0 200f
 CPNS OUTNS 0 200f
 
 * Large-signal chain
-IB1L VDD IB1L 25u
-IB2L VDD IB2L 25u
-IB3L VDD IB3L 25u
+IB1L VDD IB1L 100u
+IB2L VDD IB2L 100u
+IB3L VDD IB3L 100u
 IBCL VDD IBCL 25u
 X1L TOPL TONL A1PL A1NL IB1L VDD 0 la_stage pair=15 tail=60 rlength=4.2
 X2L A1PL A1NL A2PL A2NL IB2L VDD 0 la_stage pair=30 tail=80 rlength=2.0

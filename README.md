@@ -21,7 +21,7 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 The results of the latest sign-off run are in [doc/spec_table.md](doc/spec_table.md), whose caption names the run.
 
 In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone of c516b43 with an empty HOME, 12.3 minutes on this 8-core machine and 69.7 CPU-minutes of user and system time, while three more runs of the same design on 2026-12-22 took 71.5 to 96.7 CPU-minutes, all within the plan's 120), all three configurations ended in SIGNOFF PASS with nothing pending, and all five planted faults were caught.
-Since then `signoff/pending` lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 6 of 24 samples.
+Since then `signoff/pending` lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 6 of 24 samples. It also lists `make wake-points` ([doc/wake_points.rst](doc/wake_points.rst)), which misses the wake offset limit in 4 of 96 release points, at 50 uA and bit 73 and at ss_cold with 1 pF.
 Every receiver row was simulated with the drawn TIA core's C-only extraction and the other blocks' schematics: the transimpedance was 70.3 dBohm at its worst corner (ff_hot) and the bandwidth 879 MHz (ss_hot).
 The model rows are the Verilog-A model fitted to that netlist, and the block design rows of `signoff/blocks.toml` are on the schematics.
 It is the same table as the datasheet's electrical characteristics: every row of the specification and the design's own rows, each with its limit, its value at tt, its worst corner, what was simulated (schematic, extracted core or model) and the verdict.
@@ -63,6 +63,8 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 `make crossings` runs each block's shortest bench once at the crossings of the supply, temperature and passive ranges that the sign-off corners leave out (slow and cold at 1.89 V, fast and hot at 1.71 V, and slow or fast devices with the opposite passives). It is not part of CI, and it rewrites [doc/crossings.rst](doc/crossings.rst) with every line that `signoff sim` printed.
 
 `make wake-mismatch` runs the wake bench with six fixed-seed mismatch samples at ss_cold and ff_hot, at 50 and 500 uA (`benches/wake_mismatch.toml`), and rewrites [doc/wake_mismatch.rst](doc/wake_mismatch.rst) with every sample's figures, failures included. It is not part of CI, because it takes 28 wake runs.
+
+`make wake-points` releases PD at every 16th bit of the data with 0.2 pF on IBIAS, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (`benches/wake_points.toml`), and rewrites [doc/wake_points.rst](doc/wake_points.rst). It is not part of CI, which releases at bit 41 at ss_hot and ff_hot, because it takes 96 runs of about 3.5 CPU-minutes. `JOBS=8` runs eight at once.
 
 `make wake-long` runs the long-burst bench (`benches/wake_long.sp`) at every corner, at 50 and 500 uA, and rewrites [doc/wake_long.rst](doc/wake_long.rst) with every line that `signoff sim` printed. CI runs it at ff_hot alone, because each run takes about 4 CPU-minutes (copies of the run timed on 2026-12-22, in *Simulation budget*).
 
