@@ -71,11 +71,11 @@ crossings: build
 
 # the wake bench with mismatch samples at ss_cold and ff_hot, outside CI; rewrites doc/wake_mismatch.rst
 wake-mismatch: build
-	$(PYTHON) -m benches.wake_mismatch
+	$(PYTHON) -m benches.wake_mismatch --jobs $(JOBS)
 
 # the long burst after a wake at every corner, outside CI; rewrites doc/wake_long.rst
 wake-long: build
-	$(PYTHON) -m benches.wake_long
+	$(PYTHON) -m benches.wake_long --jobs $(JOBS)
 
 # the wake released at every 16th bit of the data, at every corner, outside CI; rewrites doc/wake_points.rst
 wake-points: build

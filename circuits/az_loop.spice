@@ -33,7 +33,7 @@ XMGEARSW gear_supply FASTB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.
 XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ twice XMPB, 50 uA
 XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units of the geared devices
 XMGEARPASS gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, sized for 50 uA
-XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=1 nf=1 ad=0.244 as=0.244 pd=2.68 ps=2.68 $ a tenth of the unit: the tails copy 143 times its 1/t current; 1.5 times as wide read 49 mV at tt and 50 uA
+XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=1 nf=1 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ the tails copy 190 times its 1/t current; at 0.84 um the gear ended before the acquisition at ss_cold and 50 uA
 XMGEARDIS gear_gate IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.22 uA, ends the 1/t decay once the shape diode carries less
 XMGEARHOLD gear_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
