@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification and the locked limits before any circuit was drawn.
 Each finding below is a failing case worked by hand from the kit's model files, with the fix that the plan took and the bench or test that shows it closed.
-Findings 11 and 12 come from a second review after the first transistor receiver, findings 13 to 15 from a reading of the plan's second revision, and finding 23 from a long-burst run.
+Findings 11 and 12 come from a second review after the first transistor receiver, findings 13 to 15 from a reading of the plan's second revision, finding 23 from a long-burst run, and finding 25 from wake runs released at other bits of the data.
 A finding whose covering run has not passed yet says so.
 
 .. list-table::
@@ -100,6 +100,11 @@ A finding whose covering run has not passed yet says so.
      - high
      - Matched fast mirrors, the gear up sooner, a 45 ns decay.
      - ``wake`` (row ``wake_offset_short``)
+   * - 25
+     - Released at other bits, the worst 32-bit window read 59.6 mV at ss_hot, 500 uA.
+     - high
+     - Limiter tails up with the bias; gear held full while TOP is low; 1/t decay.
+     - ``wake_point`` rows, ``make wake-points``; not yet passed
 
 The reading of the second revision left open whether netgen flags the planted layout fault, the two injection sinks' gates crossed in the core's common-centroid wiring.
 It does: with ``tests/faults/crossed_sink_gates.patch`` applied, LVS reports the INP sink on VGN and the INN sink on VGP, and the fault entry of ``signoff/tia_core.toml`` was caught in the sign-off run of 2026-12-21.

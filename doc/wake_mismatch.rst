@@ -24,31 +24,31 @@ Summary
      - Samples over 40 mV
    * - ss_cold
      - 50 uA
-     - 41.3
-     - 34.8
-     - 8.9
-     - 1.36
-     - 2 of 6
+     - 57.2
+     - 38.0
+     - 15.1
+     - 0.44
+     - 3 of 6
    * - ss_cold
      - 500 uA
-     - 65.7
-     - 27.6
-     - 19.7
-     - 0.97
+     - 57.1
+     - 28.4
+     - 18.3
+     - 0.15
      - 1 of 6
    * - ff_hot
      - 50 uA
-     - 43.7
-     - 18.9
-     - 16.5
-     - 0.52
-     - 1 of 6
+     - 23.5
+     - 16.8
+     - 6.2
+     - 0.10
+     - 0 of 6
    * - ff_hot
      - 500 uA
-     - 64.7
-     - 29.6
-     - 20.1
-     - 1.10
+     - 58.0
+     - 31.5
+     - 16.6
+     - 0.25
      - 2 of 6
 
 Samples
@@ -70,212 +70,212 @@ Offsets in millivolts of each release, and the worst amplitude error of the four
    * - ss_cold
      - 50 uA
      - 1
-     - 27.2
-     - 27.0
-     - 4.2
-     - 8.4
-     - 0.02
+     - 40.1
+     - 44.9
+     - 48.7
+     - 57.2
+     - 0.34
    * - ss_cold
      - 50 uA
      - 2
-     - 22.9
-     - 24.5
-     - 41.0
-     - 38.7
-     - 1.14
+     - 13.6
+     - 17.7
+     - 24.6
+     - 31.2
+     - 0.06
    * - ss_cold
      - 50 uA
      - 3
-     - 24.9
-     - 26.1
-     - 38.7
-     - 41.3
-     - 0.45
+     - 16.7
+     - 18.7
+     - 25.5
+     - 31.5
+     - 0.04
    * - ss_cold
      - 50 uA
      - 4
-     - 22.7
-     - 22.8
-     - 39.2
-     - 36.9
-     - 1.01
+     - 6.2
+     - 3.2
+     - 7.7
+     - 15.2
+     - 0.05
    * - ss_cold
      - 50 uA
      - 5
-     - 21.9
-     - 23.0
-     - 39.8
-     - 37.0
-     - 1.36
+     - 28.0
+     - 30.6
+     - 38.7
+     - 43.4
+     - 0.29
    * - ss_cold
      - 50 uA
      - 6
-     - 20.2
-     - 19.8
-     - 7.3
-     - 7.2
-     - 0.04
+     - 39.2
+     - 38.2
+     - 46.9
+     - 49.4
+     - 0.44
    * - ss_cold
      - 500 uA
      - 1
-     - 65.7
-     - 62.9
-     - 63.8
-     - 61.7
-     - 0.97
+     - 5.5
+     - 6.1
+     - 4.5
+     - 5.1
+     - 0.02
    * - ss_cold
      - 500 uA
      - 2
-     - 12.2
-     - 11.7
-     - 15.9
-     - 12.6
-     - 0.02
+     - 38.3
+     - 38.5
+     - 37.2
+     - 37.4
+     - 0.05
    * - ss_cold
      - 500 uA
      - 3
-     - 20.9
-     - 27.2
-     - 20.2
-     - 26.4
-     - 0.19
-   * - ss_cold
-     - 500 uA
-     - 4
-     - 14.9
-     - 13.4
-     - 16.5
-     - 15.3
-     - 0.02
-   * - ss_cold
-     - 500 uA
-     - 5
-     - 11.7
-     - 10.1
-     - 12.6
-     - 11.2
+     - 17.0
+     - 14.8
+     - 16.1
+     - 14.0
      - 0.03
    * - ss_cold
      - 500 uA
+     - 4
+     - 57.1
+     - 56.9
+     - 56.0
+     - 55.7
+     - 0.08
+   * - ss_cold
+     - 500 uA
+     - 5
+     - 18.4
+     - 18.0
+     - 17.3
+     - 17.1
+     - 0.02
+   * - ss_cold
+     - 500 uA
      - 6
-     - 27.6
-     - 25.6
-     - 27.7
-     - 25.8
+     - 30.0
+     - 33.3
+     - 30.0
+     - 33.5
      - 0.15
    * - ff_hot
      - 50 uA
      - 1
-     - 38.1
-     - 43.7
-     - 30.6
-     - 34.5
-     - 0.52
+     - 18.3
+     - 13.9
+     - 22.9
+     - 19.3
+     - 0.06
    * - ff_hot
      - 50 uA
      - 2
-     - 6.3
-     - 9.7
-     - 1.9
-     - 5.9
-     - 0.03
+     - 8.6
+     - 13.4
+     - 3.6
+     - 8.4
+     - 0.02
    * - ff_hot
      - 50 uA
      - 3
-     - 6.6
-     - 8.5
-     - 3.1
-     - 5.7
-     - 0.03
+     - 4.5
+     - 9.1
+     - 4.7
+     - 4.3
+     - 0.01
    * - ff_hot
      - 50 uA
      - 4
-     - 5.2
-     - 8.0
-     - 4.5
-     - 2.7
-     - 0.06
+     - 18.1
+     - 23.5
+     - 11.2
+     - 16.6
+     - 0.03
    * - ff_hot
      - 50 uA
      - 5
-     - 4.4
      - 7.3
-     - 5.2
-     - 2.4
-     - 0.06
+     - 4.0
+     - 11.7
+     - 8.9
+     - 0.07
    * - ff_hot
      - 50 uA
      - 6
-     - 34.6
-     - 36.0
-     - 30.0
-     - 32.0
-     - 0.31
+     - 15.9
+     - 13.9
+     - 20.4
+     - 18.0
+     - 0.10
    * - ff_hot
      - 500 uA
      - 1
-     - 64.7
-     - 62.1
-     - 63.4
-     - 60.8
-     - 1.10
+     - 18.4
+     - 16.3
+     - 17.0
+     - 14.9
+     - 0.02
    * - ff_hot
      - 500 uA
      - 2
-     - 21.6
-     - 19.7
-     - 21.1
-     - 19.3
-     - 0.07
+     - 45.6
+     - 43.4
+     - 45.5
+     - 43.3
+     - 0.15
    * - ff_hot
      - 500 uA
      - 3
-     - 7.9
-     - 11.5
-     - 7.9
-     - 11.4
-     - 0.06
+     - 25.4
+     - 22.9
+     - 25.1
+     - 22.7
+     - 0.07
    * - ff_hot
      - 500 uA
      - 4
-     - 19.0
-     - 16.8
-     - 17.5
-     - 15.3
-     - 0.05
+     - 58.0
+     - 55.4
+     - 56.4
+     - 53.8
+     - 0.25
    * - ff_hot
      - 500 uA
      - 5
-     - 18.4
-     - 16.8
-     - 16.8
-     - 15.3
-     - 0.05
+     - 24.8
+     - 23.1
+     - 23.6
+     - 21.9
+     - 0.02
    * - ff_hot
      - 500 uA
      - 6
-     - 42.3
-     - 41.2
-     - 41.1
-     - 39.9
-     - 0.46
+     - 12.2
+     - 16.4
+     - 12.6
+     - 16.8
+     - 0.12
 
 Printed by signoff sim
 ----------------------
 
    ::
 
-      wake ss_cold iavg=5e-05: offset_mv=25.564, amplitude_error_pct=0.12133, short_offset_mv=26.592, inp_peak_v=0.79265, long_offset_mv=25.564, long_amplitude_error_pct=0.12133, park_vgp_mv=1.1069..1.1437, park_vgn_mv=1.0756..1.183, long_park_vgp_mv=-1.384e-08, long_park_vgn_mv=-1.5901e-07
-      wake ss_cold iavg=0.0005: offset_mv=19.013, amplitude_error_pct=0.06507, short_offset_mv=28.291, inp_peak_v=1.3, long_offset_mv=19.013, long_amplitude_error_pct=0.06507, park_vgp_mv=0.37462..0.38076, park_vgn_mv=0.35911..0.39355, long_park_vgp_mv=-1.3838e-08, long_park_vgn_mv=-1.5901e-07
-      wake ff_hot iavg=5e-05: offset_mv=20.563, amplitude_error_pct=0.16972, short_offset_mv=22.424, inp_peak_v=0.71334, long_offset_mv=16.103, long_amplitude_error_pct=0.12451, park_vgp_mv=0.31369..0.34604, park_vgn_mv=0.29674..0.36542, long_park_vgp_mv=0.0040857, long_park_vgn_mv=-7.3056e-05
-      wake ff_hot iavg=0.0005: offset_mv=28.625, amplitude_error_pct=0.32754, short_offset_mv=32.883, inp_peak_v=1.1389, long_offset_mv=27.697, long_amplitude_error_pct=0.32267, park_vgp_mv=0.13899..0.16767, park_vgn_mv=0.13098..0.17199, long_park_vgp_mv=0.0040857, long_park_vgn_mv=-7.3056e-05
-      wake ss_cold iavg=5e-05 mismatch: offset_mv=20.221..41.339(sigma 8.89), amplitude_error_pct=0.022725..1.363(sigma 0.58), short_offset_mv=22.503..42.221(sigma 7.44), inp_peak_v=0.78292..0.79651(sigma 0.00467), long_offset_mv=7.3017..41.339(sigma 16.8), long_amplitude_error_pct=0.016876..1.363(sigma 0.582), park_vgp_mv=1.0808..1.2163(sigma 0.0388), park_vgn_mv=1.029..1.2149(sigma 0.0629), long_park_vgp_mv=-1.7205e-08..-1.9718e-09(sigma 6.4e-09), long_park_vgn_mv=-1.8301e-07..-1.3657e-07(sigma 2e-08)
-      wake ss_cold iavg=0.0005 mismatch: offset_mv=12.6..65.685(sigma 19.7), amplitude_error_pct=0.01761..0.97335(sigma 0.372), short_offset_mv=22.434..75.169(sigma 20), inp_peak_v=1.2347..1.4124(sigma 0.0665), long_offset_mv=12.6..63.784(sigma 18.9), long_amplitude_error_pct=0.012065..0.97335(sigma 0.373), park_vgp_mv=0.33985..0.41997(sigma 0.0239), park_vgn_mv=0.32028..0.41599(sigma 0.0274), long_park_vgp_mv=-1.7212e-08..-1.9688e-09(sigma 6.4e-09), long_park_vgn_mv=-1.8301e-07..-1.3657e-07(sigma 2e-08)
-      wake ff_hot iavg=5e-05 mismatch: offset_mv=7.3282..43.724(sigma 16.5), amplitude_error_pct=0.029128..0.51865(sigma 0.202), short_offset_mv=10.024..45.578(sigma 16), inp_peak_v=0.70727..0.71459(sigma 0.00292), long_offset_mv=4.4749..34.475(sigma 14.4), long_amplitude_error_pct=0.024839..0.36005(sigma 0.141), park_vgp_mv=0.31091..0.35114(sigma 0.0171), park_vgn_mv=0.29257..0.36781(sigma 0.0359), long_park_vgp_mv=-0.0003742..0.0068176(sigma 0.00254), long_park_vgn_mv=-8.9898e-05..-6.9173e-05(sigma 7.15e-06)
-      wake ff_hot iavg=0.0005 mismatch: offset_mv=11.481..64.681(sigma 20.1), amplitude_error_pct=0.046761..1.0973(sigma 0.423), short_offset_mv=24.831..66.775(sigma 16.3), inp_peak_v=1.0943..1.2274(sigma 0.0491), long_offset_mv=11.441..63.367(sigma 19.9), long_amplitude_error_pct=0.042707..1.0761(sigma 0.416), park_vgp_mv=0.12741..0.17784(sigma 0.0165), park_vgn_mv=0.11928..0.18053(sigma 0.0223), long_park_vgp_mv=-0.0003742..0.0068176(sigma 0.00254), long_park_vgn_mv=-8.9898e-05..-6.9173e-05(sigma 7.15e-06)
-      row wake_offset, met on the schematic: 28.6248 mV (at most 40) at ff_hot iavg=0.0005; 4 values from 19.013 to 28.625
-      row wake_amplitude, met on the schematic: 0.327538 % (at most 10) at ff_hot iavg=0.0005; 4 values from 0.06507 to 0.32754
-      row wake_offset_short, met on the schematic: 32.8833 mV (at most 40) at ff_hot iavg=0.0005; 4 values from 22.424 to 32.883
-      row wake_offset_mismatch, missed on the schematic: 65.6854 mV (at most 40) at ss_cold iavg=0.0005 sample 1; 24 values from 7.3282 to 65.685, 6 outside
-      row wake_amplitude_mismatch, met on the schematic: 1.363 % (at most 10) at ss_cold iavg=5e-05 sample 5; 24 values from 0.01761 to 1.363
-      Not a sign-off. Schematic of bias, la_stage, cml_buffer, az_loop, peak_detector and 10 more; runs in /work/scratch/wm/spec
+      wake ss_cold iavg=5e-05: offset_mv=38.264, amplitude_error_pct=0.049842, short_offset_mv=37.25, inp_peak_v=0.79214, long_offset_mv=38.264, long_amplitude_error_pct=0.049744, park_vgp_mv=1.1069..1.1438, park_vgn_mv=1.0757..1.1831, long_park_vgp_mv=-1.4877e-08, long_park_vgn_mv=-1.5982e-07
+      wake ss_cold iavg=0.0005: offset_mv=15.614, amplitude_error_pct=0.030294, short_offset_mv=24.729, inp_peak_v=1.298, long_offset_mv=14.706, long_amplitude_error_pct=0.0079405, park_vgp_mv=0.37461..0.38075, park_vgn_mv=0.35911..0.39356, long_park_vgp_mv=-1.4866e-08, long_park_vgn_mv=-1.5981e-07
+      wake ff_hot iavg=5e-05: offset_mv=9.155, amplitude_error_pct=0.015446, short_offset_mv=9.3982, inp_peak_v=0.70971, long_offset_mv=9.155, long_amplitude_error_pct=0.015446, park_vgp_mv=0.31367..0.34603, park_vgn_mv=0.29673..0.36542, long_park_vgp_mv=0.0029077, long_park_vgn_mv=-7.3051e-05
+      wake ff_hot iavg=0.0005: offset_mv=25.793, amplitude_error_pct=0.081761, short_offset_mv=34.312, inp_peak_v=1.0784, long_offset_mv=24.848, long_amplitude_error_pct=0.080208, park_vgp_mv=0.13897..0.16766, park_vgn_mv=0.13098..0.17198, long_park_vgp_mv=0.0029077, long_park_vgn_mv=-7.3051e-05
+      wake ss_cold iavg=5e-05 mismatch: offset_mv=15.151..57.207(sigma 15.1), amplitude_error_pct=0.042468..0.43664(sigma 0.173), short_offset_mv=14.245..55.087(sigma 14.8), inp_peak_v=0.78606..0.79871(sigma 0.00514), long_offset_mv=15.151..57.207(sigma 15.1), long_amplitude_error_pct=0.018817..0.43664(sigma 0.181), park_vgp_mv=1.0964..1.2095(sigma 0.0321), park_vgn_mv=1.0442..1.2152(sigma 0.0601), long_park_vgp_mv=-2.7854e-08..-7.0285e-09(sigma 7.19e-09), long_park_vgn_mv=-2.0476e-07..-1.0882e-07(sigma 3.4e-08)
+      wake ss_cold iavg=0.0005 mismatch: offset_mv=6.0931..57.066(sigma 18.3), amplitude_error_pct=0.017992..0.15349(sigma 0.0515), short_offset_mv=13.081..64.166(sigma 18), inp_peak_v=1.231..1.3656(sigma 0.0498), long_offset_mv=5.1365..55.987(sigma 18.3), long_amplitude_error_pct=0.012524..0.15349(sigma 0.0546), park_vgp_mv=0.36503..0.41151(sigma 0.0133), park_vgn_mv=0.34384..0.40751(sigma 0.0204), long_park_vgp_mv=-2.7849e-08..-7.0262e-09(sigma 7.19e-09), long_park_vgn_mv=-2.0476e-07..-1.0882e-07(sigma 3.4e-08)
+      wake ff_hot iavg=5e-05 mismatch: offset_mv=9.1397..23.541(sigma 6.2), amplitude_error_pct=0.0094935..0.10144(sigma 0.0356), short_offset_mv=11.625..27.199(sigma 6.15), inp_peak_v=0.70393..0.71889(sigma 0.00531), long_offset_mv=4.7274..22.927(sigma 7.08), long_amplitude_error_pct=0.0067885..0.10144(sigma 0.0393), park_vgp_mv=0.31346..0.35041(sigma 0.017), park_vgn_mv=0.29498..0.36785(sigma 0.0358), long_park_vgp_mv=-0.0021923..0.0040349(sigma 0.00234), long_park_vgn_mv=-0.0001022..-5.417e-05(sigma 1.47e-05)
+      wake ff_hot iavg=0.0005 mismatch: offset_mv=16.821..58.033(sigma 16.6), amplitude_error_pct=0.016242..0.24699(sigma 0.0877), short_offset_mv=26.357..63.942(sigma 15.2), inp_peak_v=1.044..1.1424(sigma 0.0358), long_offset_mv=16.821..56.427(sigma 16.4), long_amplitude_error_pct=0.015053..0.23098(sigma 0.0834), park_vgp_mv=0.13629..0.17565(sigma 0.0154), park_vgn_mv=0.12776..0.17836(sigma 0.0216), long_park_vgp_mv=-0.0021923..0.0040349(sigma 0.00234), long_park_vgn_mv=-0.0001022..-5.417e-05(sigma 1.47e-05)
+      row wake_offset, met on the schematic: 38.2636 mV (at most 40) at ss_cold iavg=5e-05; 4 values from 9.155 to 38.264
+      row wake_amplitude, met on the schematic: 0.0817614 % (at most 10) at ff_hot iavg=0.0005; 4 values from 0.015446 to 0.081761
+      row wake_offset_short, met on the schematic: 37.2498 mV (at most 40) at ss_cold iavg=5e-05; 4 values from 9.3982 to 37.25
+      row wake_offset_mismatch, missed on the schematic: 58.0333 mV (at most 40) at ff_hot iavg=0.0005 sample 4; 24 values from 6.0931 to 58.033, 6 outside
+      row wake_amplitude_mismatch, met on the schematic: 0.436637 % (at most 10) at ss_cold iavg=5e-05 sample 6; 24 values from 0.0094935 to 0.43664
+      Not a sign-off. Schematic of bias, la_stage, cml_buffer, az_loop, peak_detector and 10 more; runs in build/wake_mismatch/spec

@@ -7,7 +7,7 @@ Each run is read as the wake bench reads its own: three 127-bit windows from 150
 CI runs the release at bit 41 at ss_hot and ff_hot with 0.2 pF (rows ``wake_point_offset``, ``wake_point_amplitude`` and ``wake_point_offset_short``).
 
 You can repeat the run with ``make wake-points``, which rewrites this page. The figures below are from the run of 2026-12-22, on the drawn TIA core's C-only extraction with the other blocks as schematics.
-``signoff sim`` ended with rows missed, as printed below (the exit status was not kept). 4 of 96 runs miss a limit or print no figure.
+``signoff sim`` ended with failed, exit status 1. 7 of 96 runs miss a limit or print no figure.
 
 Worst 32-bit window (mV), limit 40
 ----------------------------------
@@ -25,148 +25,148 @@ Worst 32-bit window (mV), limit 40
      - bit 105
      - bit 121
    * - tt, 50 uA, 0.2pF
-     - 15.6
-     - 11.0
-     - 2.1
-     - 15.9
-     - 28.1
-     - 6.1
-     - 16.3
-     - 15.8
+     - 11.6
+     - 6.6
+     - 3.0
+     - 15.3
+     - 17.1
+     - 6.4
+     - 15.5
+     - 13.7
    * - tt, 50 uA, 1pF
-     - 9.9
+     - 8.2
      - not run
-     - 13.6
+     - 10.7
      - not run
-     - 29.2
+     - 17.8
      - not run
-     - 11.7
+     - 12.3
      - not run
    * - tt, 500 uA, 0.2pF
-     - 23.3
-     - 21.8
-     - 8.9
-     - 25.2
-     - 30.4
-     - 28.9
-     - 19.6
-     - 10.2
-   * - tt, 500 uA, 1pF
-     - 26.9
-     - not run
-     - 13.9
-     - not run
-     - 31.5
-     - not run
-     - 15.6
-     - not run
-   * - ss_hot, 50 uA, 0.2pF
-     - 11.3
-     - 8.0
-     - 3.9
-     - 17.6
-     - 36.0
-     - 15.3
-     - 14.7
-     - 13.8
-   * - ss_hot, 50 uA, 1pF
-     - 8.0
-     - not run
-     - 21.2
-     - not run
-     - 45.1 (over)
-     - not run
-     - 8.3
-     - not run
-   * - ss_hot, 500 uA, 0.2pF
-     - 33.1
-     - 17.8
-     - 17.6
-     - 34.6
-     - 29.0
-     - 23.2
-     - 12.8
-     - 23.6
-   * - ss_hot, 500 uA, 1pF
-     - 35.7
-     - not run
-     - 33.0
-     - not run
-     - 24.1
-     - not run
-     - 23.8
-     - not run
-   * - ss_cold, 50 uA, 0.2pF
-     - 5.4
-     - 6.8
-     - 14.0
-     - 27.0
-     - 51.8 (over)
-     - 26.7
-     - 4.1
-     - 5.8
-   * - ss_cold, 50 uA, 1pF
-     - 13.1
-     - not run
-     - 33.2
-     - not run
-     - 56.1 (over)
-     - not run
-     - 8.5
-     - not run
-   * - ss_cold, 500 uA, 0.2pF
-     - 34.6
-     - 37.4
-     - 17.8
-     - 11.8
-     - 20.9
-     - 21.2
+     - 28.8
      - 10.9
-     - 16.4
-   * - ss_cold, 500 uA, 1pF
-     - 45.3 (over)
-     - not run
-     - 11.1
-     - not run
-     - 22.6
-     - not run
-     - 16.9
-     - not run
-   * - ff_hot, 50 uA, 0.2pF
-     - 21.3
-     - 14.2
-     - 6.9
-     - 11.3
-     - 10.4
-     - 13.0
+     - 22.7
+     - 32.8
      - 24.1
-     - 22.5
-   * - ff_hot, 50 uA, 1pF
-     - 18.3
-     - not run
-     - 2.1
-     - not run
-     - 11.4
-     - not run
-     - 21.6
-     - not run
-   * - ff_hot, 500 uA, 0.2pF
-     - 19.8
-     - 11.4
-     - 24.9
-     - 39.0
-     - 33.6
-     - 27.1
-     - 19.9
-     - 12.3
-   * - ff_hot, 500 uA, 1pF
-     - 21.0
-     - not run
+     - 17.5
+     - 11.7
+     - 23.5
+   * - tt, 500 uA, 1pF
      - 29.3
      - not run
-     - 32.7
+     - 28.5
      - not run
-     - 18.6
+     - 21.8
+     - not run
+     - 17.6
+     - not run
+   * - ss_hot, 50 uA, 0.2pF
+     - 9.4
+     - 7.0
+     - 6.2
+     - 13.5
+     - 21.1
+     - 9.9
+     - 12.9
+     - 11.8
+   * - ss_hot, 50 uA, 1pF
+     - 12.8
+     - not run
+     - 15.8
+     - not run
+     - 26.6
+     - not run
+     - 9.5
+     - not run
+   * - ss_hot, 500 uA, 0.2pF
+     - 30.2
+     - 28.9
+     - 44.1 (over)
+     - 33.6
+     - 16.1
+     - 32.0
+     - 33.5
+     - 36.5
+   * - ss_hot, 500 uA, 1pF
+     - 24.7
+     - not run
+     - 48.9 (over)
+     - not run
+     - 26.2
+     - not run
+     - 39.2
+     - not run
+   * - ss_cold, 50 uA, 0.2pF
+     - 11.4
+     - 11.9
+     - 13.3
+     - 24.1
+     - 37.8
+     - 18.1
+     - 4.9
+     - 5.2
+   * - ss_cold, 50 uA, 1pF
+     - 15.7
+     - not run
+     - 26.7
+     - not run
+     - 40.4 (over)
+     - not run
+     - 7.5
+     - not run
+   * - ss_cold, 500 uA, 0.2pF
+     - 43.5 (over)
+     - 24.9
+     - 14.0
+     - 23.7
+     - 16.5
+     - 11.9
+     - 24.8
+     - 37.8
+   * - ss_cold, 500 uA, 1pF
+     - 43.9 (over)
+     - not run
+     - 24.9
+     - not run
+     - 9.2
+     - not run
+     - 37.0
+     - not run
+   * - ff_hot, 50 uA, 0.2pF
+     - 17.0
+     - 11.4
+     - 5.2
+     - 9.2
+     - 4.0
+     - 17.2
+     - 22.0
+     - 19.5
+   * - ff_hot, 50 uA, 1pF
+     - 15.5
+     - not run
+     - 3.1
+     - not run
+     - 4.3
+     - not run
+     - 20.6
+     - not run
+   * - ff_hot, 500 uA, 0.2pF
+     - 20.3
+     - 24.2
+     - 36.1
+     - 40.9 (over)
+     - 25.0
+     - 19.7
+     - 13.5
+     - 20.1
+   * - ff_hot, 500 uA, 1pF
+     - 19.7
+     - not run
+     - 40.6 (over)
+     - not run
+     - 23.5
+     - not run
+     - 16.5
      - not run
 
 Worst 127-bit window (mV), limit 40
@@ -185,148 +185,148 @@ Worst 127-bit window (mV), limit 40
      - bit 105
      - bit 121
    * - tt, 50 uA, 0.2pF
-     - 11.5
-     - 7.3
-     - 3.7
-     - 18.9
-     - 30.4
-     - 7.4
-     - 12.2
-     - 12.1
+     - 7.9
+     - 3.0
+     - 6.1
+     - 16.7
+     - 17.8
+     - 2.7
+     - 11.8
+     - 10.2
    * - tt, 50 uA, 1pF
-     - 5.7
+     - 4.5
      - not run
-     - 15.3
+     - 13.7
      - not run
-     - 31.6
+     - 18.7
      - not run
-     - 7.5
+     - 8.5
      - not run
    * - tt, 500 uA, 0.2pF
-     - 14.7
-     - 12.3
-     - 5.3
-     - 19.5
-     - 26.5
-     - 25.0
-     - 15.7
-     - 6.7
+     - 13.8
+     - 3.8
+     - 16.1
+     - 22.8
+     - 20.7
+     - 14.3
+     - 6.6
+     - 12.9
    * - tt, 500 uA, 1pF
-     - 16.3
+     - 12.7
      - not run
-     - 9.9
+     - 19.9
      - not run
-     - 27.7
+     - 18.9
      - not run
-     - 11.8
+     - 11.2
      - not run
    * - ss_hot, 50 uA, 0.2pF
-     - 8.0
-     - 4.9
-     - 7.1
-     - 19.1
-     - 36.4
-     - 14.7
-     - 11.6
-     - 11.0
+     - 5.9
+     - 3.7
+     - 6.0
+     - 11.7
+     - 18.7
+     - 7.4
+     - 9.4
+     - 8.5
    * - ss_hot, 50 uA, 1pF
-     - 5.3
+     - 6.0
      - not run
-     - 24.3
+     - 15.9
      - not run
-     - 45.5 (over)
+     - 24.0
      - not run
-     - 5.0
+     - 6.2
      - not run
    * - ss_hot, 500 uA, 0.2pF
-     - 17.0
-     - 8.4
-     - 12.8
-     - 25.8
-     - 28.2
-     - 22.5
-     - 11.6
-     - 12.4
+     - 9.8
+     - 18.3
+     - 23.1
+     - 19.6
+     - 11.9
+     - 17.4
+     - 20.6
+     - 14.4
    * - ss_hot, 500 uA, 1pF
      - 15.5
      - not run
-     - 22.8
+     - 21.4
      - not run
-     - 23.7
+     - 13.7
      - not run
-     - 15.3
+     - 22.7
      - not run
    * - ss_cold, 50 uA, 0.2pF
-     - 5.9
-     - 6.4
-     - 15.9
-     - 30.3
-     - 54.6 (over)
-     - 28.4
-     - 2.8
-     - 1.5
+     - 9.2
+     - 10.6
+     - 16.7
+     - 25.9
+     - 38.8
+     - 18.0
+     - 3.7
+     - 4.3
    * - ss_cold, 50 uA, 1pF
      - 13.4
      - not run
-     - 34.8
+     - 29.6
      - not run
-     - 58.8 (over)
+     - 41.4 (over)
      - not run
-     - 10.0
+     - 8.0
      - not run
    * - ss_cold, 500 uA, 0.2pF
-     - 27.1
-     - 28.2
-     - 17.0
-     - 6.1
-     - 16.7
-     - 17.0
-     - 6.8
-     - 12.9
+     - 28.0
+     - 15.9
+     - 6.4
+     - 13.2
+     - 13.0
+     - 6.0
+     - 19.2
+     - 26.4
    * - ss_cold, 500 uA, 1pF
-     - 32.6
+     - 24.9
      - not run
-     - 5.1
+     - 11.2
      - not run
-     - 18.4
+     - 6.1
      - not run
-     - 12.7
+     - 29.4
      - not run
    * - ff_hot, 50 uA, 0.2pF
-     - 17.4
-     - 10.6
-     - 3.2
      - 13.3
-     - 11.3
-     - 9.1
-     - 20.2
-     - 18.6
+     - 7.5
+     - 1.4
+     - 9.7
+     - 3.4
+     - 13.6
+     - 18.5
+     - 15.9
    * - ff_hot, 50 uA, 1pF
-     - 14.4
+     - 11.8
      - not run
-     - 3.1
+     - 2.7
      - not run
-     - 12.3
+     - 3.9
      - not run
-     - 17.7
+     - 17.1
      - not run
    * - ff_hot, 500 uA, 0.2pF
-     - 5.9
-     - 8.0
-     - 19.7
-     - 29.5
-     - 29.8
-     - 23.4
-     - 16.2
-     - 8.7
+     - 9.2
+     - 18.6
+     - 25.8
+     - 26.7
+     - 21.9
+     - 16.7
+     - 10.3
+     - 6.7
    * - ff_hot, 500 uA, 1pF
-     - 5.8
+     - 10.6
      - not run
-     - 23.2
+     - 27.6
      - not run
-     - 29.0
+     - 20.9
      - not run
-     - 14.9
+     - 8.8
      - not run
 
 Amplitude error (%), limit 10
@@ -349,7 +349,7 @@ Amplitude error (%), limit 10
      - 0.0
      - 0.0
      - 0.0
-     - 0.1
+     - 0.0
      - 0.0
      - 0.0
      - 0.0
@@ -367,8 +367,8 @@ Amplitude error (%), limit 10
      - 0.0
      - 0.0
      - 0.0
-     - 0.1
-     - 0.1
+     - 0.0
+     - 0.0
      - 0.0
      - 0.0
    * - tt, 500 uA, 1pF
@@ -376,7 +376,7 @@ Amplitude error (%), limit 10
      - not run
      - 0.0
      - not run
-     - 0.1
+     - 0.0
      - not run
      - 0.0
      - not run
@@ -384,7 +384,7 @@ Amplitude error (%), limit 10
      - 0.0
      - 0.0
      - 0.0
-     - 0.1
+     - 0.0
      - 0.1
      - 0.0
      - 0.0
@@ -394,25 +394,25 @@ Amplitude error (%), limit 10
      - not run
      - 0.1
      - not run
-     - 0.2
+     - 0.1
      - not run
      - 0.0
      - not run
    * - ss_hot, 500 uA, 0.2pF
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
      - 0.1
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
+     - 0.1
+     - 0.1
    * - ss_hot, 500 uA, 1pF
+     - 0.0
+     - not run
+     - 0.0
+     - not run
      - 0.1
-     - not run
-     - 0.0
-     - not run
-     - 0.0
      - not run
      - 0.1
      - not run
@@ -421,7 +421,7 @@ Amplitude error (%), limit 10
      - 0.0
      - 0.0
      - 0.0
-     - 0.3
+     - 0.1
      - 0.0
      - 0.0
      - 0.0
@@ -430,7 +430,7 @@ Amplitude error (%), limit 10
      - not run
      - 0.0
      - not run
-     - 0.4
+     - 0.1
      - not run
      - 0.0
      - not run
@@ -450,7 +450,7 @@ Amplitude error (%), limit 10
      - not run
      - 0.0
      - not run
-     - 0.0
+     - 0.1
      - not run
    * - ff_hot, 50 uA, 0.2pF
      - 0.0
@@ -473,10 +473,10 @@ Amplitude error (%), limit 10
    * - ff_hot, 500 uA, 0.2pF
      - 0.0
      - 0.0
+     - 0.1
+     - 0.1
+     - 0.1
      - 0.0
-     - 0.1
-     - 0.1
-     - 0.1
      - 0.0
      - 0.0
    * - ff_hot, 500 uA, 1pF
@@ -494,128 +494,128 @@ Rows
 
    ::
 
-      row wake_point_offset, met on the schematic: 19.6795 mV (at most 40) at ff_hot iavg=0.0005 release_bit=41; 4 values from 5.3287 to 19.68
-      row wake_point_amplitude, met on the schematic: 0.0453978 % (at most 10) at ff_hot iavg=0.0005 release_bit=41; 4 values from 0.0053863 to 0.045398
-      row wake_point_offset_short, met on the schematic: 24.9324 mV (at most 40) at ff_hot iavg=0.0005 release_bit=41; 4 values from 8.8965 to 24.932
-      row wake_points_offset, missed on the schematic: 54.627 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 1.5311 to 54.627, 1 outside
-      row wake_points_amplitude, met on the schematic: 0.257487 % (at most 10) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 0.00069411 to 0.25749
-      row wake_points_offset_short, missed on the schematic: 51.8103 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 2.0675 to 51.81, 1 outside
-      row wake_points_1p_offset, missed on the schematic: 58.8435 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 3.0654 to 58.843, 2 outside
-      row wake_points_1p_amplitude, met on the schematic: 0.370497 % (at most 10) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 0.0024742 to 0.3705
-      row wake_points_1p_offset_short, missed on the schematic: 56.0902 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 2.1285 to 56.09, 3 outside
+      row wake_point_offset, met on the schematic: 25.7958 mV (at most 40) at ff_hot iavg=0.0005 release_bit=41; 4 values from 6.4087 to 25.796
+      row wake_point_amplitude, met on the schematic: 0.086038 % (at most 10) at ff_hot iavg=0.0005 release_bit=41; 4 values from 0.012537 to 0.086038
+      row wake_point_offset_short, missed on the schematic: 44.1185 mV (at most 40) at ss_hot iavg=0.0005 release_bit=41; 4 values from 14.039 to 44.118, 1 outside
+      row wake_points_offset, met on the schematic: 38.774 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 1.3816 to 38.774
+      row wake_points_amplitude, met on the schematic: 0.102163 % (at most 10) at ss_hot cibias=0.2p iavg=0.0005 release_bit=105; 64 values from 0.0034384 to 0.10216
+      row wake_points_offset_short, missed on the schematic: 44.1185 mV (at most 40) at ss_hot cibias=0.2p iavg=0.0005 release_bit=41; 64 values from 2.9991 to 44.118, 3 outside
+      row wake_points_1p_offset, missed on the schematic: 41.3776 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 2.7064 to 41.378, 1 outside
+      row wake_points_1p_amplitude, met on the schematic: 0.135754 % (at most 10) at ss_hot cibias=1p iavg=0.0005 release_bit=105; 32 values from 0.0047938 to 0.13575
+      row wake_points_1p_offset_short, missed on the schematic: 48.8579 mV (at most 40) at ss_hot cibias=1p iavg=0.0005 release_bit=41; 32 values from 3.1419 to 48.858, 4 outside
 
 Printed by signoff sim
 ----------------------
 
    ::
 
-      wake_point tt iavg=0.0005 release_bit=41: release_bit=41, offset_mv=5.3287, amplitude_error_pct=0.0053863, short_offset_mv=8.8965
-      wake_point ss_hot iavg=0.0005 release_bit=41: release_bit=41, offset_mv=12.841, amplitude_error_pct=0.01049, short_offset_mv=17.605
-      wake_point ss_cold iavg=0.0005 release_bit=41: release_bit=41, offset_mv=17.027, amplitude_error_pct=0.014786, short_offset_mv=17.801
-      wake_point ff_hot iavg=0.0005 release_bit=41: release_bit=41, offset_mv=19.68, amplitude_error_pct=0.045398, short_offset_mv=24.932
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=11.532, amplitude_error_pct=0.0039436, short_offset_mv=15.551
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=7.2657, amplitude_error_pct=0.0043126, short_offset_mv=11.004
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=3.6762, amplitude_error_pct=0.008007, short_offset_mv=2.0675
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=18.859, amplitude_error_pct=0.048221, short_offset_mv=15.908
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=30.389, amplitude_error_pct=0.13585, short_offset_mv=28.106
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=7.3785, amplitude_error_pct=0.013591, short_offset_mv=6.0624
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=12.228, amplitude_error_pct=0.0047334, short_offset_mv=16.287
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=12.103, amplitude_error_pct=0.0046064, short_offset_mv=15.848
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=14.668, amplitude_error_pct=0.035923, short_offset_mv=23.258
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=12.3, amplitude_error_pct=0.032555, short_offset_mv=21.818
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=5.3287, amplitude_error_pct=0.0053863, short_offset_mv=8.8965
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=19.521, amplitude_error_pct=0.023121, short_offset_mv=25.157
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=26.515, amplitude_error_pct=0.060076, short_offset_mv=30.437
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=24.981, amplitude_error_pct=0.050472, short_offset_mv=28.859
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=15.744, amplitude_error_pct=0.0125, short_offset_mv=19.606
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=6.6543, amplitude_error_pct=0.0081764, short_offset_mv=10.19
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=8.0376, amplitude_error_pct=0.011899, short_offset_mv=11.326
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=4.8614, amplitude_error_pct=0.016014, short_offset_mv=7.9774
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=7.1112, amplitude_error_pct=0.027468, short_offset_mv=3.9401
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=19.125, amplitude_error_pct=0.056479, short_offset_mv=17.649
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=36.414, amplitude_error_pct=0.14593, short_offset_mv=36.016
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=14.691, amplitude_error_pct=0.045076, short_offset_mv=15.31
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=11.554, amplitude_error_pct=0.011257, short_offset_mv=14.683
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=10.987, amplitude_error_pct=0.010396, short_offset_mv=13.815
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=16.985, amplitude_error_pct=0.053728, short_offset_mv=33.059
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=8.4366, amplitude_error_pct=0.033736, short_offset_mv=17.777
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=12.841, amplitude_error_pct=0.01049, short_offset_mv=17.605
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=25.818, amplitude_error_pct=0.0042402, short_offset_mv=34.648
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=28.201, amplitude_error_pct=0.0041562, short_offset_mv=28.969
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=22.453, amplitude_error_pct=0.010133, short_offset_mv=23.239
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=11.639, amplitude_error_pct=0.026793, short_offset_mv=12.821
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=12.368, amplitude_error_pct=0.044688, short_offset_mv=23.599
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=5.8578, amplitude_error_pct=0.010934, short_offset_mv=5.4477
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=6.3988, amplitude_error_pct=0.011596, short_offset_mv=6.8088
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=15.896, amplitude_error_pct=0.012304, short_offset_mv=14.008
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=30.312, amplitude_error_pct=0.017541, short_offset_mv=26.969
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=54.627, amplitude_error_pct=0.25749, short_offset_mv=51.81
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=28.381, amplitude_error_pct=0.017285, short_offset_mv=26.695
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=2.7843, amplitude_error_pct=0.0094684, short_offset_mv=4.0594
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=1.5311, amplitude_error_pct=0.0086949, short_offset_mv=5.8224
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=27.132, amplitude_error_pct=0.018985, short_offset_mv=34.603
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=28.206, amplitude_error_pct=0.025655, short_offset_mv=37.433
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=17.027, amplitude_error_pct=0.014786, short_offset_mv=17.801
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=6.061, amplitude_error_pct=0.0055829, short_offset_mv=11.805
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=16.72, amplitude_error_pct=0.011953, short_offset_mv=20.879
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=17.048, amplitude_error_pct=0.012625, short_offset_mv=21.194
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=6.7591, amplitude_error_pct=0.0090187, short_offset_mv=10.861
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=12.894, amplitude_error_pct=0.014492, short_offset_mv=16.419
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=17.42, amplitude_error_pct=0.028942, short_offset_mv=21.274
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=10.56, amplitude_error_pct=0.011161, short_offset_mv=14.209
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=3.2449, amplitude_error_pct=0.00069411, short_offset_mv=6.9341
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=13.271, amplitude_error_pct=0.023848, short_offset_mv=11.3
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=11.331, amplitude_error_pct=0.020231, short_offset_mv=10.366
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=9.0596, amplitude_error_pct=0.0050878, short_offset_mv=12.988
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=20.152, amplitude_error_pct=0.042041, short_offset_mv=24.075
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=18.631, amplitude_error_pct=0.034211, short_offset_mv=22.477
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=5.9116, amplitude_error_pct=0.0099404, short_offset_mv=19.787
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=8.0132, amplitude_error_pct=0.0161, short_offset_mv=11.422
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=19.68, amplitude_error_pct=0.045398, short_offset_mv=24.932
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=29.505, amplitude_error_pct=0.12006, short_offset_mv=38.997
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=29.85, amplitude_error_pct=0.12351, short_offset_mv=33.575
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=23.392, amplitude_error_pct=0.070374, short_offset_mv=27.136
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=16.212, amplitude_error_pct=0.02991, short_offset_mv=19.943
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=8.7454, amplitude_error_pct=0.012452, short_offset_mv=12.335
-      wake_point tt cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=5.7087, amplitude_error_pct=0.0036224, short_offset_mv=9.8968
-      wake_point tt cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=15.292, amplitude_error_pct=0.034369, short_offset_mv=13.636
-      wake_point tt cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=31.582, amplitude_error_pct=0.14932, short_offset_mv=29.151
-      wake_point tt cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=7.4627, amplitude_error_pct=0.0038812, short_offset_mv=11.674
-      wake_point tt cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=16.348, amplitude_error_pct=0.045316, short_offset_mv=26.926
-      wake_point tt cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=9.8763, amplitude_error_pct=0.0056972, short_offset_mv=13.916
-      wake_point tt cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=27.676, amplitude_error_pct=0.067852, short_offset_mv=31.511
-      wake_point tt cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=11.832, amplitude_error_pct=0.0077889, short_offset_mv=15.643
-      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=5.3322, amplitude_error_pct=0.022373, short_offset_mv=8.0134
-      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=24.293, amplitude_error_pct=0.075017, short_offset_mv=21.179
-      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=45.455, amplitude_error_pct=0.22867, short_offset_mv=45.109
-      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=5.0436, amplitude_error_pct=0.01874, short_offset_mv=8.2933
-      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=15.535, amplitude_error_pct=0.055161, short_offset_mv=35.704
-      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=22.826, amplitude_error_pct=0.006421, short_offset_mv=33.047
-      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=23.707, amplitude_error_pct=0.0088972, short_offset_mv=24.078
-      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=15.259, amplitude_error_pct=0.060308, short_offset_mv=23.848
-      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=13.444, amplitude_error_pct=0.012293, short_offset_mv=13.051
-      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=34.839, amplitude_error_pct=0.028606, short_offset_mv=33.182
-      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=58.843, amplitude_error_pct=0.3705, short_offset_mv=56.09
-      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=9.9644, amplitude_error_pct=0.01205, short_offset_mv=8.4755
-      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=32.609, amplitude_error_pct=0.035873, short_offset_mv=45.342
-      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=5.0549, amplitude_error_pct=0.0099949, short_offset_mv=11.124
-      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=18.387, amplitude_error_pct=0.014348, short_offset_mv=22.59
-      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=12.652, amplitude_error_pct=0.016129, short_offset_mv=16.853
-      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=14.437, amplitude_error_pct=0.017771, short_offset_mv=18.27
-      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=3.0654, amplitude_error_pct=0.0024742, short_offset_mv=2.1285
-      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=12.281, amplitude_error_pct=0.022953, short_offset_mv=11.35
-      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=17.666, amplitude_error_pct=0.030179, short_offset_mv=21.581
-      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=5.8466, amplitude_error_pct=0.011394, short_offset_mv=20.995
-      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=23.187, amplitude_error_pct=0.066908, short_offset_mv=29.297
-      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=29.005, amplitude_error_pct=0.11532, short_offset_mv=32.678
-      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=14.944, amplitude_error_pct=0.024667, short_offset_mv=18.648
-      row wake_point_offset, met on the schematic: 19.6795 mV (at most 40) at ff_hot iavg=0.0005 release_bit=41; 4 values from 5.3287 to 19.68
-      row wake_point_amplitude, met on the schematic: 0.0453978 % (at most 10) at ff_hot iavg=0.0005 release_bit=41; 4 values from 0.0053863 to 0.045398
-      row wake_point_offset_short, met on the schematic: 24.9324 mV (at most 40) at ff_hot iavg=0.0005 release_bit=41; 4 values from 8.8965 to 24.932
-      row wake_points_offset, missed on the schematic: 54.627 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 1.5311 to 54.627, 1 outside
-      row wake_points_amplitude, met on the schematic: 0.257487 % (at most 10) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 0.00069411 to 0.25749
-      row wake_points_offset_short, missed on the schematic: 51.8103 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 2.0675 to 51.81, 1 outside
-      row wake_points_1p_offset, missed on the schematic: 58.8435 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 3.0654 to 58.843, 2 outside
-      row wake_points_1p_amplitude, met on the schematic: 0.370497 % (at most 10) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 0.0024742 to 0.3705
-      row wake_points_1p_offset_short, missed on the schematic: 56.0902 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 2.1285 to 56.09, 3 outside
+      wake_point tt iavg=0.0005 release_bit=41: release_bit=41, offset_mv=16.078, amplitude_error_pct=0.016539, short_offset_mv=22.69
+      wake_point ss_hot iavg=0.0005 release_bit=41: release_bit=41, offset_mv=23.106, amplitude_error_pct=0.021392, short_offset_mv=44.118
+      wake_point ss_cold iavg=0.0005 release_bit=41: release_bit=41, offset_mv=6.4087, amplitude_error_pct=0.012537, short_offset_mv=14.039
+      wake_point ff_hot iavg=0.0005 release_bit=41: release_bit=41, offset_mv=25.796, amplitude_error_pct=0.086038, short_offset_mv=36.07
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=7.9418, amplitude_error_pct=0.0087549, short_offset_mv=11.633
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=2.985, amplitude_error_pct=0.010191, short_offset_mv=6.5985
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=6.079, amplitude_error_pct=0.015258, short_offset_mv=2.9991
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=16.734, amplitude_error_pct=0.043571, short_offset_mv=15.27
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=17.799, amplitude_error_pct=0.049174, short_offset_mv=17.07
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=2.6535, amplitude_error_pct=0.011343, short_offset_mv=6.4354
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=11.766, amplitude_error_pct=0.0090104, short_offset_mv=15.511
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=10.18, amplitude_error_pct=0.0089077, short_offset_mv=13.674
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=13.819, amplitude_error_pct=0.045966, short_offset_mv=28.809
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=3.8083, amplitude_error_pct=0.016046, short_offset_mv=10.903
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=16.078, amplitude_error_pct=0.016539, short_offset_mv=22.69
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=22.777, amplitude_error_pct=0.042174, short_offset_mv=32.754
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=20.746, amplitude_error_pct=0.029163, short_offset_mv=24.073
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=14.285, amplitude_error_pct=0.010501, short_offset_mv=17.455
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=6.5699, amplitude_error_pct=0.022432, short_offset_mv=11.741
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=12.942, amplitude_error_pct=0.039399, short_offset_mv=23.479
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=5.9172, amplitude_error_pct=0.027886, short_offset_mv=9.42
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=3.7396, amplitude_error_pct=0.029888, short_offset_mv=7.0191
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=6.0491, amplitude_error_pct=0.035004, short_offset_mv=6.2069
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=11.717, amplitude_error_pct=0.045574, short_offset_mv=13.477
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=18.675, amplitude_error_pct=0.066032, short_offset_mv=21.081
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=7.3502, amplitude_error_pct=0.038095, short_offset_mv=9.8706
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=9.4401, amplitude_error_pct=0.025882, short_offset_mv=12.852
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=8.532, amplitude_error_pct=0.025432, short_offset_mv=11.767
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=9.7733, amplitude_error_pct=0.046616, short_offset_mv=30.221
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=18.25, amplitude_error_pct=0.019913, short_offset_mv=28.922
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=23.106, amplitude_error_pct=0.021392, short_offset_mv=44.118
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=19.623, amplitude_error_pct=0.025729, short_offset_mv=33.593
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=11.928, amplitude_error_pct=0.038433, short_offset_mv=16.137
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=17.418, amplitude_error_pct=0.076262, short_offset_mv=32.029
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=20.638, amplitude_error_pct=0.10216, short_offset_mv=33.504
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=14.43, amplitude_error_pct=0.069543, short_offset_mv=36.544
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=9.1594, amplitude_error_pct=0.0176, short_offset_mv=11.375
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=10.64, amplitude_error_pct=0.017841, short_offset_mv=11.867
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=16.672, amplitude_error_pct=0.017227, short_offset_mv=13.344
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=25.889, amplitude_error_pct=0.019087, short_offset_mv=24.077
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=38.774, amplitude_error_pct=0.053481, short_offset_mv=37.797
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=18.008, amplitude_error_pct=0.018013, short_offset_mv=18.147
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=3.7433, amplitude_error_pct=0.015411, short_offset_mv=4.9074
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=4.2834, amplitude_error_pct=0.016044, short_offset_mv=5.2121
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=28.035, amplitude_error_pct=0.031744, short_offset_mv=43.483
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=15.914, amplitude_error_pct=0.02077, short_offset_mv=24.86
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=6.4087, amplitude_error_pct=0.012537, short_offset_mv=14.039
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=13.179, amplitude_error_pct=0.0054257, short_offset_mv=23.679
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=12.997, amplitude_error_pct=0.0085264, short_offset_mv=16.531
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=5.9777, amplitude_error_pct=0.017233, short_offset_mv=11.946
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=19.249, amplitude_error_pct=0.0234, short_offset_mv=24.778
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=26.448, amplitude_error_pct=0.029691, short_offset_mv=37.824
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=13.284, amplitude_error_pct=0.014722, short_offset_mv=17.027
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=7.5348, amplitude_error_pct=0.010608, short_offset_mv=11.412
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=1.3816, amplitude_error_pct=0.0034384, short_offset_mv=5.1991
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=9.6858, amplitude_error_pct=0.016108, short_offset_mv=9.1877
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=3.3601, amplitude_error_pct=0.0067577, short_offset_mv=3.9501
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=13.551, amplitude_error_pct=0.015723, short_offset_mv=17.22
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=18.495, amplitude_error_pct=0.034373, short_offset_mv=22.027
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=15.941, amplitude_error_pct=0.023403, short_offset_mv=19.535
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=9.1759, amplitude_error_pct=0.015446, short_offset_mv=20.256
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=18.587, amplitude_error_pct=0.045389, short_offset_mv=24.179
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=25.796, amplitude_error_pct=0.086038, short_offset_mv=36.07
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=26.709, amplitude_error_pct=0.099094, short_offset_mv=40.856
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=21.943, amplitude_error_pct=0.060378, short_offset_mv=24.971
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=16.74, amplitude_error_pct=0.032349, short_offset_mv=19.743
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=10.263, amplitude_error_pct=0.015833, short_offset_mv=13.487
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=6.6927, amplitude_error_pct=0.022736, short_offset_mv=20.081
+      wake_point tt cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=4.4797, amplitude_error_pct=0.0094911, short_offset_mv=8.2142
+      wake_point tt cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=13.699, amplitude_error_pct=0.032808, short_offset_mv=10.738
+      wake_point tt cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=18.657, amplitude_error_pct=0.052568, short_offset_mv=17.824
+      wake_point tt cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=8.5083, amplitude_error_pct=0.0086583, short_offset_mv=12.311
+      wake_point tt cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=12.662, amplitude_error_pct=0.046826, short_offset_mv=29.27
+      wake_point tt cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=19.867, amplitude_error_pct=0.028272, short_offset_mv=28.513
+      wake_point tt cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=18.874, amplitude_error_pct=0.021508, short_offset_mv=21.849
+      wake_point tt cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=11.191, amplitude_error_pct=0.037708, short_offset_mv=17.55
+      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=5.9831, amplitude_error_pct=0.033212, short_offset_mv=12.791
+      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=15.868, amplitude_error_pct=0.056157, short_offset_mv=15.83
+      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=23.988, amplitude_error_pct=0.084907, short_offset_mv=26.617
+      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=6.1734, amplitude_error_pct=0.030217, short_offset_mv=9.541
+      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=15.5, amplitude_error_pct=0.04158, short_offset_mv=24.668
+      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=21.38, amplitude_error_pct=0.03103, short_offset_mv=48.858
+      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=13.677, amplitude_error_pct=0.061263, short_offset_mv=26.198
+      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=22.747, amplitude_error_pct=0.13575, short_offset_mv=39.25
+      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=13.379, amplitude_error_pct=0.017692, short_offset_mv=15.714
+      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=29.577, amplitude_error_pct=0.021746, short_offset_mv=26.683
+      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=41.378, amplitude_error_pct=0.070741, short_offset_mv=40.378
+      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=7.9775, amplitude_error_pct=0.016875, short_offset_mv=7.5104
+      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=24.915, amplitude_error_pct=0.036475, short_offset_mv=43.881
+      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=11.221, amplitude_error_pct=0.0086878, short_offset_mv=24.853
+      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=6.1244, amplitude_error_pct=0.017555, short_offset_mv=9.2164
+      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=29.42, amplitude_error_pct=0.05013, short_offset_mv=37.003
+      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=11.796, amplitude_error_pct=0.010639, short_offset_mv=15.481
+      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=2.7064, amplitude_error_pct=0.0047938, short_offset_mv=3.1419
+      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=3.9238, amplitude_error_pct=0.0073629, short_offset_mv=4.3158
+      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=17.082, amplitude_error_pct=0.028061, short_offset_mv=20.596
+      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=10.604, amplitude_error_pct=0.017573, short_offset_mv=19.663
+      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=27.591, amplitude_error_pct=0.10775, short_offset_mv=40.639
+      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=20.854, amplitude_error_pct=0.05346, short_offset_mv=23.524
+      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=8.8308, amplitude_error_pct=0.02064, short_offset_mv=16.533
+      row wake_point_offset, met on the schematic: 25.7958 mV (at most 40) at ff_hot iavg=0.0005 release_bit=41; 4 values from 6.4087 to 25.796
+      row wake_point_amplitude, met on the schematic: 0.086038 % (at most 10) at ff_hot iavg=0.0005 release_bit=41; 4 values from 0.012537 to 0.086038
+      row wake_point_offset_short, missed on the schematic: 44.1185 mV (at most 40) at ss_hot iavg=0.0005 release_bit=41; 4 values from 14.039 to 44.118, 1 outside
+      row wake_points_offset, met on the schematic: 38.774 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 1.3816 to 38.774
+      row wake_points_amplitude, met on the schematic: 0.102163 % (at most 10) at ss_hot cibias=0.2p iavg=0.0005 release_bit=105; 64 values from 0.0034384 to 0.10216
+      row wake_points_offset_short, missed on the schematic: 44.1185 mV (at most 40) at ss_hot cibias=0.2p iavg=0.0005 release_bit=41; 64 values from 2.9991 to 44.118, 3 outside
+      row wake_points_1p_offset, missed on the schematic: 41.3776 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 2.7064 to 41.378, 1 outside
+      row wake_points_1p_amplitude, met on the schematic: 0.135754 % (at most 10) at ss_hot cibias=1p iavg=0.0005 release_bit=105; 32 values from 0.0047938 to 0.13575
+      row wake_points_1p_offset_short, missed on the schematic: 48.8579 mV (at most 40) at ss_hot cibias=1p iavg=0.0005 release_bit=41; 32 values from 3.1419 to 48.858, 4 outside
       Not a sign-off. Schematic of bias, la_stage, cml_buffer, az_loop, peak_detector and 10 more; runs in build/wake_points/spec
