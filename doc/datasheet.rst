@@ -18,7 +18,7 @@ The values measured against them, with their corners and the run that made them,
 * Average photocurrent from 0 to 500 uA, removed by auto-zero DC feedback at the TIA inputs
 * Offset at the limiting-amplifier output of at most 40 mV after auto-zero, with no trim
 * Input-referred noise of at most 350 nA rms, integrated to 1 GHz
-* Wake from power-down into a burst, with offset and amplitude settled 150 ns after release
+* Wake from power-down into a burst, judged from 150 ns after release; at some release points of the data the offset misses its limit (*Known limitations*)
 * Supply power of at most 65 mW at 1.8 V and 27 C, and a power-down mode
 * Supply of 1.71 to 1.89 V over -40 to 85 C
 * Production test mode with a 3-bit injector of 10 uA a step, read on MON and REFMON
@@ -224,7 +224,7 @@ The auto-zero loop nulls the mean of the limiter output by sinking the average p
      - Test. The loop is frozen and the injector drives the code times 10 uA into INP while TEST_CLK is high.
 
 In normal use you raise BRST for the first 50 ns of each burst, as the benches do, and leave the receiver in track mode for the rest of it.
-In the ``stability`` bench of the sign-off run of 2026-12-22 (extracted core, other blocks schematic) the loop crossed over at 61 to 294 kHz in track mode and at 2.4 to 11.8 MHz in burst acquisition, over the corners at 50 and 500 uA, and each TIA half's own loop at 406 to 650 MHz.
+In the ``stability`` bench of the sign-off run of 2026-12-22 (extracted core, other blocks schematic) the loop crossed over at 61 to 291 kHz in track mode and at 2.4 to 12.9 MHz in burst acquisition, over the corners at 50 and 500 uA, and each TIA half's own loop at 406 to 650 MHz.
 
 Power-down and wake
 -------------------
@@ -237,14 +237,14 @@ While VDD rises, light lifts INP above VDD, by up to 1.07 V with PD high in the 
 To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
 The input clamps let go only once the TIA's own bias is up.
 The loop's fast path is geared while BRST is high, and after it for as long as TOP sits low while the loop is still far short of a high light level, so IBIAS must charge its pin and bring the bias up well within those 50 ns.
-With 2 pF on the IBIAS pin the receiver does not wake at ss_cold (546 mV at 500 uA, ``signoff sim signoff/bourx.toml wake --at cibias=2p`` of 2026-12-22, extracted core, other blocks schematic), and every bench carries 0.2 pF.
+With 2 pF on the IBIAS pin the receiver does not wake at ss_cold (289 mV at 50 uA, ``signoff sim signoff/bourx.toml wake --corner ss_cold --at cibias=2p`` of 2026-12-22, extracted core, other blocks schematic), and every bench carries 0.2 pF.
 The wake does not meet the specification's offset limit for every release point of the data.
 ``make wake-points`` releases PD from the power-down operating point at every 16th bit of the PRBS7 period with 0.2 pF on the IBIAS pin, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (*Wake at every release point*, run of 2026-12-22, extracted core, other blocks schematic).
-With 0.2 pF, 63 of 64 runs hold the wake rows, and ss_cold at 50 uA with the release at bit 73 fails, at 54.6 mV.
-With 1 pF, 29 of 32 runs hold, and ss_cold and ss_hot at 50 uA with the release at bit 73 and ss_cold at 500 uA with the release at bit 9 fail, at up to 58.8 mV.
-CI releases at bit 41 at ss_hot and ff_hot and 500 uA, where the worst 32-bit window reads 24.9 mV (``wake_point`` rows).
+With 0.2 pF, 61 of 64 runs hold the wake rows, and three at 500 uA fail in the worst 32-bit window: ss_hot with the release at bit 41 (44.1 mV), ss_cold at bit 9 (43.5 mV) and ff_hot at bit 57 (40.9 mV).
+With 1 pF, 28 of 32 runs hold, and four fail: ss_hot, ss_cold and ff_hot at 500 uA with the release at bits 41, 9 and 41, at up to 48.9 mV, and ss_cold at 50 uA with the release at bit 73, at 41.4 mV.
+CI releases at bit 41 at ss_hot and ff_hot and 500 uA (``wake_point`` rows), where the worst 32-bit window reads 44.1 mV at ss_hot, which fails, and 36.1 mV at ff_hot, and the 127-bit windows 23.1 and 25.8 mV (sign-off run of 2026-12-22).
 The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
-Its worst window reads 32.9 mV at ff_hot and 500 uA, and the 127-bit windows 28.6 mV there (sign-off run of 2026-12-22, extracted core, other blocks schematic).
+In the wake bench its worst window reads 37.2 mV at ss_cold and 50 uA, and the 127-bit windows 38.3 mV there (sign-off run of 2026-12-22, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.
 The first release follows about 135 ns of power-down after a settled burst at the other light level.
 The park switches are W = 10 um, so that even this short park leaves VGP within 1.2 mV of the replica level.
@@ -254,12 +254,12 @@ Both figures are from the ``wake`` bench of the sign-off run of 2026-12-22 (extr
 The offset stays within the same limit for the rest of the burst.
 The ``burst_offset`` row holds a burst for 2 us after a release from the power-down operating point and takes every 127-bit window from 150 ns on, less the pattern's own mean.
 CI runs it at ff_hot, and ``make wake-long`` runs it at every corner (*Long burst after a wake*, run of 2026-12-22, extracted core, other blocks schematic).
-There the worst window is 31.3 mV at ff_hot and 500 uA, about 500 ns after the release, and from about 500 ns on the offset stays within 1 mV of its level at every corner and level.
+There the worst window is 28.5 mV at ff_hot and 500 uA, about 500 ns after the release, and from about 500 ns on the offset stays within 1.5 mV of its level at every corner and level.
 
 Hold PD high while VDD comes up and for at least 3 us after VDD is in range, so that both integrators have parked at the replica level before the first release.
 In the power-up runs (``make powerup``, 2026-12-22, extracted core, other blocks schematic) VDD rises from 0 in 100 ns with 500 uA of light present, and both integrators come within 2 mV of the replica level 1.2 us (ff_hot) to 2.3 us (ss_cold) after VDD reaches 99 % of its level.
 That is the power-down operating point from which the wake bench's second release starts.
-Powering up with PD low fails, with or without light, because both integrators start empty and the hold then acts on VGN alone: it lifts VGN to the replica level while nothing lifts VGP from 0 V, so the INN sink's standing current meets no matching current at INP and holds the limiter output clipped negative.
+Powering up with PD low fails, with or without light, because both integrators start empty: the hold lifts VGN to the replica level, while VGP gets only the track path's nanoamperes and, with light, the fast path's lift to the level that the light needs, so the INN sink's standing current meets no matching current at INP and drives the limiter output negative.
 
 Production test
 ---------------
@@ -314,11 +314,12 @@ The rest of the receiver is simulated as schematics with estimated wire loads.
 Known limitations
 -----------------
 
-The project's pending list holds no open item for the run named in the table.
+The project's pending list holds the rows that this section names as failing, one of the table's rows among them: the worst 32-bit window after a release at bit 41 (``wake_point_offset_short``).
+The wake with mismatch misses the 40 mV offset limit in 6 of 24 fixed-seed samples, at worst 58.0 mV at ff_hot and 500 uA and 57.2 mV at ss_cold and 50 uA (``make wake-mismatch`` of 2026-12-22, *Wake with mismatch*), and its row stays in ``signoff/pending``.
+The wake at other release points fails in 7 of 96 runs of ``make wake-points``, as *Power-down and wake* says, and so does CI's release at bit 41 at ss_hot; those rows stay in ``signoff/pending`` too.
 
 Only the TIA core is drawn. The limiting amplifier, the buffer, the loop, the monitor, the injector and the bias are simulated as schematics with junction areas and estimated wire loads.
-The wake offset after a long power-down has the smallest margin of any row, at ss_cold and 50 uA, as the table shows.
-Over a long burst the offset stays near where the acquisition leaves it about 500 ns after release and falls only slowly, because with data the track loop's gain for the mean is low. At ff_hot and 50 uA that is 34 to 35 mV for the rest of a 2 us burst.
+Over a long burst the offset stays near where the acquisition leaves it and falls only slowly, because with data the track loop's gain for the mean is low; *Long burst after a wake* gives its level at every corner.
 Noise is taken from ``.noise``, because ngspice's devices are silent in transient.
 The mismatch figure is the worst of 12 fixed-seed samples at each corner, not a yield.
 The 2.5 Gb/s range is not part of this release.

@@ -20,9 +20,10 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 
 The results of the latest sign-off run are in [doc/spec_table.md](doc/spec_table.md), whose caption names the run.
 
-In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone of c516b43 with an empty HOME, 12.3 minutes on this 8-core machine and 69.7 CPU-minutes of user and system time, while three more runs of the same design on 2026-12-22 took 71.5 to 96.7 CPU-minutes, all within the plan's 120), all three configurations ended in SIGNOFF PASS with nothing pending, and all five planted faults were caught.
-Since then `signoff/pending` lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 6 of 24 samples. It also lists `make wake-points` ([doc/wake_points.rst](doc/wake_points.rst)), which misses the wake offset limit in 4 of 96 release points, at 50 uA and bit 73 and at ss_cold with 1 pF.
-Every receiver row was simulated with the drawn TIA core's C-only extraction and the other blocks' schematics: the transimpedance was 70.3 dBohm at its worst corner (ff_hot) and the bandwidth 879 MHz (ss_hot).
+In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone of 341b41a with an empty HOME, 13.7 minutes on this 8-core machine and 78.8 CPU-minutes of user and system time, within the plan's 120), `signoff/blocks.toml` and `signoff/tia_core.toml` ended in SIGNOFF PASS and `signoff/bourx.toml` in SIGNOFF OPEN, and all five planted faults were caught.
+The open row is the receiver's worst 32-bit window after a PD release at bit 41 of the data, 44.1 mV at ss_hot and 500 uA against 40 mV.
+`signoff/pending` also lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 6 of 24 samples, and `make wake-points` ([doc/wake_points.rst](doc/wake_points.rst)), which misses the wake offset limit in 7 of 96 release points, at up to 48.9 mV.
+Every receiver row was simulated with the drawn TIA core's C-only extraction and the other blocks' schematics: the transimpedance was 70.3 dBohm at its worst corner (ff_hot) and the bandwidth 874 MHz (ss_hot).
 The model rows are the Verilog-A model fitted to that netlist, and the block design rows of `signoff/blocks.toml` are on the schematics.
 It is the same table as the datasheet's electrical characteristics: every row of the specification and the design's own rows, each with its limit, its value at tt, its worst corner, what was simulated (schematic, extracted core or model) and the verdict.
 The datasheet also has the typical curves of that run, and its known limitations follow the open items in `signoff/pending`.
