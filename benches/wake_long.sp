@@ -1,6 +1,7 @@
 BOURX long burst after a wake from power-down
 
 .include harness.inc
+.include wake_op.inc
 .include ../build/stimuli/wake_data.inc
 .include ../build/stimuli/wake_phases.inc
 
@@ -18,12 +19,6 @@ vtest_clk_drive test_clk_drive 0 0
 vcode0_drive code0_drive 0 0
 vcode1_drive code1_drive 0 0
 vcode2_drive code2_drive 0 0
-
-* help for the operating point
-* The acquisition hold switches the gear on TOP, and at ss_hot the settled burst's operating point
-* failed in gmin and source stepping. 500 Newton iterations a step, and 1e15 ohm from every node
-* to ground (1 fA at 1 V, far below the loop's nanoampere currents), find it at every corner.
-.option itl1=500 itl2=500 rshunt=1e15
 
 .control
 set num_threads=1

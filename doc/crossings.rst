@@ -103,9 +103,9 @@ ss_cold_high_supply
 
    ::
 
-      tia_ac ss_cold_high_supply: inp_dc_v=0.74189, top_dc_v=1.4435, load_margin_mv=320.53, core_ma=2.4542, zt_dbohm=71.763, zt_ref=71.737, zt_max=72.847, bw_hz=1.4123e+09, peaking_db=1.11, bw_mhz=1412.3, cin_f=1.0859e-13, cin_ff=108.59, loop_dc=18.189, f_unity=6.573e+08, ph_unity=-116.4, pm_deg=63.597
-      row tia_loop_margin, met on the schematic: 63.5972 deg (at least 45) at ss_cold_high_supply
-      row tia_input_capacitance, met on the schematic: 108.5906 fF (at most 150) at ss_cold_high_supply
+      tia_ac ss_cold_high_supply: inp_dc_v=0.74189, top_dc_v=1.4435, load_margin_mv=320.53, core_ma=2.4542, zt_dbohm=71.763, zt_ref=71.737, zt_max=72.847, bw_hz=1.4123e+09, peaking_db=1.11, bw_mhz=1412.3, cin_f=1.0859e-13, cin_ff=108.59, loop_dc=18.189, f_unity=6.573e+08, ph_unity=-116.4, pm_deg=63.596
+      row tia_loop_margin, met on the schematic: 63.5965 deg (at least 45) at ss_cold_high_supply
+      row tia_input_capacitance, met on the schematic: 108.5907 fF (at most 150) at ss_cold_high_supply
       row tia_load_headroom, met on the schematic: 320.5297 mV (at least 0) at ss_cold_high_supply
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ss_cold_high_supply/spec
 
@@ -114,8 +114,8 @@ ff_hot_low_supply
 
    ::
 
-      tia_ac ff_hot_low_supply: inp_dc_v=0.63555, top_dc_v=1.1206, load_margin_mv=411.53, core_ma=2.9642, zt_dbohm=70.155, zt_ref=70.136, zt_max=70.46, bw_hz=1.4435e+09, peaking_db=0.32369, bw_mhz=1443.5, cin_f=1.2955e-13, cin_ff=129.55, loop_dc=15.735, f_unity=6.0819e+08, ph_unity=-107.24, pm_deg=72.765
-      row tia_loop_margin, met on the schematic: 72.7647 deg (at least 45) at ff_hot_low_supply
+      tia_ac ff_hot_low_supply: inp_dc_v=0.63555, top_dc_v=1.1206, load_margin_mv=411.53, core_ma=2.9642, zt_dbohm=70.155, zt_ref=70.136, zt_max=70.46, bw_hz=1.4435e+09, peaking_db=0.32369, bw_mhz=1443.5, cin_f=1.2955e-13, cin_ff=129.55, loop_dc=15.735, f_unity=6.0819e+08, ph_unity=-107.24, pm_deg=72.764
+      row tia_loop_margin, met on the schematic: 72.7642 deg (at least 45) at ff_hot_low_supply
       row tia_input_capacitance, met on the schematic: 129.5543 fF (at most 150) at ff_hot_low_supply
       row tia_load_headroom, met on the schematic: 411.5303 mV (at least 0) at ff_hot_low_supply
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ff_hot_low_supply/spec
@@ -126,7 +126,7 @@ ss_low_rc
    ::
 
       tia_ac ss_low_rc: inp_dc_v=0.73035, top_dc_v=1.4308, load_margin_mv=160.57, core_ma=2.2043, zt_dbohm=68.912, zt_ref=68.897, zt_max=69.174, bw_hz=1.4324e+09, peaking_db=0.27695, bw_mhz=1432.4, cin_f=1.0733e-13, cin_ff=107.33, loop_dc=14.988, f_unity=6.4002e+08, ph_unity=-107.96, pm_deg=72.038
-      row tia_loop_margin, met on the schematic: 72.0383 deg (at least 45) at ss_low_rc
+      row tia_loop_margin, met on the schematic: 72.0377 deg (at least 45) at ss_low_rc
       row tia_input_capacitance, met on the schematic: 107.3318 fF (at most 150) at ss_low_rc
       row tia_load_headroom, met on the schematic: 160.5714 mV (at least 0) at ss_low_rc
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ss_low_rc/spec
@@ -137,7 +137,7 @@ ff_high_rc
    ::
 
       tia_ac ff_high_rc: inp_dc_v=0.61853, top_dc_v=1.1112, load_margin_mv=420.63, core_ma=2.6701, zt_dbohm=72.697, zt_ref=72.678, zt_max=73.225, bw_hz=1.1635e+09, peaking_db=0.54705, bw_mhz=1163.5, cin_f=1.303e-13, cin_ff=130.3, loop_dc=16.616, f_unity=5.1127e+08, ph_unity=-109.99, pm_deg=70.009
-      row tia_loop_margin, met on the schematic: 70.0094 deg (at least 45) at ff_high_rc
+      row tia_loop_margin, met on the schematic: 70.0089 deg (at least 45) at ff_high_rc
       row tia_input_capacitance, met on the schematic: 130.301 fF (at most 150) at ff_high_rc
       row tia_load_headroom, met on the schematic: 420.6325 mV (at least 0) at ff_high_rc
       Not a sign-off. Schematic of bias, tia_core; runs in build/crossings/tia_ac/ff_high_rc/spec
@@ -150,8 +150,8 @@ ss_cold_high_supply
 
    ::
 
-      bias_dc ss_cold_high_supply: i_tia_ua=24.385, i_la1_ua=24.385, i_la2_ua=24.385, i_la3_ua=24.385, i_cml_ua=24.385, i_az_ua=24.385, i_pk_ua=24.385, i_dac_ua=24.385, isup_ua=318.24, i_tia_05_a=2.452e-05, i_tia_10_a=2.4151e-05, i_tia_05_ua=24.52, i_tia_10_ua=24.151, isup_pd=-1.3303e-11, ipd_ua=1.3303e-05, i_final=2.4385e-05, settled_at=2.4742e-08, bias_settle_ns=4.7417
-      row bias_settling, met on the schematic: 4.74166 ns (at most 10) at ss_cold_high_supply
+      bias_dc ss_cold_high_supply: i_tia_ua=24.385, i_la1_ua=97.995, i_la2_ua=97.995, i_la3_ua=97.995, i_cml_ua=24.385, i_az_ua=24.385, i_pk_ua=24.385, i_dac_ua=24.385, isup_ua=539.07, i_tia_05_a=2.452e-05, i_tia_10_a=2.4151e-05, i_tia_05_ua=24.52, i_tia_10_ua=24.151, isup_pd=-1.3306e-11, ipd_ua=1.3306e-05, i_final=2.4385e-05, settled_at=2.733e-08, bias_settle_ns=7.3298
+      row bias_settling, met on the schematic: 7.3298 ns (at most 10) at ss_cold_high_supply
       Not a sign-off. Schematic of bias; runs in build/crossings/bias_dc/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -159,8 +159,8 @@ ff_hot_low_supply
 
    ::
 
-      bias_dc ff_hot_low_supply: i_tia_ua=24.837, i_la1_ua=24.837, i_la2_ua=24.837, i_la3_ua=24.837, i_cml_ua=24.837, i_az_ua=24.837, i_pk_ua=24.837, i_dac_ua=24.837, isup_ua=322.83, i_tia_05_a=2.4942e-05, i_tia_10_a=2.4641e-05, i_tia_05_ua=24.942, i_tia_10_ua=24.641, isup_pd=-6.7499e-11, ipd_ua=6.7499e-05, i_final=2.4837e-05, settled_at=2.4204e-08, bias_settle_ns=4.2044
-      row bias_settling, met on the schematic: 4.20443 ns (at most 10) at ff_hot_low_supply
+      bias_dc ff_hot_low_supply: i_tia_ua=24.837, i_la1_ua=98.963, i_la2_ua=98.963, i_la3_ua=98.963, i_cml_ua=24.837, i_az_ua=24.837, i_pk_ua=24.837, i_dac_ua=24.837, isup_ua=545.21, i_tia_05_a=2.4942e-05, i_tia_10_a=2.4641e-05, i_tia_05_ua=24.942, i_tia_10_ua=24.641, isup_pd=-6.671e-11, ipd_ua=6.671e-05, i_final=2.4837e-05, settled_at=2.6417e-08, bias_settle_ns=6.4171
+      row bias_settling, met on the schematic: 6.41709 ns (at most 10) at ff_hot_low_supply
       Not a sign-off. Schematic of bias; runs in build/crossings/bias_dc/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -168,8 +168,8 @@ ss_low_rc
 
    ::
 
-      bias_dc ss_low_rc: i_tia_ua=23.777, i_la1_ua=23.777, i_la2_ua=23.777, i_la3_ua=23.777, i_cml_ua=23.777, i_az_ua=23.777, i_pk_ua=23.777, i_dac_ua=23.777, isup_ua=311.79, i_tia_05_a=2.3926e-05, i_tia_10_a=2.351e-05, i_tia_05_ua=23.926, i_tia_10_ua=23.51, isup_pd=-1.1502e-11, ipd_ua=1.1502e-05, i_final=2.3777e-05, settled_at=2.4795e-08, bias_settle_ns=4.7953
-      row bias_settling, met on the schematic: 4.79531 ns (at most 10) at ss_low_rc
+      bias_dc ss_low_rc: i_tia_ua=23.777, i_la1_ua=95.553, i_la2_ua=95.553, i_la3_ua=95.553, i_cml_ua=23.777, i_az_ua=23.777, i_pk_ua=23.777, i_dac_ua=23.777, isup_ua=527.12, i_tia_05_a=2.3926e-05, i_tia_10_a=2.351e-05, i_tia_05_ua=23.926, i_tia_10_ua=23.51, isup_pd=-1.1502e-11, ipd_ua=1.1502e-05, i_final=2.3777e-05, settled_at=2.7422e-08, bias_settle_ns=7.4219
+      row bias_settling, met on the schematic: 7.42189 ns (at most 10) at ss_low_rc
       Not a sign-off. Schematic of bias; runs in build/crossings/bias_dc/ss_low_rc/spec
 
 ff_high_rc
@@ -177,8 +177,8 @@ ff_high_rc
 
    ::
 
-      bias_dc ff_high_rc: i_tia_ua=24.837, i_la1_ua=24.837, i_la2_ua=24.837, i_la3_ua=24.837, i_cml_ua=24.837, i_az_ua=24.837, i_pk_ua=24.837, i_dac_ua=24.837, isup_ua=322.83, i_tia_05_a=2.4942e-05, i_tia_10_a=2.4641e-05, i_tia_05_ua=24.942, i_tia_10_ua=24.641, isup_pd=-6.7499e-11, ipd_ua=6.7499e-05, i_final=2.4837e-05, settled_at=2.4204e-08, bias_settle_ns=4.2044
-      row bias_settling, met on the schematic: 4.20443 ns (at most 10) at ff_high_rc
+      bias_dc ff_high_rc: i_tia_ua=24.837, i_la1_ua=98.963, i_la2_ua=98.963, i_la3_ua=98.963, i_cml_ua=24.837, i_az_ua=24.837, i_pk_ua=24.837, i_dac_ua=24.837, isup_ua=545.21, i_tia_05_a=2.4942e-05, i_tia_10_a=2.4641e-05, i_tia_05_ua=24.942, i_tia_10_ua=24.641, isup_pd=-6.671e-11, ipd_ua=6.671e-05, i_final=2.4837e-05, settled_at=2.6417e-08, bias_settle_ns=6.4171
+      row bias_settling, met on the schematic: 6.41709 ns (at most 10) at ff_high_rc
       Not a sign-off. Schematic of bias; runs in build/crossings/bias_dc/ff_high_rc/spec
 
 Limiting amplifier and output buffer (la_ac)
@@ -189,9 +189,9 @@ ss_cold_high_supply
 
    ::
 
-      la_ac ss_cold_high_supply: tail1_v=0.52484, tail2_v=0.51924, tail3_v=0.66533, tailc_v=0.72493, cin_ff=28.588, stage1_db=10.421, stage2_db=10.793, stage3_db=11.028, la_gain_db=32.242, cml_gain_db=1.865, la_bw=1.38e+09, bw1=3.3136e+09, bw2=2.6245e+09, bw3=3.0713e+09, la_bw_mhz=1380, stage1_bw_mhz=3313.6, stage2_bw_mhz=2624.5, stage3_bw_mhz=3071.3
-      row la_bandwidth, met on the schematic: 1379.95 MHz (at least 1000) at ss_cold_high_supply
-      row la_gain, met on the schematic: 32.24183 dB (at least 20) at ss_cold_high_supply
+      la_ac ss_cold_high_supply: tail1_v=0.52678, tail2_v=0.5271, tail3_v=0.67123, tailc_v=0.72848, cin_ff=28.547, stage1_db=10.397, stage2_db=10.753, stage3_db=10.969, la_gain_db=32.119, cml_gain_db=1.8651, la_bw=1.3811e+09, bw1=3.3163e+09, bw2=2.6315e+09, bw3=3.0669e+09, la_bw_mhz=1381.2, stage1_bw_mhz=3316.3, stage2_bw_mhz=2631.5, stage3_bw_mhz=3066.9
+      row la_bandwidth, met on the schematic: 1381.15 MHz (at least 1000) at ss_cold_high_supply
+      row la_gain, met on the schematic: 32.11853 dB (at least 20) at ss_cold_high_supply
       Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -199,9 +199,9 @@ ff_hot_low_supply
 
    ::
 
-      la_ac ff_hot_low_supply: tail1_v=0.3652, tail2_v=0.58681, tail3_v=0.71334, tailc_v=0.7502, cin_ff=26.13, stage1_db=7.5186, stage2_db=7.5599, stage3_db=7.4004, la_gain_db=22.479, cml_gain_db=-0.4659, la_bw=1.8987e+09, bw1=4.2918e+09, bw2=3.8637e+09, bw3=3.9633e+09, la_bw_mhz=1898.7, stage1_bw_mhz=4291.8, stage2_bw_mhz=3863.7, stage3_bw_mhz=3963.3
-      row la_bandwidth, met on the schematic: 1898.66 MHz (at least 1000) at ff_hot_low_supply
-      row la_gain, met on the schematic: 22.4789 dB (at least 20) at ff_hot_low_supply
+      la_ac ff_hot_low_supply: tail1_v=0.36357, tail2_v=0.58161, tail3_v=0.70923, tailc_v=0.74797, cin_ff=26.164, stage1_db=7.544, stage2_db=7.5967, stage3_db=7.4534, la_gain_db=22.594, cml_gain_db=-0.46519, la_bw=1.8976e+09, bw1=4.288e+09, bw2=3.857e+09, bw3=3.9679e+09, la_bw_mhz=1897.6, stage1_bw_mhz=4288, stage2_bw_mhz=3857, stage3_bw_mhz=3967.9
+      row la_bandwidth, met on the schematic: 1897.62 MHz (at least 1000) at ff_hot_low_supply
+      row la_gain, met on the schematic: 22.59402 dB (at least 20) at ff_hot_low_supply
       Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -209,9 +209,9 @@ ss_low_rc
 
    ::
 
-      la_ac ss_low_rc: tail1_v=0.51096, tail2_v=0.46705, tail3_v=0.58913, tailc_v=0.6214, cin_ff=26.674, stage1_db=8.3642, stage2_db=8.7678, stage3_db=9.0649, la_gain_db=26.197, cml_gain_db=0.65444, la_bw=1.8318e+09, bw1=4.2313e+09, bw2=3.6403e+09, bw3=3.8844e+09, la_bw_mhz=1831.8, stage1_bw_mhz=4231.3, stage2_bw_mhz=3640.3, stage3_bw_mhz=3884.4
-      row la_bandwidth, met on the schematic: 1831.77 MHz (at least 1000) at ss_low_rc
-      row la_gain, met on the schematic: 26.19696 dB (at least 20) at ss_low_rc
+      la_ac ss_low_rc: tail1_v=0.51281, tail2_v=0.47324, tail3_v=0.5938, tailc_v=0.62409, cin_ff=26.637, stage1_db=8.3366, stage2_db=8.7254, stage3_db=9.003, la_gain_db=26.065, cml_gain_db=0.65472, la_bw=1.8335e+09, bw1=4.2357e+09, bw2=3.6496e+09, bw3=3.8799e+09, la_bw_mhz=1833.5, stage1_bw_mhz=4235.7, stage2_bw_mhz=3649.6, stage3_bw_mhz=3879.9
+      row la_bandwidth, met on the schematic: 1833.45 MHz (at least 1000) at ss_low_rc
+      row la_gain, met on the schematic: 26.06496 dB (at least 20) at ss_low_rc
       Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ss_low_rc/spec
 
 ff_high_rc
@@ -219,9 +219,9 @@ ff_high_rc
 
    ::
 
-      la_ac ff_high_rc: tail1_v=0.34907, tail2_v=0.47227, tail3_v=0.62512, tailc_v=0.68785, cin_ff=27.885, stage1_db=9.3483, stage2_db=9.4535, stage3_db=9.2496, la_gain_db=28.051, cml_gain_db=0.57415, la_bw=1.44e+09, bw1=3.4004e+09, bw2=2.8131e+09, bw3=3.1206e+09, la_bw_mhz=1440, stage1_bw_mhz=3400.4, stage2_bw_mhz=2813.1, stage3_bw_mhz=3120.6
-      row la_bandwidth, met on the schematic: 1440.02 MHz (at least 1000) at ff_high_rc
-      row la_gain, met on the schematic: 28.05137 dB (at least 20) at ff_high_rc
+      la_ac ff_high_rc: tail1_v=0.34735, tail2_v=0.46584, tail3_v=0.62019, tailc_v=0.68502, cin_ff=27.921, stage1_db=9.3677, stage2_db=9.4885, stage3_db=9.3, la_gain_db=28.156, cml_gain_db=0.57509, la_bw=1.4394e+09, bw1=3.3988e+09, bw2=2.8078e+09, bw3=3.1249e+09, la_bw_mhz=1439.4, stage1_bw_mhz=3398.8, stage2_bw_mhz=2807.8, stage3_bw_mhz=3124.9
+      row la_bandwidth, met on the schematic: 1439.38 MHz (at least 1000) at ff_high_rc
+      row la_gain, met on the schematic: 28.15629 dB (at least 20) at ff_high_rc
       Not a sign-off. Schematic of bias, tia_core, la_stage, cml_buffer; runs in build/crossings/la_ac/ff_high_rc/spec
 
 Signal-level monitor (pk_tran)
@@ -322,10 +322,10 @@ ss_cold_high_supply
 
    ::
 
-      az_ac ss_cold_high_supply: gm_low=0.15126..6.684, f_cm=54844..2.3255e+05, phase_cm=-97.972..-90.688, gm_track_us=0.15126, pm_cm_deg=82.028, f_cm_track_khz=54.844, gm_fast_us=6.684, pm_cm_fast_deg=89.312, f_cm_fast_khz=232.55
-      row az_cm_margin, met on the schematic: 82.0277 deg (at least 45) at ss_cold_high_supply
-      row az_cm_margin_fast, met on the schematic: 89.3124 deg (at least 45) at ss_cold_high_supply
-      row az_fast_gm, met on the schematic: 6.68402 uS (at most 40) at ss_cold_high_supply
+      az_ac ss_cold_high_supply: gm_low=0.15126..6.6404, f_cm=54845..2.3241e+05, phase_cm=-97.972..-90.693, gm_track_us=0.15126, pm_cm_deg=82.028, f_cm_track_khz=54.845, gm_fast_us=6.6404, pm_cm_fast_deg=89.307, f_cm_fast_khz=232.41
+      row az_cm_margin, met on the schematic: 82.0275 deg (at least 45) at ss_cold_high_supply
+      row az_cm_margin_fast, met on the schematic: 89.3068 deg (at least 45) at ss_cold_high_supply
+      row az_fast_gm, met on the schematic: 6.64037 uS (at most 40) at ss_cold_high_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_cold_high_supply/spec
 
 ff_hot_low_supply
@@ -333,10 +333,10 @@ ff_hot_low_supply
 
    ::
 
-      az_ac ff_hot_low_supply: gm_low=0.17823..6.2757, f_cm=62473..2.4373e+05, phase_cm=-95.251..-90.718, gm_track_us=0.17823, pm_cm_deg=84.749, f_cm_track_khz=62.473, gm_fast_us=6.2757, pm_cm_fast_deg=89.282, f_cm_fast_khz=243.73
+      az_ac ff_hot_low_supply: gm_low=0.17823..6.2355, f_cm=62475..2.4418e+05, phase_cm=-95.251..-90.728, gm_track_us=0.17823, pm_cm_deg=84.749, f_cm_track_khz=62.475, gm_fast_us=6.2355, pm_cm_fast_deg=89.272, f_cm_fast_khz=244.19
       row az_cm_margin, met on the schematic: 84.749 deg (at least 45) at ff_hot_low_supply
-      row az_cm_margin_fast, met on the schematic: 89.2818 deg (at least 45) at ff_hot_low_supply
-      row az_fast_gm, met on the schematic: 6.27568 uS (at most 40) at ff_hot_low_supply
+      row az_cm_margin_fast, met on the schematic: 89.272 deg (at least 45) at ff_hot_low_supply
+      row az_fast_gm, met on the schematic: 6.23547 uS (at most 40) at ff_hot_low_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_hot_low_supply/spec
 
 ss_low_rc
@@ -344,10 +344,10 @@ ss_low_rc
 
    ::
 
-      az_ac ss_low_rc: gm_low=0.14047..5.9333, f_cm=67359..2.9774e+05, phase_cm=-100.12..-91.004, gm_track_us=0.14047, pm_cm_deg=79.878, f_cm_track_khz=67.359, gm_fast_us=5.9333, pm_cm_fast_deg=88.996, f_cm_fast_khz=297.74
-      row az_cm_margin, met on the schematic: 79.8781 deg (at least 45) at ss_low_rc
-      row az_cm_margin_fast, met on the schematic: 88.9961 deg (at least 45) at ss_low_rc
-      row az_fast_gm, met on the schematic: 5.93327 uS (at most 40) at ss_low_rc
+      az_ac ss_low_rc: gm_low=0.14047..5.8433, f_cm=67362..2.961e+05, phase_cm=-100.12..-91.018, gm_track_us=0.14047, pm_cm_deg=79.878, f_cm_track_khz=67.362, gm_fast_us=5.8433, pm_cm_fast_deg=88.981, f_cm_fast_khz=296.1
+      row az_cm_margin, met on the schematic: 79.8778 deg (at least 45) at ss_low_rc
+      row az_cm_margin_fast, met on the schematic: 88.9815 deg (at least 45) at ss_low_rc
+      row az_fast_gm, met on the schematic: 5.84325 uS (at most 40) at ss_low_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_low_rc/spec
 
 ff_high_rc
@@ -355,8 +355,8 @@ ff_high_rc
 
    ::
 
-      az_ac ff_high_rc: gm_low=0.17804..6.264, f_cm=40571..1.4251e+05, phase_cm=-93.471..-90.429, gm_track_us=0.17804, pm_cm_deg=86.529, f_cm_track_khz=40.571, gm_fast_us=6.264, pm_cm_fast_deg=89.571, f_cm_fast_khz=142.51
+      az_ac ff_high_rc: gm_low=0.17804..6.2242, f_cm=40572..1.4335e+05, phase_cm=-93.471..-90.437, gm_track_us=0.17804, pm_cm_deg=86.529, f_cm_track_khz=40.572, gm_fast_us=6.2242, pm_cm_fast_deg=89.563, f_cm_fast_khz=143.35
       row az_cm_margin, met on the schematic: 86.5292 deg (at least 45) at ff_high_rc
-      row az_cm_margin_fast, met on the schematic: 89.5706 deg (at least 45) at ff_high_rc
-      row az_fast_gm, met on the schematic: 6.26397 uS (at most 40) at ff_high_rc
+      row az_cm_margin_fast, met on the schematic: 89.5632 deg (at least 45) at ff_high_rc
+      row az_fast_gm, met on the schematic: 6.2242 uS (at most 40) at ff_high_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_high_rc/spec

@@ -242,7 +242,7 @@ The wake does not meet the specification's offset limit for every release point 
 ``make wake-points`` releases PD from the power-down operating point at every 16th bit of the PRBS7 period with 0.2 pF on the IBIAS pin, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (*Wake at every release point*, run of 2026-12-22, extracted core, other blocks schematic).
 With 0.2 pF, 61 of 64 runs hold the wake rows, and three at 500 uA fail in the worst 32-bit window: ss_hot with the release at bit 41 (44.1 mV), ss_cold at bit 9 (43.5 mV) and ff_hot at bit 57 (40.9 mV).
 With 1 pF, 28 of 32 runs hold, and four fail: ss_hot, ss_cold and ff_hot at 500 uA with the release at bits 41, 9 and 41, at up to 48.9 mV, and ss_cold at 50 uA with the release at bit 73, at 41.4 mV.
-CI releases at bit 41 at ss_hot and ff_hot and 500 uA (``wake_point`` rows), where the worst 32-bit window reads 44.1 mV at ss_hot, which fails, and 36.1 mV at ff_hot, and the 127-bit windows 23.1 and 25.8 mV (sign-off run of 2026-12-22).
+CI releases at bit 41 at ss_hot and ff_hot and 500 uA (``wake_point`` rows), where the worst 32-bit window reads 44.1 mV at ss_hot, which fails, and 36.1 mV at ff_hot, and the 127-bit windows 23.1 and 25.8 mV (sign-off run of 2026-12-22, extracted core, other blocks schematic).
 The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
 In the wake bench its worst window reads 37.2 mV at ss_cold and 50 uA, and the 127-bit windows 38.3 mV there (sign-off run of 2026-12-22, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.
@@ -315,8 +315,8 @@ Known limitations
 -----------------
 
 The project's pending list holds the rows that this section names as failing, one of the table's rows among them: the worst 32-bit window after a release at bit 41 (``wake_point_offset_short``).
-The wake with mismatch misses the 40 mV offset limit in 6 of 24 fixed-seed samples, at worst 58.0 mV at ff_hot and 500 uA and 57.2 mV at ss_cold and 50 uA (``make wake-mismatch`` of 2026-12-22, *Wake with mismatch*), and its row stays in ``signoff/pending``.
-The wake at other release points fails in 7 of 96 runs of ``make wake-points``, as *Power-down and wake* says, and so does CI's release at bit 41 at ss_hot; those rows stay in ``signoff/pending`` too.
+The wake with mismatch misses the 40 mV offset limit in 6 of 24 fixed-seed samples, at worst 58.0 mV at ff_hot and 500 uA and 57.2 mV at ss_cold and 50 uA (``make wake-mismatch`` of 2026-12-22, extracted core, other blocks schematic, *Wake with mismatch*), and its row stays in ``signoff/pending``.
+The wake at other release points fails in 7 of 96 runs of ``make wake-points`` (run of 2026-12-22, extracted core, other blocks schematic), as *Power-down and wake* says, and so does CI's release at bit 41 at ss_hot (44.1 mV in the sign-off run of 2026-12-22); those rows stay in ``signoff/pending`` too.
 
 Only the TIA core is drawn. The limiting amplifier, the buffer, the loop, the monitor, the injector and the bias are simulated as schematics with junction areas and estimated wire loads.
 Over a long burst the offset stays near where the acquisition leaves it and falls only slowly, because with data the track loop's gain for the mean is low; *Long burst after a wake* gives its level at every corner.

@@ -98,12 +98,12 @@ A finding whose covering run has not passed yet says so.
    * - 24
      - 32-bit windows from 150 ns read 51.1 mV at ss_hot, while the decaying fast path still tracked the pattern.
      - high
-     - Matched fast mirrors, the gear up sooner, a 45 ns decay.
+     - Matched fast mirrors, the gear up sooner, a 45 ns decay, since replaced by finding 25's 1/t decay.
      - ``wake`` (row ``wake_offset_short``)
    * - 25
-     - Released at other bits, the worst 32-bit window read 59.6 mV at ss_hot, 500 uA.
+     - Released at bit 41, the worst 32-bit window read 58.6 mV at ss_hot, 500 uA (2026-12-22, extracted core).
      - high
-     - Limiter tails up with the bias; gear held full while TOP is low; 1/t decay.
+     - Limiter tails up with the bias, gear full while TOP is low, 1/t decay.
      - ``wake_point`` rows, ``make wake-points``; not yet passed
 
 The reading of the second revision left open whether netgen flags the planted layout fault, the two injection sinks' gates crossed in the core's common-centroid wiring.

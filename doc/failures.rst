@@ -332,7 +332,7 @@ Wake offset at other release points
    Attempt 3, taken into the design: an acquisition hold that keeps the gear at full while TOP sits low. With a 1.26 um shape diode ss_cold with 1 pF read 14.4 mV, but eight release points at ss_hot and ff_hot still read down to -50.3 mV (ss_hot, bit 89), and with 0.84 um down to -48.8 mV (ff_hot, bit 57). Ending the gear at once below 20 uA in the tails froze the loop earlier and read worse (-61.7 mV at ss_hot, bit 89).
    Attempt 4: the fast push copy at 0.9 of its diode (W = 36 um), which moves the null with data by about +20 mV. Four points at ss_hot and ff_hot read within 31 mV, but in ``make wake-points`` ss_cold at bit 41 read 48.3 mV and tt at 50 uA and bit 73 56.5 mV, where the acquisition had not ended.
    Attempt 5, taken into the design: a 0.84 um shape diode and the push copy at 0.95 (W = 38 um). The copies at bits 41, 73 and 89 read 17.9 to 33.6 mV at ss_cold, ss_hot, ff_hot and tt at 50 uA. ``make wake-points`` gives every corner, level and release point, in *Wake at every release point*.
-   Attempt 6, taken into the design: the CI run of that design (2026-12-22) gave no wake value at ss_hot and 50 uA, because the settled burst's operating point failed in gmin and source stepping; with the acquisition hold's gate tied to VDD in a copy it was found, so the hold's switch on TOP makes it hard. The wake benches now allow 500 Newton iterations a gmin step and put 1e15 ohm from every node to ground. The wake bench then read 52.7 mV at ss_cold and 50 uA, where it had held at 36.9 mV: the gear ended before VGP had finished its acquisition. With the shape diode at 0.42, 0.63 and 0.84 um the wake rows read at worst 28.6, 38.3 and 52.7 mV, and the worst 32-bit window at bit 41 (ss_hot and ff_hot, 500 uA) 50.4, 44.1 and 24.9 mV (``signoff sim``, extracted core). A small copy of the INP sink on VGP that speeds the decay at high light (W = 0.42 um, L = 8 to 16 um) kept ss_cold at 50 uA within 35 mV but read 45 to 55 mV at ss_hot and ff_hot and 500 uA in the wake bench. The shape diode is now 0.63 um; the bit 41 window at ss_hot is the miss that stands.
+   Attempt 6, taken into the design: the CI run of that design (``bash .ci/run`` on a clean clone of f40679b, 2026-12-22) gave no wake value at ss_hot and 50 uA, because the settled burst's operating point failed in gmin and source stepping; with the acquisition hold's gate tied to VDD in a copy it was found, so the hold's switch on TOP makes it hard. The wake benches now allow 500 Newton iterations a gmin step and put 1e15 ohm from every node to ground (``benches/wake_op.inc``); without the shunt the wake bench at tt, ff_hot and ss_cold gave the same figures within 0.001 mV. The same run found the planted fault ``crossed_integrator`` no longer applying, because the loop's instance line had gained TOP; the patch now carries it. The wake bench then read 52.7 mV at ss_cold and 50 uA, where it had held at 36.9 mV: the gear ended before VGP had finished its acquisition. With the shape diode at 0.42, 0.63 and 0.84 um the wake rows read at worst 28.6, 38.3 and 52.7 mV, and the worst 32-bit window at bit 41 (ss_hot and ff_hot, 500 uA) 50.4, 44.1 and 24.9 mV (``signoff sim`` of 2026-12-22 on copies of the receiver, extracted core, other blocks schematic). A small copy of the INP sink on VGP that speeds the decay at high light (W = 0.42 um, L = 8 to 16 um) kept ss_cold at 50 uA within 35 mV but read 45 to 55 mV at ss_hot and ff_hot and 500 uA in the wake bench. The shape diode is now 0.63 um; the bit 41 window at ss_hot is the miss that stands.
 
 Failures of the first sign-off run
 ----------------------------------
