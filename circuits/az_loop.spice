@@ -26,17 +26,33 @@ XMPARKN VGN PDI vref VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9
 * gear, 50 uA while FAST is high or the acquisition hold is on
 * The gear gate carries about 0.6 pF of geared tails, so the diode runs at two units to
 * charge it within 10 ns of the bias. Once FAST and the hold are off, the gate is held only
-* by the shape diode and a 0.22 uA sink. In subthreshold the diode discharges the gate so
-* that the geared currents fall as 1/t, and the loop then weighs the bits it has seen since
-* the gear began to fall about evenly; the sink ends the decay at nothing.
+* by the shape diodes (the second at high light alone, below) and a 0.22 uA sink. In
+* subthreshold the diodes discharge the gate so that the geared currents fall as 1/t, and the
+* loop then weighs the bits it has seen since the gear began to fall about evenly; the sink
+* ends the decay at nothing.
 XMGEARSW gear_supply FASTB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, sized for 50 uA
 XMGEARSRC gear_diode pb gear_supply VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ twice XMPB, 50 uA
 XMGEARD gear_diode gear_diode VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units of the geared devices
 XMGEARPASS gear_gate FAST gear_diode VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, sized for 50 uA
-XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=1 nf=1 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ the tails copy 190 times its 1/t current; at 0.84 um the gear ended before the acquisition at ss_cold and 50 uA
+XMGEARSHAPE gear_gate gear_gate VSS VSS sky130_fd_pr__nfet_01v8 W=0.63 L=1 nf=1 ad=0.183 as=0.183 pd=1.84 ps=1.84 $ alone at low light the tails copy 190 times its 1/t current; at 0.84 um the gear ended before the acquisition at ss_cold and 50 uA
+XMGEARSHAPEB gear_gate gear_gate shape_b VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ joins at high light, so the tails copy about 115 times the 1/t current and the loop follows fewer bits by 150 ns
+XMGEARSHB shape_b bright VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, carries only the diode's sub-microampere current
 XMGEARDIS gear_gate IB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.22 uA, ends the 1/t decay once the shape diode carries less
 XMGEARHOLD gear_gate HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
 XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small for low charge
+
+* light level for the gear decay
+* At 50 uA the geared path must run long enough to finish the acquisition, and at 500 uA the
+* same decay leaves it following the bits through the first windows after 150 ns. A 1/96 copy
+* of the INP sink, degenerated as the sink is, carries the sink's current over 96 at every
+* corner, and against 2.6 uA it marks a sink above about 250 uA. There the second shape
+* diode joins the first. In power-down pb is off and the flag is high, while PDI holds the
+* gear gate at VSS.
+XMLITC lit VGP lit_source VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/96 of the INP sink (W = 48 um, L = 0.5 um)
+XRLITC lit_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.6 $ about 19 kohm, 96 times the sink's 200 ohm
+XMLITR lit pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.84/8 of XMPB, 2.6 uA
+XMBRN bright lit VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the inverter draws little while the sink sits near the mark
+XMBRP bright lit VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, as XMBRN
 
 * acquisition hold
 * While the loop sinks far too little of the average light, the TIA output TOP sits near
@@ -134,8 +150,9 @@ XMFNA fast_pull_a fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1
 XMFNB fast_pull_b fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNA
 XMFPULLP VGP fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNA
 XMFPUSHF fast_push fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNB
-XMFPUSHD fast_push fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide, so its drain sits near VGP's level at ss_cold; long for output resistance
-XMFPUSHP VGP fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=38 L=0.6 nf=4 ad=5.51 as=8.265 pd=39.16 ps=58.74 $ 0.95 of XMFPUSHD, which brings the fast path's null with data near zero at 500 uA; at 40 um the hot corners read down to -49 mV
+XMFPUSHD fast_push_drain fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide and long for output resistance; its gate sits 1.2 V below VDD at ss_cold
+XMFPUSHDC fast_push VSS fast_push_drain VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gate at VSS, holds XMFPUSHD's drain a VSG above VSS, nearer the copy's drain on VGP; push over pull then moves by 2 % between ss_cold and ff_hot at mid gear, against 4.5 %
+XMFPUSHP VGP fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=37 L=0.6 nf=4 ad=5.365 as=8.0475 pd=38.16 ps=57.24 $ 0.925 of XMFPUSHD, which brings the fast path's null with data near zero at 500 uA
 
 * park the fast mirrors
 XMFLAOFF fast_load_a gear_run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge
