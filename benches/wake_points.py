@@ -92,7 +92,7 @@ def write_page(path, date, status, lines, cases):
         "with BRST held until 50 ns after the release and IBIAS started at the release, at every corner, at 50 and 500 uA, with 0.2 pF on the IBIAS pin, and at every 32nd bit with 1 pF, the datasheet's largest.",
         "Each run is read as the wake bench reads its own: three 127-bit windows from 150 ns after release for the offset and the amplitude against the final run's, "
         "and every 32-bit window that starts in the 127 bits from 150 ns, less the same bits one period later and plus the balanced 127-bit mean centred there.",
-        "CI runs the release at bit 41 at ss_hot and ff_hot with 0.2 pF (rows ``wake_point_offset``, ``wake_point_amplitude`` and ``wake_point_offset_short``).",
+        "CI runs the release at bit 41 at ss_hot and ff_hot and the release at bit 9 at ss_cold, at 500 uA with 0.2 pF (rows ``wake_point_offset``, ``wake_point_amplitude``, ``wake_point_offset_short`` and the ``wake_point_cold`` rows).",
         "",
         f"You can repeat the run with ``make wake-points``, which rewrites this page. The figures below are from the run of {date}, "
         "on the drawn TIA core's C-only extraction with the other blocks as schematics.",

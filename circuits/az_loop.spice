@@ -44,10 +44,11 @@ XMGEARPD gear_gate PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 a
 * light level for the gear decay
 * At 50 uA the geared path must run long enough to finish the acquisition, and at 500 uA the
 * same decay leaves it following the bits through the first windows after 150 ns. A 1/96 copy
-* of the INP sink, degenerated as the sink is, carries the sink's current over 96 at every
-* corner, and against 2.6 uA it marks a sink above about 250 uA. There the second shape
-* diode joins the first. In power-down pb is off and the flag is high, while PDI holds the
-* gear gate at VSS.
+* of the INP sink, degenerated as the sink is, follows the sink's current at every corner,
+* and against 2.6 uA from pb it marks a sink above 380 to 440 uA at the four corners, and 385
+* to 534 uA over 40 mismatch samples at ss_cold (DC runs of the sink, the copy and the
+* reference). There the second shape diode joins the first. In power-down pb is off and the
+* flag is high, while PDI holds the gear gate at VSS.
 XMLITC lit VGP lit_source VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/96 of the INP sink (W = 48 um, L = 0.5 um)
 XRLITC lit_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.6 $ about 19 kohm, 96 times the sink's 200 ohm
 XMLITR lit pb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.84/8 of XMPB, 2.6 uA

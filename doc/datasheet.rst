@@ -18,7 +18,7 @@ The values measured against them, with their corners and the run that made them,
 * Average photocurrent from 0 to 500 uA, removed by auto-zero DC feedback at the TIA inputs
 * Offset at the limiting-amplifier output of at most 40 mV after auto-zero, with no trim
 * Input-referred noise of at most 350 nA rms, integrated to 1 GHz
-* Wake from power-down into a burst, judged from 150 ns after release; at some release points of the data the offset misses its limit (*Known limitations*)
+* Wake from power-down into a burst, judged from 150 ns after release; with 1 pF on the IBIAS pin the offset misses its limit at some release points of the data (*Known limitations*)
 * Supply power of at most 65 mW at 1.8 V and 27 C, and a power-down mode
 * Supply of 1.71 to 1.89 V over -40 to 85 C
 * Production test mode with a 3-bit injector of 10 uA a step, read on MON and REFMON
@@ -238,23 +238,23 @@ To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
 The input clamps let go only once the TIA's own bias is up.
 The loop's fast path is geared while BRST is high, and after it for as long as TOP sits low while the loop is still far short of a high light level, so IBIAS must charge its pin and bring the bias up well within those 50 ns.
 With 2 pF on the IBIAS pin the receiver does not wake at ss_cold (289 mV at 50 uA, ``signoff sim signoff/bourx.toml wake --corner ss_cold --at cibias=2p`` of 2026-12-22, extracted core, other blocks schematic), and every bench carries 0.2 pF.
-The wake does not meet the specification's offset limit for every release point of the data.
-``make wake-points`` releases PD from the power-down operating point at every 16th bit of the PRBS7 period with 0.2 pF on the IBIAS pin, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (*Wake at every release point*, run of 2026-12-22, extracted core, other blocks schematic).
-With 0.2 pF, 61 of 64 runs hold the wake rows, and three at 500 uA fail in the worst 32-bit window: ss_hot with the release at bit 41 (44.1 mV), ss_cold at bit 9 (43.5 mV) and ff_hot at bit 57 (40.9 mV).
-With 1 pF, 28 of 32 runs hold, and four fail: ss_hot, ss_cold and ff_hot at 500 uA with the release at bits 41, 9 and 41, at up to 48.9 mV, and ss_cold at 50 uA with the release at bit 73, at 41.4 mV.
-CI releases at bit 41 at ss_hot and ff_hot and 500 uA (``wake_point`` rows), where the worst 32-bit window reads 44.1 mV at ss_hot, which fails, and 36.1 mV at ff_hot, and the 127-bit windows 23.1 and 25.8 mV (sign-off run of 2026-12-22, extracted core, other blocks schematic).
+With 1 pF on the IBIAS pin the wake does not meet the specification's offset limit at every release point of the data.
+``make wake-points`` releases PD from the power-down operating point at every 16th bit of the PRBS7 period with 0.2 pF on the IBIAS pin, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (*Wake at every release point*, run of 2026-12-22 on 82b176d, extracted core, other blocks schematic).
+With 0.2 pF all 64 runs hold the wake rows, and the worst 32-bit window reads 39.3 mV (ff_hot, 500 uA, release at bit 89).
+With 1 pF, 29 of 32 runs hold, and three fail: ss_hot at 500 uA with the release at bit 9 (40.6 mV) and ff_hot at 500 uA at bit 73 (40.4 mV) in the worst 32-bit window, and ss_cold at 50 uA at bit 73 in the 127-bit windows (40.1 mV).
+CI releases at bit 41 at ss_hot and ff_hot and at bit 9 at ss_cold, all at 500 uA (``wake_point`` and ``wake_point_cold`` rows), where the worst 32-bit window reads 8.6, 11.3 and 23.6 mV, and the 127-bit windows 8.2, 7.8 and 21.5 mV (sign-off run of 2026-12-22 on 82b176d, extracted core, other blocks schematic).
 The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
-In the wake bench its worst window reads 37.2 mV at ss_cold and 50 uA, and the 127-bit windows 38.3 mV there (sign-off run of 2026-12-22, extracted core, other blocks schematic).
+In the wake bench its worst window reads 38.9 mV at ff_hot and 500 uA, and the 127-bit windows at worst 36.9 mV at ss_cold and 50 uA (sign-off run of 2026-12-22 on 82b176d, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.
 The first release follows about 135 ns of power-down after a settled burst at the other light level.
 The park switches are W = 10 um, so that even this short park leaves VGP within 1.2 mV of the replica level.
 The second release starts from the operating point in power-down, the state that a power-down of any length ends in, where both integrators sit within 0.01 mV of the replica level.
-Both figures are from the ``wake`` bench of the sign-off run of 2026-12-22 (extracted core, other blocks schematic).
+Both figures are from the ``wake`` bench of the sign-off run of 2026-12-22 on 82b176d (extracted core, other blocks schematic).
 
 The offset stays within the same limit for the rest of the burst.
 The ``burst_offset`` row holds a burst for 2 us after a release from the power-down operating point and takes every 127-bit window from 150 ns on, less the pattern's own mean.
-CI runs it at ff_hot, and ``make wake-long`` runs it at every corner (*Long burst after a wake*, run of 2026-12-22, extracted core, other blocks schematic).
-There the worst window is 28.5 mV at ff_hot and 500 uA, about 500 ns after the release, and from about 500 ns on the offset stays within 1.5 mV of its level at every corner and level.
+CI runs it at ff_hot, and ``make wake-long`` runs it at every corner (*Long burst after a wake*, run of 2026-12-22 on 0fda8eb, extracted core, other blocks schematic).
+There the worst window is 34.9 mV at ff_hot and 500 uA, about 500 ns after the release, and from about 500 ns on the offset stays within 1.6 mV of its level at every corner and level.
 
 Hold PD high while VDD comes up and for at least 3 us after VDD is in range, so that both integrators have parked at the replica level before the first release.
 In the power-up runs (``make powerup``, 2026-12-22, extracted core, other blocks schematic) VDD rises from 0 in 100 ns with 500 uA of light present, and both integrators come within 2 mV of the replica level 1.2 us (ff_hot) to 2.3 us (ss_cold) after VDD reaches 99 % of its level.
@@ -314,9 +314,11 @@ The rest of the receiver is simulated as schematics with estimated wire loads.
 Known limitations
 -----------------
 
-The project's pending list holds the rows that this section names as failing, one of the table's rows among them: the worst 32-bit window after a release at bit 41 (``wake_point_offset_short``).
-The wake with mismatch misses the 40 mV offset limit in 6 of 24 fixed-seed samples, at worst 58.0 mV at ff_hot and 500 uA and 57.2 mV at ss_cold and 50 uA (``make wake-mismatch`` of 2026-12-22, extracted core, other blocks schematic, *Wake with mismatch*), and its row stays in ``signoff/pending``.
-The wake at other release points fails in 7 of 96 runs of ``make wake-points`` (run of 2026-12-22, extracted core, other blocks schematic), as *Power-down and wake* says, and so does CI's release at bit 41 at ss_hot (44.1 mV in the sign-off run of 2026-12-22); those rows stay in ``signoff/pending`` too.
+The project's pending list holds the rows that this section names as failing; every row of the table passes.
+The wake with mismatch misses the 40 mV offset limit in 5 of 24 fixed-seed samples, at worst 56.7 mV at ss_cold and 50 uA and 54.4 mV at ff_hot and 500 uA (``make wake-mismatch`` of 2026-12-22 on 82b176d, extracted core, other blocks schematic, *Wake with mismatch*), and its row stays in ``signoff/pending``.
+The wake with 1 pF on the IBIAS pin fails in 3 of 32 release points of ``make wake-points``, at up to 40.6 mV (run of 2026-12-22 on 82b176d, extracted core, other blocks schematic), as *Power-down and wake* says; those rows stay in ``signoff/pending`` too.
+The second gear shape diode joins while the INP sink carries more than 380 to 440 uA, by corner, and over 40 mismatch samples at ss_cold the mark spreads from 385 to 534 uA (DC runs of the sink, its copy and the reference, 2026-12-22, schematic). In a receiver whose mark lies above 500 uA the decay at 500 uA stays that of the low light, where the release at bit 9 at ss_cold read 43.5 mV before the second diode was added; the release points were not simulated with mismatch. The wake is simulated at 50 and 500 uA, as the specification judges it, and not at light levels near the mark.
+At ff_hot and 500 uA the wake bench's worst 32-bit window reads 38.9 mV against the 40 mV limit, the smallest margin of the wake rows.
 
 Only the TIA core is drawn. The limiting amplifier, the buffer, the loop, the monitor, the injector and the bias are simulated as schematics with junction areas and estimated wire loads.
 Over a long burst the offset stays near where the acquisition leaves it and falls only slowly, because with data the track loop's gain for the mean is low; *Long burst after a wake* gives its level at every corner.
@@ -339,9 +341,12 @@ The unit copies that feed both chains therefore work into cascodes at the same d
 While BRST is high, a gear current adds 30 uA to that pair and enables two dead-zone pairs that see the limiter outputs through 0.3 V resistor level shifts.
 They add nothing near balance and, by design, up to about 150 to 220 uA once the limiter swings, and they act on VGP alone, because only INP carries photocurrent.
 With data the dead-zone pairs switch on every bit, so while they are geared they are the loop, and their pull and push copies are long devices sized to match over the range of VGP.
+The push diode works over a cascode whose gate is at VSS, which holds its drain nearer the level of its copy's drain on VGP, so that push over pull changes by about 2 % between ss_cold and ff_hot at the gear's middle instead of 4.5 % (DC runs of the loop at each corner's levels, 2026-12-22, schematic).
 The gear is up about 20 ns after the release. While TOP sits below about a Vt, which it does until the loop has sunk most of a high light level, an acquisition hold keeps the gear at full after BRST falls.
 Then a subthreshold shape diode discharges the gear gate so that the geared currents fall about as 1/t, and the loop weighs the bits since the decay began about evenly, until a 0.22 uA sink ends the decay.
 By that estimate the fast path is down to about a tenth of its current at 150 ns, 100 ns after BRST falls.
+While the INP sink carries more than 380 to 440 uA, by corner, which a 1/96 copy of the sink marks against 2.6 uA, a second shape diode joins the first, and the geared currents are then about 0.6 times as large at the same time into the decay.
+At a high light level the acquisition hold carries the slew, and with the shorter decay the loop follows fewer bits of the pattern in the first windows after 150 ns; at a low level TOP does not sit low, the hold does not act, and the longer decay finishes the acquisition.
 A gear sense then parks the fast mirrors at the rails.
 TEST_EN cuts the track pair, the fast path and the hold, which freezes both integrators.
 In power-down two W = 10 um switches park both integrators on ``vref``, so on release only the loaded gate has to rise.

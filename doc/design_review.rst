@@ -104,7 +104,12 @@ A finding whose covering run has not passed yet says so.
      - Released at bit 41, the worst 32-bit window read 58.6 mV at ss_hot, 500 uA (2026-12-22, extracted core).
      - high
      - Limiter tails up with the bias, gear full while TOP is low, 1/t decay.
-     - ``wake_point`` rows, ``make wake-points``; not yet passed
+     - ``wake_point`` rows, passed in the sign-off run of 2026-12-22 on 82b176d; ``make wake-points`` misses 3 of 96 with 1 pF
+   * - 26
+     - Released at bit 9 at ss_cold and 500 uA, the worst 32-bit window read 43.5 mV, where it held before finding 25's repair.
+     - high
+     - A second gear shape diode at high light; cascoded push diode.
+     - ``wake_point_cold`` rows
 
 The reading of the second revision left open whether netgen flags the planted layout fault, the two injection sinks' gates crossed in the core's common-centroid wiring.
 It does: with ``tests/faults/crossed_sink_gates.patch`` applied, LVS reports the INP sink on VGN and the INN sink on VGP, and the fault entry of ``signoff/tia_core.toml`` was caught in the sign-off run of 2026-12-21.

@@ -24,31 +24,31 @@ Summary
      - Samples over 40 mV
    * - ss_cold
      - 50 uA
-     - 57.2
-     - 38.0
-     - 15.1
-     - 0.44
+     - 56.7
+     - 39.7
+     - 11.4
+     - 0.66
      - 3 of 6
    * - ss_cold
      - 500 uA
-     - 57.1
-     - 28.4
-     - 18.3
-     - 0.15
-     - 1 of 6
+     - 33.5
+     - 17.5
+     - 9.0
+     - 0.04
+     - 0 of 6
    * - ff_hot
      - 50 uA
-     - 23.5
-     - 16.8
-     - 6.2
-     - 0.10
+     - 21.2
+     - 14.3
+     - 4.8
+     - 0.13
      - 0 of 6
    * - ff_hot
      - 500 uA
-     - 58.0
-     - 31.5
-     - 16.6
-     - 0.25
+     - 54.4
+     - 34.8
+     - 12.6
+     - 0.31
      - 2 of 6
 
 Samples
@@ -70,212 +70,212 @@ Offsets in millivolts of each release, and the worst amplitude error of the four
    * - ss_cold
      - 50 uA
      - 1
-     - 40.1
-     - 44.9
-     - 48.7
-     - 57.2
-     - 0.34
+     - 28.9
+     - 33.0
+     - 37.7
+     - 45.4
+     - 0.11
    * - ss_cold
      - 50 uA
      - 2
-     - 13.6
-     - 17.7
-     - 24.6
-     - 31.2
-     - 0.06
+     - 42.6
+     - 44.2
+     - 52.8
+     - 56.7
+     - 0.66
    * - ss_cold
      - 50 uA
      - 3
-     - 16.7
-     - 18.7
-     - 25.5
-     - 31.5
+     - 18.2
+     - 20.6
+     - 27.4
+     - 33.5
      - 0.04
    * - ss_cold
      - 50 uA
      - 4
-     - 6.2
-     - 3.2
-     - 7.7
-     - 15.2
-     - 0.05
+     - 26.1
+     - 27.9
+     - 35.1
+     - 40.8
+     - 0.17
    * - ss_cold
      - 50 uA
      - 5
-     - 28.0
-     - 30.6
-     - 38.7
-     - 43.4
-     - 0.29
+     - 5.7
+     - 8.7
+     - 17.6
+     - 22.6
+     - 0.05
    * - ss_cold
      - 50 uA
      - 6
-     - 39.2
-     - 38.2
-     - 46.9
-     - 49.4
-     - 0.44
+     - 27.0
+     - 27.6
+     - 35.8
+     - 39.3
+     - 0.16
    * - ss_cold
      - 500 uA
      - 1
-     - 5.5
-     - 6.1
-     - 4.5
-     - 5.1
-     - 0.02
+     - 14.4
+     - 16.4
+     - 13.4
+     - 15.6
+     - 0.04
    * - ss_cold
      - 500 uA
      - 2
-     - 38.3
-     - 38.5
-     - 37.2
-     - 37.4
-     - 0.05
+     - 9.5
+     - 5.6
+     - 10.9
+     - 5.7
+     - 0.01
    * - ss_cold
      - 500 uA
      - 3
-     - 17.0
-     - 14.8
-     - 16.1
-     - 14.0
+     - 11.5
+     - 16.5
+     - 12.4
+     - 16.8
      - 0.03
    * - ss_cold
      - 500 uA
      - 4
-     - 57.1
-     - 56.9
-     - 56.0
-     - 55.7
-     - 0.08
+     - 17.7
+     - 19.9
+     - 17.5
+     - 19.2
+     - 0.02
    * - ss_cold
      - 500 uA
      - 5
-     - 18.4
-     - 18.0
-     - 17.3
-     - 17.1
-     - 0.02
+     - 25.9
+     - 31.7
+     - 26.0
+     - 33.5
+     - 0.04
    * - ss_cold
      - 500 uA
      - 6
-     - 30.0
-     - 33.3
-     - 30.0
-     - 33.5
-     - 0.15
-   * - ff_hot
-     - 50 uA
-     - 1
-     - 18.3
-     - 13.9
-     - 22.9
-     - 19.3
-     - 0.06
-   * - ff_hot
-     - 50 uA
-     - 2
-     - 8.6
-     - 13.4
-     - 3.6
-     - 8.4
+     - 5.2
+     - 7.4
+     - 5.4
+     - 7.7
      - 0.02
    * - ff_hot
      - 50 uA
+     - 1
+     - 12.2
+     - 8.5
+     - 15.7
+     - 13.0
+     - 0.04
+   * - ff_hot
+     - 50 uA
+     - 2
+     - 16.6
+     - 13.3
+     - 21.2
+     - 17.9
+     - 0.13
+   * - ff_hot
+     - 50 uA
      - 3
-     - 4.5
-     - 9.1
-     - 4.7
-     - 4.3
+     - 2.9
+     - 6.8
+     - 8.3
+     - 4.2
      - 0.01
    * - ff_hot
      - 50 uA
      - 4
-     - 18.1
-     - 23.5
-     - 11.2
-     - 16.6
-     - 0.03
+     - 3.7
+     - 3.5
+     - 9.1
+     - 4.6
+     - 0.12
    * - ff_hot
      - 50 uA
      - 5
-     - 7.3
-     - 4.0
-     - 11.7
-     - 8.9
-     - 0.07
+     - 12.0
+     - 16.0
+     - 8.0
+     - 11.1
+     - 0.02
    * - ff_hot
      - 50 uA
      - 6
-     - 15.9
-     - 13.9
-     - 20.4
-     - 18.0
-     - 0.10
+     - 11.9
+     - 9.5
+     - 15.8
+     - 13.5
+     - 0.07
    * - ff_hot
      - 500 uA
      - 1
-     - 18.4
-     - 16.3
-     - 17.0
-     - 14.9
-     - 0.02
+     - 27.4
+     - 34.7
+     - 26.7
+     - 34.2
+     - 0.13
    * - ff_hot
      - 500 uA
      - 2
-     - 45.6
-     - 43.4
-     - 45.5
-     - 43.3
-     - 0.15
+     - 17.4
+     - 20.7
+     - 16.8
+     - 20.1
+     - 0.01
    * - ff_hot
      - 500 uA
      - 3
-     - 25.4
-     - 22.9
-     - 25.1
-     - 22.7
-     - 0.07
+     - 38.5
+     - 40.5
+     - 37.5
+     - 39.5
+     - 0.21
    * - ff_hot
      - 500 uA
      - 4
-     - 58.0
-     - 55.4
-     - 56.4
-     - 53.8
-     - 0.25
+     - 35.9
+     - 36.9
+     - 35.6
+     - 36.6
+     - 0.04
    * - ff_hot
      - 500 uA
      - 5
-     - 24.8
-     - 23.1
-     - 23.6
-     - 21.9
-     - 0.02
+     - 50.3
+     - 54.4
+     - 49.9
+     - 54.1
+     - 0.31
    * - ff_hot
      - 500 uA
      - 6
-     - 12.2
-     - 16.4
-     - 12.6
-     - 16.8
-     - 0.12
+     - 21.4
+     - 21.5
+     - 21.2
+     - 21.3
+     - 0.04
 
 Printed by signoff sim
 ----------------------
 
    ::
 
-      wake ss_cold iavg=5e-05: offset_mv=38.264, amplitude_error_pct=0.049842, short_offset_mv=37.25, inp_peak_v=0.79214, long_offset_mv=38.264, long_amplitude_error_pct=0.049744, park_vgp_mv=1.1069..1.1438, park_vgn_mv=1.0757..1.1831, long_park_vgp_mv=-1.4877e-08, long_park_vgn_mv=-1.5982e-07
-      wake ss_cold iavg=0.0005: offset_mv=15.614, amplitude_error_pct=0.030294, short_offset_mv=24.729, inp_peak_v=1.298, long_offset_mv=14.706, long_amplitude_error_pct=0.0079405, park_vgp_mv=0.37461..0.38075, park_vgn_mv=0.35911..0.39356, long_park_vgp_mv=-1.4866e-08, long_park_vgn_mv=-1.5981e-07
-      wake ff_hot iavg=5e-05: offset_mv=9.155, amplitude_error_pct=0.015446, short_offset_mv=9.3982, inp_peak_v=0.70971, long_offset_mv=9.155, long_amplitude_error_pct=0.015446, park_vgp_mv=0.31367..0.34603, park_vgn_mv=0.29673..0.36542, long_park_vgp_mv=0.0029077, long_park_vgn_mv=-7.3051e-05
-      wake ff_hot iavg=0.0005: offset_mv=25.793, amplitude_error_pct=0.081761, short_offset_mv=34.312, inp_peak_v=1.0784, long_offset_mv=24.848, long_amplitude_error_pct=0.080208, park_vgp_mv=0.13897..0.16766, park_vgn_mv=0.13098..0.17198, long_park_vgp_mv=0.0029077, long_park_vgn_mv=-7.3051e-05
-      wake ss_cold iavg=5e-05 mismatch: offset_mv=15.151..57.207(sigma 15.1), amplitude_error_pct=0.042468..0.43664(sigma 0.173), short_offset_mv=14.245..55.087(sigma 14.8), inp_peak_v=0.78606..0.79871(sigma 0.00514), long_offset_mv=15.151..57.207(sigma 15.1), long_amplitude_error_pct=0.018817..0.43664(sigma 0.181), park_vgp_mv=1.0964..1.2095(sigma 0.0321), park_vgn_mv=1.0442..1.2152(sigma 0.0601), long_park_vgp_mv=-2.7854e-08..-7.0285e-09(sigma 7.19e-09), long_park_vgn_mv=-2.0476e-07..-1.0882e-07(sigma 3.4e-08)
-      wake ss_cold iavg=0.0005 mismatch: offset_mv=6.0931..57.066(sigma 18.3), amplitude_error_pct=0.017992..0.15349(sigma 0.0515), short_offset_mv=13.081..64.166(sigma 18), inp_peak_v=1.231..1.3656(sigma 0.0498), long_offset_mv=5.1365..55.987(sigma 18.3), long_amplitude_error_pct=0.012524..0.15349(sigma 0.0546), park_vgp_mv=0.36503..0.41151(sigma 0.0133), park_vgn_mv=0.34384..0.40751(sigma 0.0204), long_park_vgp_mv=-2.7849e-08..-7.0262e-09(sigma 7.19e-09), long_park_vgn_mv=-2.0476e-07..-1.0882e-07(sigma 3.4e-08)
-      wake ff_hot iavg=5e-05 mismatch: offset_mv=9.1397..23.541(sigma 6.2), amplitude_error_pct=0.0094935..0.10144(sigma 0.0356), short_offset_mv=11.625..27.199(sigma 6.15), inp_peak_v=0.70393..0.71889(sigma 0.00531), long_offset_mv=4.7274..22.927(sigma 7.08), long_amplitude_error_pct=0.0067885..0.10144(sigma 0.0393), park_vgp_mv=0.31346..0.35041(sigma 0.017), park_vgn_mv=0.29498..0.36785(sigma 0.0358), long_park_vgp_mv=-0.0021923..0.0040349(sigma 0.00234), long_park_vgn_mv=-0.0001022..-5.417e-05(sigma 1.47e-05)
-      wake ff_hot iavg=0.0005 mismatch: offset_mv=16.821..58.033(sigma 16.6), amplitude_error_pct=0.016242..0.24699(sigma 0.0877), short_offset_mv=26.357..63.942(sigma 15.2), inp_peak_v=1.044..1.1424(sigma 0.0358), long_offset_mv=16.821..56.427(sigma 16.4), long_amplitude_error_pct=0.015053..0.23098(sigma 0.0834), park_vgp_mv=0.13629..0.17565(sigma 0.0154), park_vgn_mv=0.12776..0.17836(sigma 0.0216), long_park_vgp_mv=-0.0021923..0.0040349(sigma 0.00234), long_park_vgn_mv=-0.0001022..-5.417e-05(sigma 1.47e-05)
-      row wake_offset, met on the schematic: 38.2636 mV (at most 40) at ss_cold iavg=5e-05; 4 values from 9.155 to 38.264
-      row wake_amplitude, met on the schematic: 0.0817614 % (at most 10) at ff_hot iavg=0.0005; 4 values from 0.015446 to 0.081761
-      row wake_offset_short, met on the schematic: 37.2498 mV (at most 40) at ss_cold iavg=5e-05; 4 values from 9.3982 to 37.25
-      row wake_offset_mismatch, missed on the schematic: 58.0333 mV (at most 40) at ff_hot iavg=0.0005 sample 4; 24 values from 6.0931 to 58.033, 6 outside
-      row wake_amplitude_mismatch, met on the schematic: 0.436637 % (at most 10) at ss_cold iavg=5e-05 sample 6; 24 values from 0.0094935 to 0.43664
+      wake ss_cold iavg=5e-05: offset_mv=36.853, amplitude_error_pct=0.049769, short_offset_mv=35.736, inp_peak_v=0.79213, long_offset_mv=36.853, long_amplitude_error_pct=0.042761, park_vgp_mv=1.1071..1.144, park_vgn_mv=1.0758..1.1832, long_park_vgp_mv=-1.487e-08, long_park_vgn_mv=-1.5982e-07
+      wake ss_cold iavg=0.0005: offset_mv=12.491, amplitude_error_pct=0.025602, short_offset_mv=18.553, inp_peak_v=1.2999, long_offset_mv=11.812, long_amplitude_error_pct=0.0043121, park_vgp_mv=0.37456..0.38069, park_vgn_mv=0.35901..0.39345, long_park_vgp_mv=-1.487e-08, long_park_vgn_mv=-1.5982e-07
+      wake ff_hot iavg=5e-05: offset_mv=10.797, amplitude_error_pct=0.020229, short_offset_mv=11.193, inp_peak_v=0.71005, long_offset_mv=10.797, long_amplitude_error_pct=0.020229, park_vgp_mv=0.31375..0.34609, park_vgn_mv=0.29676..0.36545, long_park_vgp_mv=0.0023181, long_park_vgn_mv=-7.3049e-05
+      wake ff_hot iavg=0.0005: offset_mv=35.482, amplitude_error_pct=0.181, short_offset_mv=38.929, inp_peak_v=1.0844, long_offset_mv=34.408, long_amplitude_error_pct=0.17299, park_vgp_mv=0.13896..0.16764, park_vgn_mv=0.13094..0.17194, long_park_vgp_mv=0.0023181, long_park_vgn_mv=-7.3049e-05
+      wake ss_cold iavg=5e-05 mismatch: offset_mv=22.627..56.736(sigma 11.4), amplitude_error_pct=0.04083..0.65578(sigma 0.23), short_offset_mv=21.804..54.303(sigma 10.8), inp_peak_v=0.78605..0.79871(sigma 0.00518), long_offset_mv=22.627..56.736(sigma 11.4), long_amplitude_error_pct=0.032888..0.65578(sigma 0.233), park_vgp_mv=1.1005..1.1944(sigma 0.0285), park_vgn_mv=1.0482..1.1937(sigma 0.0581), long_park_vgp_mv=-3.3984e-08..5.5553e-09(sigma 1.26e-08), long_park_vgn_mv=-1.8931e-07..-1.241e-07(sigma 2.22e-08)
+      wake ss_cold iavg=0.0005 mismatch: offset_mv=7.6564..33.47(sigma 8.98), amplitude_error_pct=0.01168..0.044339(sigma 0.0133), short_offset_mv=8.0869..40.416(sigma 11.1), inp_peak_v=1.2327..1.3684(sigma 0.0502), long_offset_mv=7.6564..33.47(sigma 8.97), long_amplitude_error_pct=0.004793..0.026237(sigma 0.00871), park_vgp_mv=0.35133..0.39109(sigma 0.0128), park_vgn_mv=0.33088..0.38976(sigma 0.0198), long_park_vgp_mv=-3.3983e-08..5.5638e-09(sigma 1.26e-08), long_park_vgn_mv=-1.8931e-07..-1.2409e-07(sigma 2.22e-08)
+      wake ff_hot iavg=5e-05 mismatch: offset_mv=8.3431..21.168(sigma 4.84), amplitude_error_pct=0.014706..0.1325(sigma 0.0509), short_offset_mv=8.5127..20.647(sigma 5.02), inp_peak_v=0.70437..0.71899(sigma 0.0052), long_offset_mv=8.3431..21.168(sigma 4.91), long_amplitude_error_pct=0.0074761..0.1325(sigma 0.0528), park_vgp_mv=0.31252..0.34835(sigma 0.017), park_vgn_mv=0.29435..0.36494(sigma 0.0357), long_park_vgp_mv=0.00028919..0.005026(sigma 0.00168), long_park_vgn_mv=-7.6203e-05..-6.0361e-05(sigma 6.35e-06)
+      wake ff_hot iavg=0.0005 mismatch: offset_mv=20.736..54.429(sigma 12.6), amplitude_error_pct=0.012047..0.30709(sigma 0.118), short_offset_mv=25.073..57.972(sigma 12.2), inp_peak_v=1.0494..1.1491(sigma 0.0369), long_offset_mv=20.073..54.081(sigma 12.6), long_amplitude_error_pct=0.0076952..0.30709(sigma 0.117), park_vgp_mv=0.12911..0.16767(sigma 0.0157), park_vgn_mv=0.12167..0.17052(sigma 0.0215), long_park_vgp_mv=0.00028919..0.005026(sigma 0.00168), long_park_vgn_mv=-7.6203e-05..-6.0361e-05(sigma 6.35e-06)
+      row wake_offset, met on the schematic: 36.8528 mV (at most 40) at ss_cold iavg=5e-05; 4 values from 10.797 to 36.853
+      row wake_amplitude, met on the schematic: 0.180999 % (at most 10) at ff_hot iavg=0.0005; 4 values from 0.020229 to 0.181
+      row wake_offset_short, met on the schematic: 38.9286 mV (at most 40) at ff_hot iavg=0.0005; 4 values from 11.193 to 38.929
+      row wake_offset_mismatch, missed on the schematic: 56.7355 mV (at most 40) at ss_cold iavg=5e-05 sample 2; 24 values from 7.6564 to 56.736, 5 outside
+      row wake_amplitude_mismatch, met on the schematic: 0.655782 % (at most 10) at ss_cold iavg=5e-05 sample 2; 24 values from 0.01168 to 0.65578
       Not a sign-off. Schematic of bias, la_stage, cml_buffer, az_loop, peak_detector and 10 more; runs in build/wake_mismatch/spec

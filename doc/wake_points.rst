@@ -4,10 +4,10 @@ Wake at every release point
 The specification's wake rows name no point of the data at which PD is released, so they must hold for a release anywhere in the pattern.
 This run releases PD from the power-down operating point, with the burst's average light present, at the start of every 16th bit of the PRBS7 period (bit 0 starts at t = 0, the data at 2 ns), with BRST held until 50 ns after the release and IBIAS started at the release, at every corner, at 50 and 500 uA, with 0.2 pF on the IBIAS pin, and at every 32nd bit with 1 pF, the datasheet's largest.
 Each run is read as the wake bench reads its own: three 127-bit windows from 150 ns after release for the offset and the amplitude against the final run's, and every 32-bit window that starts in the 127 bits from 150 ns, less the same bits one period later and plus the balanced 127-bit mean centred there.
-CI runs the release at bit 41 at ss_hot and ff_hot with 0.2 pF (rows ``wake_point_offset``, ``wake_point_amplitude`` and ``wake_point_offset_short``).
+CI runs the release at bit 41 at ss_hot and ff_hot and the release at bit 9 at ss_cold, at 500 uA with 0.2 pF (rows ``wake_point_offset``, ``wake_point_amplitude``, ``wake_point_offset_short`` and the ``wake_point_cold`` rows).
 
 You can repeat the run with ``make wake-points``, which rewrites this page. The figures below are from the run of 2026-12-22, on the drawn TIA core's C-only extraction with the other blocks as schematics.
-``signoff sim`` ended with failed, exit status 1. 7 of 96 runs miss a limit or print no figure.
+``signoff sim`` ended with failed, exit status 1. 3 of 96 runs miss a limit or print no figure.
 
 Worst 32-bit window (mV), limit 40
 ----------------------------------
@@ -25,148 +25,148 @@ Worst 32-bit window (mV), limit 40
      - bit 105
      - bit 121
    * - tt, 50 uA, 0.2pF
-     - 11.6
-     - 6.6
-     - 3.0
-     - 15.3
-     - 17.1
-     - 6.4
-     - 15.5
-     - 13.7
+     - 10.1
+     - 5.1
+     - 5.2
+     - 17.3
+     - 19.3
+     - 4.7
+     - 13.9
+     - 12.2
    * - tt, 50 uA, 1pF
-     - 8.2
+     - 6.7
      - not run
-     - 10.7
+     - 13.6
      - not run
-     - 17.8
+     - 20.0
      - not run
-     - 12.3
+     - 10.8
      - not run
    * - tt, 500 uA, 0.2pF
-     - 28.8
-     - 10.9
-     - 22.7
-     - 32.8
-     - 24.1
-     - 17.5
-     - 11.7
-     - 23.5
+     - 11.2
+     - 22.6
+     - 17.3
+     - 11.1
+     - 27.0
+     - 35.5
+     - 29.2
+     - 20.9
    * - tt, 500 uA, 1pF
+     - 24.3
+     - not run
+     - 6.3
+     - not run
+     - 34.3
+     - not run
+     - 23.2
+     - not run
+   * - ss_hot, 50 uA, 0.2pF
+     - 11.5
+     - 6.2
+     - 8.7
+     - 16.4
+     - 24.1
+     - 12.5
+     - 10.6
+     - 9.5
+   * - ss_hot, 50 uA, 1pF
+     - 15.6
+     - not run
+     - 18.9
+     - not run
      - 29.3
+     - not run
+     - 7.2
+     - not run
+   * - ss_hot, 500 uA, 0.2pF
+     - 33.7
+     - 26.8
+     - 8.6
+     - 27.5
+     - 32.9
+     - 29.3
+     - 19.0
+     - 19.2
+   * - ss_hot, 500 uA, 1pF
+     - 40.6 (over)
+     - not run
+     - 24.9
+     - not run
+     - 30.1
+     - not run
+     - 19.3
+     - not run
+   * - ss_cold, 50 uA, 0.2pF
+     - 10.4
+     - 10.6
+     - 12.6
+     - 22.8
+     - 36.3
+     - 16.6
+     - 5.6
+     - 4.2
+   * - ss_cold, 50 uA, 1pF
+     - 14.3
+     - not run
+     - 25.8
+     - not run
+     - 39.0
+     - not run
+     - 7.0
+     - not run
+   * - ss_cold, 500 uA, 0.2pF
+     - 23.6
+     - 38.0
+     - 30.2
+     - 4.3
+     - 18.3
+     - 26.8
+     - 18.9
+     - 7.0
+   * - ss_cold, 500 uA, 1pF
+     - 39.7
+     - not run
+     - 8.4
      - not run
      - 28.5
      - not run
-     - 21.8
-     - not run
-     - 17.6
-     - not run
-   * - ss_hot, 50 uA, 0.2pF
-     - 9.4
-     - 7.0
-     - 6.2
-     - 13.5
-     - 21.1
-     - 9.9
-     - 12.9
-     - 11.8
-   * - ss_hot, 50 uA, 1pF
-     - 12.8
-     - not run
-     - 15.8
-     - not run
-     - 26.6
-     - not run
-     - 9.5
-     - not run
-   * - ss_hot, 500 uA, 0.2pF
-     - 30.2
-     - 28.9
-     - 44.1 (over)
-     - 33.6
-     - 16.1
-     - 32.0
-     - 33.5
-     - 36.5
-   * - ss_hot, 500 uA, 1pF
-     - 24.7
-     - not run
-     - 48.9 (over)
-     - not run
-     - 26.2
-     - not run
-     - 39.2
-     - not run
-   * - ss_cold, 50 uA, 0.2pF
-     - 11.4
-     - 11.9
-     - 13.3
-     - 24.1
-     - 37.8
-     - 18.1
-     - 4.9
-     - 5.2
-   * - ss_cold, 50 uA, 1pF
-     - 15.7
-     - not run
-     - 26.7
-     - not run
-     - 40.4 (over)
-     - not run
-     - 7.5
-     - not run
-   * - ss_cold, 500 uA, 0.2pF
-     - 43.5 (over)
-     - 24.9
-     - 14.0
-     - 23.7
-     - 16.5
-     - 11.9
-     - 24.8
-     - 37.8
-   * - ss_cold, 500 uA, 1pF
-     - 43.9 (over)
-     - not run
-     - 24.9
-     - not run
-     - 9.2
-     - not run
-     - 37.0
+     - 7.4
      - not run
    * - ff_hot, 50 uA, 0.2pF
-     - 17.0
-     - 11.4
-     - 5.2
-     - 9.2
-     - 4.0
-     - 17.2
-     - 22.0
-     - 19.5
+     - 15.7
+     - 9.9
+     - 3.9
+     - 10.5
+     - 5.9
+     - 15.4
+     - 20.4
+     - 18.2
    * - ff_hot, 50 uA, 1pF
-     - 15.5
+     - 14.1
      - not run
-     - 3.1
+     - 2.5
      - not run
-     - 4.3
+     - 6.5
+     - not run
+     - 18.8
+     - not run
+   * - ff_hot, 500 uA, 0.2pF
+     - 10.6
+     - 14.2
+     - 11.3
+     - 27.4
+     - 38.9
+     - 39.3
+     - 30.4
+     - 21.3
+   * - ff_hot, 500 uA, 1pF
+     - 17.5
      - not run
      - 20.6
      - not run
-   * - ff_hot, 500 uA, 0.2pF
-     - 20.3
-     - 24.2
-     - 36.1
-     - 40.9 (over)
-     - 25.0
-     - 19.7
-     - 13.5
-     - 20.1
-   * - ff_hot, 500 uA, 1pF
-     - 19.7
+     - 40.4 (over)
      - not run
-     - 40.6 (over)
-     - not run
-     - 23.5
-     - not run
-     - 16.5
+     - 26.2
      - not run
 
 Worst 127-bit window (mV), limit 40
@@ -185,148 +185,148 @@ Worst 127-bit window (mV), limit 40
      - bit 105
      - bit 121
    * - tt, 50 uA, 0.2pF
-     - 7.9
-     - 3.0
-     - 6.1
-     - 16.7
-     - 17.8
-     - 2.7
-     - 11.8
+     - 6.5
+     - 1.9
+     - 8.0
+     - 18.5
+     - 19.9
+     - 4.3
      - 10.2
+     - 8.7
    * - tt, 50 uA, 1pF
-     - 4.5
+     - 3.0
      - not run
-     - 13.7
+     - 16.2
      - not run
-     - 18.7
+     - 20.6
      - not run
-     - 8.5
+     - 7.0
      - not run
    * - tt, 500 uA, 0.2pF
-     - 13.8
-     - 3.8
-     - 16.1
-     - 22.8
-     - 20.7
-     - 14.3
-     - 6.6
-     - 12.9
+     - 7.1
+     - 15.2
+     - 14.2
+     - 7.5
+     - 23.1
+     - 31.6
+     - 25.2
+     - 17.4
    * - tt, 500 uA, 1pF
-     - 12.7
+     - 17.2
      - not run
-     - 19.9
+     - 3.7
      - not run
-     - 18.9
+     - 30.4
      - not run
-     - 11.2
+     - 19.3
      - not run
    * - ss_hot, 50 uA, 0.2pF
-     - 5.9
-     - 3.7
-     - 6.0
-     - 11.7
-     - 18.7
+     - 4.7
+     - 5.5
+     - 8.8
+     - 14.7
+     - 21.7
+     - 10.1
+     - 8.3
      - 7.4
-     - 9.4
-     - 8.5
    * - ss_hot, 50 uA, 1pF
-     - 6.0
+     - 8.6
      - not run
-     - 15.9
+     - 19.1
      - not run
-     - 24.0
+     - 26.8
      - not run
-     - 6.2
+     - 5.5
      - not run
    * - ss_hot, 500 uA, 0.2pF
-     - 9.8
+     - 19.1
+     - 14.5
+     - 8.2
+     - 23.9
+     - 31.7
+     - 29.0
      - 18.3
-     - 23.1
-     - 19.6
-     - 11.9
-     - 17.4
-     - 20.6
-     - 14.4
+     - 9.5
    * - ss_hot, 500 uA, 1pF
-     - 15.5
+     - 20.8
      - not run
-     - 21.4
+     - 21.5
      - not run
-     - 13.7
+     - 29.9
      - not run
-     - 22.7
-     - not run
-   * - ss_cold, 50 uA, 0.2pF
-     - 9.2
-     - 10.6
-     - 16.7
-     - 25.9
-     - 38.8
-     - 18.0
-     - 3.7
-     - 4.3
-   * - ss_cold, 50 uA, 1pF
-     - 13.4
-     - not run
-     - 29.6
-     - not run
-     - 41.4 (over)
-     - not run
-     - 8.0
-     - not run
-   * - ss_cold, 500 uA, 0.2pF
-     - 28.0
-     - 15.9
-     - 6.4
-     - 13.2
-     - 13.0
-     - 6.0
-     - 19.2
-     - 26.4
-   * - ss_cold, 500 uA, 1pF
-     - 24.9
-     - not run
-     - 11.2
-     - not run
-     - 6.1
-     - not run
-     - 29.4
-     - not run
-   * - ff_hot, 50 uA, 0.2pF
-     - 13.3
-     - 7.5
-     - 1.4
-     - 9.7
-     - 3.4
-     - 13.6
-     - 18.5
-     - 15.9
-   * - ff_hot, 50 uA, 1pF
      - 11.8
      - not run
+   * - ss_cold, 50 uA, 0.2pF
+     - 8.5
+     - 9.8
+     - 15.9
+     - 24.7
+     - 37.4
+     - 16.6
      - 2.7
+     - 3.6
+   * - ss_cold, 50 uA, 1pF
+     - 12.3
      - not run
-     - 3.9
+     - 29.0
      - not run
-     - 17.1
+     - 40.1 (over)
+     - not run
+     - 7.8
+     - not run
+   * - ss_cold, 500 uA, 0.2pF
+     - 21.5
+     - 31.7
+     - 28.3
+     - 7.3
+     - 13.7
+     - 22.7
+     - 14.8
+     - 3.2
+   * - ss_cold, 500 uA, 1pF
+     - 32.8
+     - not run
+     - 8.5
+     - not run
+     - 22.5
+     - not run
+     - 3.1
+     - not run
+   * - ff_hot, 50 uA, 0.2pF
+     - 12.3
+     - 6.7
+     - 2.0
+     - 11.0
+     - 5.3
+     - 11.8
+     - 16.9
+     - 14.7
+   * - ff_hot, 50 uA, 1pF
+     - 10.7
+     - not run
+     - 4.8
+     - not run
+     - 5.9
+     - not run
+     - 15.4
      - not run
    * - ff_hot, 500 uA, 0.2pF
-     - 9.2
-     - 18.6
-     - 25.8
-     - 26.7
-     - 21.9
-     - 16.7
-     - 10.3
-     - 6.7
+     - 5.7
+     - 4.2
+     - 7.8
+     - 23.7
+     - 35.1
+     - 35.6
+     - 26.6
+     - 17.6
    * - ff_hot, 500 uA, 1pF
-     - 10.6
+     - 6.5
      - not run
-     - 27.6
+     - 17.2
      - not run
-     - 20.9
+     - 36.7
      - not run
-     - 8.8
+     - 22.4
      - not run
 
 Amplitude error (%), limit 10
@@ -348,8 +348,8 @@ Amplitude error (%), limit 10
      - 0.0
      - 0.0
      - 0.0
-     - 0.0
-     - 0.0
+     - 0.1
+     - 0.1
      - 0.0
      - 0.0
      - 0.0
@@ -368,15 +368,15 @@ Amplitude error (%), limit 10
      - 0.0
      - 0.0
      - 0.0
-     - 0.0
-     - 0.0
+     - 0.1
+     - 0.1
      - 0.0
    * - tt, 500 uA, 1pF
      - 0.0
      - not run
      - 0.0
      - not run
-     - 0.0
+     - 0.1
      - not run
      - 0.0
      - not run
@@ -384,7 +384,7 @@ Amplitude error (%), limit 10
      - 0.0
      - 0.0
      - 0.0
-     - 0.0
+     - 0.1
      - 0.1
      - 0.0
      - 0.0
@@ -399,29 +399,29 @@ Amplitude error (%), limit 10
      - 0.0
      - not run
    * - ss_hot, 500 uA, 0.2pF
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
      - 0.1
-     - 0.1
-     - 0.1
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
    * - ss_hot, 500 uA, 1pF
+     - 0.1
+     - not run
      - 0.0
      - not run
      - 0.0
      - not run
-     - 0.1
-     - not run
-     - 0.1
+     - 0.0
      - not run
    * - ss_cold, 50 uA, 0.2pF
      - 0.0
      - 0.0
      - 0.0
      - 0.0
-     - 0.1
+     - 0.0
      - 0.0
      - 0.0
      - 0.0
@@ -450,7 +450,7 @@ Amplitude error (%), limit 10
      - not run
      - 0.0
      - not run
-     - 0.1
+     - 0.0
      - not run
    * - ff_hot, 50 uA, 0.2pF
      - 0.0
@@ -473,20 +473,20 @@ Amplitude error (%), limit 10
    * - ff_hot, 500 uA, 0.2pF
      - 0.0
      - 0.0
-     - 0.1
-     - 0.1
-     - 0.1
      - 0.0
-     - 0.0
+     - 0.1
+     - 0.2
+     - 0.2
+     - 0.1
      - 0.0
    * - ff_hot, 500 uA, 1pF
      - 0.0
      - not run
-     - 0.1
-     - not run
-     - 0.1
-     - not run
      - 0.0
+     - not run
+     - 0.2
+     - not run
+     - 0.1
      - not run
 
 Rows
@@ -494,128 +494,138 @@ Rows
 
    ::
 
-      row wake_point_offset, met on the schematic: 25.7958 mV (at most 40) at ff_hot iavg=0.0005 release_bit=41; 4 values from 6.4087 to 25.796
-      row wake_point_amplitude, met on the schematic: 0.086038 % (at most 10) at ff_hot iavg=0.0005 release_bit=41; 4 values from 0.012537 to 0.086038
-      row wake_point_offset_short, missed on the schematic: 44.1185 mV (at most 40) at ss_hot iavg=0.0005 release_bit=41; 4 values from 14.039 to 44.118, 1 outside
-      row wake_points_offset, met on the schematic: 38.774 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 1.3816 to 38.774
-      row wake_points_amplitude, met on the schematic: 0.102163 % (at most 10) at ss_hot cibias=0.2p iavg=0.0005 release_bit=105; 64 values from 0.0034384 to 0.10216
-      row wake_points_offset_short, missed on the schematic: 44.1185 mV (at most 40) at ss_hot cibias=0.2p iavg=0.0005 release_bit=41; 64 values from 2.9991 to 44.118, 3 outside
-      row wake_points_1p_offset, missed on the schematic: 41.3776 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 2.7064 to 41.378, 1 outside
-      row wake_points_1p_amplitude, met on the schematic: 0.135754 % (at most 10) at ss_hot cibias=1p iavg=0.0005 release_bit=105; 32 values from 0.0047938 to 0.13575
-      row wake_points_1p_offset_short, missed on the schematic: 48.8579 mV (at most 40) at ss_hot cibias=1p iavg=0.0005 release_bit=41; 32 values from 3.1419 to 48.858, 4 outside
+      row wake_point_offset, met on the schematic: 28.2795 mV (at most 40) at ss_cold iavg=0.0005 release_bit=41; 4 values from 7.8021 to 28.279
+      row wake_point_amplitude, met on the schematic: 0.0338459 % (at most 10) at tt iavg=0.0005 release_bit=41; 4 values from 0.0043603 to 0.033846
+      row wake_point_offset_short, met on the schematic: 30.2192 mV (at most 40) at ss_cold iavg=0.0005 release_bit=41; 4 values from 8.6041 to 30.219
+      row wake_point_cold_offset, met on the schematic: 21.4631 mV (at most 40) at ss_cold iavg=0.0005 release_bit=9; 4 values from 5.6707 to 21.463
+      row wake_point_cold_amplitude, met on the schematic: 0.0578177 % (at most 10) at ss_hot iavg=0.0005 release_bit=9; 4 values from 0.0022533 to 0.057818
+      row wake_point_cold_offset_short, met on the schematic: 33.7386 mV (at most 40) at ss_hot iavg=0.0005 release_bit=9; 4 values from 10.556 to 33.739
+      row wake_points_offset, met on the schematic: 37.4226 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 1.8806 to 37.423
+      row wake_points_amplitude, met on the schematic: 0.187089 % (at most 10) at ff_hot cibias=0.2p iavg=0.0005 release_bit=89; 64 values from 0.0022452 to 0.18709
+      row wake_points_offset_short, met on the schematic: 39.3348 mV (at most 40) at ff_hot cibias=0.2p iavg=0.0005 release_bit=89; 64 values from 3.8913 to 39.335
+      row wake_points_1p_offset, missed on the schematic: 40.1498 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 3.0028 to 40.15, 1 outside
+      row wake_points_1p_amplitude, met on the schematic: 0.201287 % (at most 10) at ff_hot cibias=1p iavg=0.0005 release_bit=73; 32 values from 0.0029265 to 0.20129
+      row wake_points_1p_offset_short, missed on the schematic: 40.6059 mV (at most 40) at ss_hot cibias=1p iavg=0.0005 release_bit=9; 32 values from 2.4541 to 40.606, 2 outside
 
 Printed by signoff sim
 ----------------------
 
    ::
 
-      wake_point tt iavg=0.0005 release_bit=41: release_bit=41, offset_mv=16.078, amplitude_error_pct=0.016539, short_offset_mv=22.69
-      wake_point ss_hot iavg=0.0005 release_bit=41: release_bit=41, offset_mv=23.106, amplitude_error_pct=0.021392, short_offset_mv=44.118
-      wake_point ss_cold iavg=0.0005 release_bit=41: release_bit=41, offset_mv=6.4087, amplitude_error_pct=0.012537, short_offset_mv=14.039
-      wake_point ff_hot iavg=0.0005 release_bit=41: release_bit=41, offset_mv=25.796, amplitude_error_pct=0.086038, short_offset_mv=36.07
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=7.9418, amplitude_error_pct=0.0087549, short_offset_mv=11.633
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=2.985, amplitude_error_pct=0.010191, short_offset_mv=6.5985
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=6.079, amplitude_error_pct=0.015258, short_offset_mv=2.9991
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=16.734, amplitude_error_pct=0.043571, short_offset_mv=15.27
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=17.799, amplitude_error_pct=0.049174, short_offset_mv=17.07
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=2.6535, amplitude_error_pct=0.011343, short_offset_mv=6.4354
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=11.766, amplitude_error_pct=0.0090104, short_offset_mv=15.511
-      wake_point tt cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=10.18, amplitude_error_pct=0.0089077, short_offset_mv=13.674
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=13.819, amplitude_error_pct=0.045966, short_offset_mv=28.809
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=3.8083, amplitude_error_pct=0.016046, short_offset_mv=10.903
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=16.078, amplitude_error_pct=0.016539, short_offset_mv=22.69
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=22.777, amplitude_error_pct=0.042174, short_offset_mv=32.754
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=20.746, amplitude_error_pct=0.029163, short_offset_mv=24.073
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=14.285, amplitude_error_pct=0.010501, short_offset_mv=17.455
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=6.5699, amplitude_error_pct=0.022432, short_offset_mv=11.741
-      wake_point tt cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=12.942, amplitude_error_pct=0.039399, short_offset_mv=23.479
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=5.9172, amplitude_error_pct=0.027886, short_offset_mv=9.42
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=3.7396, amplitude_error_pct=0.029888, short_offset_mv=7.0191
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=6.0491, amplitude_error_pct=0.035004, short_offset_mv=6.2069
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=11.717, amplitude_error_pct=0.045574, short_offset_mv=13.477
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=18.675, amplitude_error_pct=0.066032, short_offset_mv=21.081
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=7.3502, amplitude_error_pct=0.038095, short_offset_mv=9.8706
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=9.4401, amplitude_error_pct=0.025882, short_offset_mv=12.852
-      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=8.532, amplitude_error_pct=0.025432, short_offset_mv=11.767
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=9.7733, amplitude_error_pct=0.046616, short_offset_mv=30.221
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=18.25, amplitude_error_pct=0.019913, short_offset_mv=28.922
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=23.106, amplitude_error_pct=0.021392, short_offset_mv=44.118
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=19.623, amplitude_error_pct=0.025729, short_offset_mv=33.593
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=11.928, amplitude_error_pct=0.038433, short_offset_mv=16.137
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=17.418, amplitude_error_pct=0.076262, short_offset_mv=32.029
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=20.638, amplitude_error_pct=0.10216, short_offset_mv=33.504
-      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=14.43, amplitude_error_pct=0.069543, short_offset_mv=36.544
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=9.1594, amplitude_error_pct=0.0176, short_offset_mv=11.375
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=10.64, amplitude_error_pct=0.017841, short_offset_mv=11.867
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=16.672, amplitude_error_pct=0.017227, short_offset_mv=13.344
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=25.889, amplitude_error_pct=0.019087, short_offset_mv=24.077
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=38.774, amplitude_error_pct=0.053481, short_offset_mv=37.797
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=18.008, amplitude_error_pct=0.018013, short_offset_mv=18.147
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=3.7433, amplitude_error_pct=0.015411, short_offset_mv=4.9074
-      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=4.2834, amplitude_error_pct=0.016044, short_offset_mv=5.2121
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=28.035, amplitude_error_pct=0.031744, short_offset_mv=43.483
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=15.914, amplitude_error_pct=0.02077, short_offset_mv=24.86
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=6.4087, amplitude_error_pct=0.012537, short_offset_mv=14.039
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=13.179, amplitude_error_pct=0.0054257, short_offset_mv=23.679
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=12.997, amplitude_error_pct=0.0085264, short_offset_mv=16.531
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=5.9777, amplitude_error_pct=0.017233, short_offset_mv=11.946
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=19.249, amplitude_error_pct=0.0234, short_offset_mv=24.778
-      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=26.448, amplitude_error_pct=0.029691, short_offset_mv=37.824
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=13.284, amplitude_error_pct=0.014722, short_offset_mv=17.027
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=7.5348, amplitude_error_pct=0.010608, short_offset_mv=11.412
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=1.3816, amplitude_error_pct=0.0034384, short_offset_mv=5.1991
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=9.6858, amplitude_error_pct=0.016108, short_offset_mv=9.1877
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=3.3601, amplitude_error_pct=0.0067577, short_offset_mv=3.9501
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=13.551, amplitude_error_pct=0.015723, short_offset_mv=17.22
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=18.495, amplitude_error_pct=0.034373, short_offset_mv=22.027
-      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=15.941, amplitude_error_pct=0.023403, short_offset_mv=19.535
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=9.1759, amplitude_error_pct=0.015446, short_offset_mv=20.256
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=18.587, amplitude_error_pct=0.045389, short_offset_mv=24.179
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=25.796, amplitude_error_pct=0.086038, short_offset_mv=36.07
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=26.709, amplitude_error_pct=0.099094, short_offset_mv=40.856
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=21.943, amplitude_error_pct=0.060378, short_offset_mv=24.971
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=16.74, amplitude_error_pct=0.032349, short_offset_mv=19.743
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=10.263, amplitude_error_pct=0.015833, short_offset_mv=13.487
-      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=6.6927, amplitude_error_pct=0.022736, short_offset_mv=20.081
-      wake_point tt cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=4.4797, amplitude_error_pct=0.0094911, short_offset_mv=8.2142
-      wake_point tt cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=13.699, amplitude_error_pct=0.032808, short_offset_mv=10.738
-      wake_point tt cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=18.657, amplitude_error_pct=0.052568, short_offset_mv=17.824
-      wake_point tt cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=8.5083, amplitude_error_pct=0.0086583, short_offset_mv=12.311
-      wake_point tt cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=12.662, amplitude_error_pct=0.046826, short_offset_mv=29.27
-      wake_point tt cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=19.867, amplitude_error_pct=0.028272, short_offset_mv=28.513
-      wake_point tt cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=18.874, amplitude_error_pct=0.021508, short_offset_mv=21.849
-      wake_point tt cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=11.191, amplitude_error_pct=0.037708, short_offset_mv=17.55
-      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=5.9831, amplitude_error_pct=0.033212, short_offset_mv=12.791
-      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=15.868, amplitude_error_pct=0.056157, short_offset_mv=15.83
-      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=23.988, amplitude_error_pct=0.084907, short_offset_mv=26.617
-      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=6.1734, amplitude_error_pct=0.030217, short_offset_mv=9.541
-      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=15.5, amplitude_error_pct=0.04158, short_offset_mv=24.668
-      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=21.38, amplitude_error_pct=0.03103, short_offset_mv=48.858
-      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=13.677, amplitude_error_pct=0.061263, short_offset_mv=26.198
-      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=22.747, amplitude_error_pct=0.13575, short_offset_mv=39.25
-      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=13.379, amplitude_error_pct=0.017692, short_offset_mv=15.714
-      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=29.577, amplitude_error_pct=0.021746, short_offset_mv=26.683
-      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=41.378, amplitude_error_pct=0.070741, short_offset_mv=40.378
-      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=7.9775, amplitude_error_pct=0.016875, short_offset_mv=7.5104
-      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=24.915, amplitude_error_pct=0.036475, short_offset_mv=43.881
-      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=11.221, amplitude_error_pct=0.0086878, short_offset_mv=24.853
-      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=6.1244, amplitude_error_pct=0.017555, short_offset_mv=9.2164
-      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=29.42, amplitude_error_pct=0.05013, short_offset_mv=37.003
-      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=11.796, amplitude_error_pct=0.010639, short_offset_mv=15.481
-      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=2.7064, amplitude_error_pct=0.0047938, short_offset_mv=3.1419
-      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=3.9238, amplitude_error_pct=0.0073629, short_offset_mv=4.3158
-      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=17.082, amplitude_error_pct=0.028061, short_offset_mv=20.596
-      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=10.604, amplitude_error_pct=0.017573, short_offset_mv=19.663
-      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=27.591, amplitude_error_pct=0.10775, short_offset_mv=40.639
-      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=20.854, amplitude_error_pct=0.05346, short_offset_mv=23.524
-      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=8.8308, amplitude_error_pct=0.02064, short_offset_mv=16.533
-      row wake_point_offset, met on the schematic: 25.7958 mV (at most 40) at ff_hot iavg=0.0005 release_bit=41; 4 values from 6.4087 to 25.796
-      row wake_point_amplitude, met on the schematic: 0.086038 % (at most 10) at ff_hot iavg=0.0005 release_bit=41; 4 values from 0.012537 to 0.086038
-      row wake_point_offset_short, missed on the schematic: 44.1185 mV (at most 40) at ss_hot iavg=0.0005 release_bit=41; 4 values from 14.039 to 44.118, 1 outside
-      row wake_points_offset, met on the schematic: 38.774 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 1.3816 to 38.774
-      row wake_points_amplitude, met on the schematic: 0.102163 % (at most 10) at ss_hot cibias=0.2p iavg=0.0005 release_bit=105; 64 values from 0.0034384 to 0.10216
-      row wake_points_offset_short, missed on the schematic: 44.1185 mV (at most 40) at ss_hot cibias=0.2p iavg=0.0005 release_bit=41; 64 values from 2.9991 to 44.118, 3 outside
-      row wake_points_1p_offset, missed on the schematic: 41.3776 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 2.7064 to 41.378, 1 outside
-      row wake_points_1p_amplitude, met on the schematic: 0.135754 % (at most 10) at ss_hot cibias=1p iavg=0.0005 release_bit=105; 32 values from 0.0047938 to 0.13575
-      row wake_points_1p_offset_short, missed on the schematic: 48.8579 mV (at most 40) at ss_hot cibias=1p iavg=0.0005 release_bit=41; 32 values from 3.1419 to 48.858, 4 outside
+      wake_point tt iavg=0.0005 release_bit=41: release_bit=41, offset_mv=14.23, amplitude_error_pct=0.033846, short_offset_mv=17.328
+      wake_point ss_hot iavg=0.0005 release_bit=41: release_bit=41, offset_mv=8.1829, amplitude_error_pct=0.016867, short_offset_mv=8.6041
+      wake_point ss_cold iavg=0.0005 release_bit=41: release_bit=41, offset_mv=28.279, amplitude_error_pct=0.01983, short_offset_mv=30.219
+      wake_point ff_hot iavg=0.0005 release_bit=41: release_bit=41, offset_mv=7.8021, amplitude_error_pct=0.0043603, short_offset_mv=11.265
+      wake_point tt iavg=0.0005 release_bit=9: release_bit=9, offset_mv=7.0603, amplitude_error_pct=0.011831, short_offset_mv=11.175
+      wake_point ss_hot iavg=0.0005 release_bit=9: release_bit=9, offset_mv=19.121, amplitude_error_pct=0.057818, short_offset_mv=33.739
+      wake_point ss_cold iavg=0.0005 release_bit=9: release_bit=9, offset_mv=21.463, amplitude_error_pct=0.01243, short_offset_mv=23.632
+      wake_point ff_hot iavg=0.0005 release_bit=9: release_bit=9, offset_mv=5.6707, amplitude_error_pct=0.0022533, short_offset_mv=10.556
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=6.4783, amplitude_error_pct=0.0094965, short_offset_mv=10.102
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=1.8806, amplitude_error_pct=0.011487, short_offset_mv=5.0745
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=8.0361, amplitude_error_pct=0.018842, short_offset_mv=5.228
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=18.544, amplitude_error_pct=0.051147, short_offset_mv=17.252
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=19.862, amplitude_error_pct=0.05898, short_offset_mv=19.339
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=4.3031, amplitude_error_pct=0.013729, short_offset_mv=4.742
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=10.17, amplitude_error_pct=0.0090971, short_offset_mv=13.876
+      wake_point tt cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=8.7366, amplitude_error_pct=0.0091157, short_offset_mv=12.161
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=7.0603, amplitude_error_pct=0.011831, short_offset_mv=11.175
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=15.236, amplitude_error_pct=0.039725, short_offset_mv=22.551
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=14.23, amplitude_error_pct=0.033846, short_offset_mv=17.328
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=7.4557, amplitude_error_pct=0.0022452, short_offset_mv=11.075
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=23.082, amplitude_error_pct=0.040148, short_offset_mv=27.008
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=31.62, amplitude_error_pct=0.10015, short_offset_mv=35.486
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=25.219, amplitude_error_pct=0.052295, short_offset_mv=29.173
+      wake_point tt cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=17.383, amplitude_error_pct=0.015772, short_offset_mv=20.923
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=4.7232, amplitude_error_pct=0.031756, short_offset_mv=11.527
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=5.4691, amplitude_error_pct=0.034119, short_offset_mv=6.2471
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=8.7815, amplitude_error_pct=0.040183, short_offset_mv=8.7397
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=14.675, amplitude_error_pct=0.052995, short_offset_mv=16.427
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=21.739, amplitude_error_pct=0.076752, short_offset_mv=24.07
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=10.128, amplitude_error_pct=0.043803, short_offset_mv=12.547
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=8.2612, amplitude_error_pct=0.029601, short_offset_mv=10.622
+      wake_point ss_hot cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=7.4335, amplitude_error_pct=0.029096, short_offset_mv=9.5221
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=19.121, amplitude_error_pct=0.057818, short_offset_mv=33.739
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=14.541, amplitude_error_pct=0.048018, short_offset_mv=26.789
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=8.1829, amplitude_error_pct=0.016867, short_offset_mv=8.6041
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=23.858, amplitude_error_pct=0.0047131, short_offset_mv=27.536
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=31.69, amplitude_error_pct=0.0043529, short_offset_mv=32.911
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=28.954, amplitude_error_pct=0.0034705, short_offset_mv=29.312
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=18.316, amplitude_error_pct=0.015017, short_offset_mv=18.965
+      wake_point ss_hot cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=9.4849, amplitude_error_pct=0.035124, short_offset_mv=19.196
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=8.5294, amplitude_error_pct=0.017551, short_offset_mv=10.404
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=9.8068, amplitude_error_pct=0.017804, short_offset_mv=10.561
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=15.867, amplitude_error_pct=0.017267, short_offset_mv=12.565
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=24.666, amplitude_error_pct=0.018775, short_offset_mv=22.844
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=37.423, amplitude_error_pct=0.046194, short_offset_mv=36.322
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=16.647, amplitude_error_pct=0.017933, short_offset_mv=16.553
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=2.6835, amplitude_error_pct=0.014986, short_offset_mv=5.6379
+      wake_point ss_cold cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=3.5521, amplitude_error_pct=0.01573, short_offset_mv=4.1553
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=21.463, amplitude_error_pct=0.01243, short_offset_mv=23.632
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=31.678, amplitude_error_pct=0.028755, short_offset_mv=37.978
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=28.279, amplitude_error_pct=0.01983, short_offset_mv=30.219
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=7.342, amplitude_error_pct=0.010177, short_offset_mv=4.3446
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=13.654, amplitude_error_pct=0.0070385, short_offset_mv=18.28
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=22.668, amplitude_error_pct=0.0203, short_offset_mv=26.806
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=14.773, amplitude_error_pct=0.0088196, short_offset_mv=18.901
+      wake_point ss_cold cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=3.1957, amplitude_error_pct=0.0075832, short_offset_mv=6.9735
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=12.343, amplitude_error_pct=0.012216, short_offset_mv=15.689
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=25: release_bit=25, offset_mv=6.6528, amplitude_error_pct=0.010137, short_offset_mv=9.9467
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=2.0285, amplitude_error_pct=0.0045916, short_offset_mv=3.8913
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=57: release_bit=57, offset_mv=11.007, amplitude_error_pct=0.019675, short_offset_mv=10.546
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=5.3346, amplitude_error_pct=0.010005, short_offset_mv=5.8774
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=89: release_bit=89, offset_mv=11.809, amplitude_error_pct=0.011051, short_offset_mv=15.427
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=16.947, amplitude_error_pct=0.027683, short_offset_mv=20.417
+      wake_point ff_hot cibias=0.2p iavg=5e-05 release_bit=121: release_bit=121, offset_mv=14.684, amplitude_error_pct=0.018987, short_offset_mv=18.21
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=5.6707, amplitude_error_pct=0.0022533, short_offset_mv=10.556
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=25: release_bit=25, offset_mv=4.1694, amplitude_error_pct=0.01547, short_offset_mv=14.217
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=7.8021, amplitude_error_pct=0.0043603, short_offset_mv=11.265
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=57: release_bit=57, offset_mv=23.659, amplitude_error_pct=0.07152, short_offset_mv=27.364
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=35.135, amplitude_error_pct=0.18128, short_offset_mv=38.877
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=89: release_bit=89, offset_mv=35.557, amplitude_error_pct=0.18709, short_offset_mv=39.335
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=26.623, amplitude_error_pct=0.094699, short_offset_mv=30.391
+      wake_point ff_hot cibias=0.2p iavg=0.0005 release_bit=121: release_bit=121, offset_mv=17.629, amplitude_error_pct=0.035781, short_offset_mv=21.29
+      wake_point tt cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=3.0028, amplitude_error_pct=0.010822, short_offset_mv=6.6773
+      wake_point tt cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=16.246, amplitude_error_pct=0.041665, short_offset_mv=13.611
+      wake_point tt cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=20.631, amplitude_error_pct=0.062677, short_offset_mv=19.986
+      wake_point tt cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=7.0178, amplitude_error_pct=0.0094373, short_offset_mv=10.763
+      wake_point tt cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=17.211, amplitude_error_pct=0.044127, short_offset_mv=24.265
+      wake_point tt cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=3.6685, amplitude_error_pct=0.0087892, short_offset_mv=6.3338
+      wake_point tt cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=30.375, amplitude_error_pct=0.089088, short_offset_mv=34.261
+      wake_point tt cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=19.347, amplitude_error_pct=0.023254, short_offset_mv=23.179
+      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=8.6077, amplitude_error_pct=0.037968, short_offset_mv=15.616
+      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=19.071, amplitude_error_pct=0.065692, short_offset_mv=18.934
+      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=26.766, amplitude_error_pct=0.097425, short_offset_mv=29.306
+      wake_point ss_hot cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=5.4889, amplitude_error_pct=0.034628, short_offset_mv=7.2265
+      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=20.785, amplitude_error_pct=0.069839, short_offset_mv=40.606
+      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=21.518, amplitude_error_pct=0.0063222, short_offset_mv=24.944
+      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=29.884, amplitude_error_pct=0.0029265, short_offset_mv=30.139
+      wake_point ss_hot cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=11.79, amplitude_error_pct=0.046088, short_offset_mv=19.29
+      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=12.306, amplitude_error_pct=0.017736, short_offset_mv=14.275
+      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=29.017, amplitude_error_pct=0.02122, short_offset_mv=25.803
+      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=40.15, amplitude_error_pct=0.061826, short_offset_mv=38.994
+      wake_point ss_cold cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=7.7733, amplitude_error_pct=0.01686, short_offset_mv=7.0405
+      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=32.838, amplitude_error_pct=0.02927, short_offset_mv=39.673
+      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=8.5087, amplitude_error_pct=0.012623, short_offset_mv=8.3894
+      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=22.5, amplitude_error_pct=0.02042, short_offset_mv=28.457
+      wake_point ss_cold cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=3.089, amplitude_error_pct=0.0096762, short_offset_mv=7.3802
+      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=9: release_bit=9, offset_mv=10.742, amplitude_error_pct=0.008341, short_offset_mv=14.057
+      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=41: release_bit=41, offset_mv=4.7702, amplitude_error_pct=0.0074907, short_offset_mv=2.4541
+      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=73: release_bit=73, offset_mv=5.855, amplitude_error_pct=0.010747, short_offset_mv=6.45
+      wake_point ff_hot cibias=1p iavg=5e-05 release_bit=105: release_bit=105, offset_mv=15.394, amplitude_error_pct=0.021604, short_offset_mv=18.846
+      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=9: release_bit=9, offset_mv=6.5008, amplitude_error_pct=0.0083918, short_offset_mv=17.5
+      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=41: release_bit=41, offset_mv=17.201, amplitude_error_pct=0.032763, short_offset_mv=20.644
+      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=73: release_bit=73, offset_mv=36.725, amplitude_error_pct=0.20129, short_offset_mv=40.446
+      wake_point ff_hot cibias=1p iavg=0.0005 release_bit=105: release_bit=105, offset_mv=22.433, amplitude_error_pct=0.06369, short_offset_mv=26.172
+      row wake_point_offset, met on the schematic: 28.2795 mV (at most 40) at ss_cold iavg=0.0005 release_bit=41; 4 values from 7.8021 to 28.279
+      row wake_point_amplitude, met on the schematic: 0.0338459 % (at most 10) at tt iavg=0.0005 release_bit=41; 4 values from 0.0043603 to 0.033846
+      row wake_point_offset_short, met on the schematic: 30.2192 mV (at most 40) at ss_cold iavg=0.0005 release_bit=41; 4 values from 8.6041 to 30.219
+      row wake_point_cold_offset, met on the schematic: 21.4631 mV (at most 40) at ss_cold iavg=0.0005 release_bit=9; 4 values from 5.6707 to 21.463
+      row wake_point_cold_amplitude, met on the schematic: 0.0578177 % (at most 10) at ss_hot iavg=0.0005 release_bit=9; 4 values from 0.0022533 to 0.057818
+      row wake_point_cold_offset_short, met on the schematic: 33.7386 mV (at most 40) at ss_hot iavg=0.0005 release_bit=9; 4 values from 10.556 to 33.739
+      row wake_points_offset, met on the schematic: 37.4226 mV (at most 40) at ss_cold cibias=0.2p iavg=5e-05 release_bit=73; 64 values from 1.8806 to 37.423
+      row wake_points_amplitude, met on the schematic: 0.187089 % (at most 10) at ff_hot cibias=0.2p iavg=0.0005 release_bit=89; 64 values from 0.0022452 to 0.18709
+      row wake_points_offset_short, met on the schematic: 39.3348 mV (at most 40) at ff_hot cibias=0.2p iavg=0.0005 release_bit=89; 64 values from 3.8913 to 39.335
+      row wake_points_1p_offset, missed on the schematic: 40.1498 mV (at most 40) at ss_cold cibias=1p iavg=5e-05 release_bit=73; 32 values from 3.0028 to 40.15, 1 outside
+      row wake_points_1p_amplitude, met on the schematic: 0.201287 % (at most 10) at ff_hot cibias=1p iavg=0.0005 release_bit=73; 32 values from 0.0029265 to 0.20129
+      row wake_points_1p_offset_short, missed on the schematic: 40.6059 mV (at most 40) at ss_hot cibias=1p iavg=0.0005 release_bit=9; 32 values from 2.4541 to 40.606, 2 outside
       Not a sign-off. Schematic of bias, la_stage, cml_buffer, az_loop, peak_detector and 10 more; runs in build/wake_points/spec

@@ -20,9 +20,8 @@ The design is described in [doc/datasheet.rst](doc/datasheet.rst), the plan's re
 
 The results of the latest sign-off run are in [doc/spec_table.md](doc/spec_table.md), whose caption names the run.
 
-In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone of 341b41a with an empty HOME, 13.7 minutes on this 8-core machine and 78.8 CPU-minutes of user and system time, within the plan's 120), `signoff/blocks.toml` and `signoff/tia_core.toml` ended in SIGNOFF PASS and `signoff/bourx.toml` in SIGNOFF OPEN, and all five planted faults were caught.
-The open row is the receiver's worst 32-bit window after a PD release at bit 41 of the data, 44.1 mV at ss_hot and 500 uA against 40 mV.
-`signoff/pending` also lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 6 of 24 samples, and `make wake-points` ([doc/wake_points.rst](doc/wake_points.rst)), which misses the wake offset limit in 7 of 96 release points, at up to 48.9 mV.
+In that run, the sign-off run of 2026-12-22 (`time bash .ci/run` on a clean clone of 82b176d with an empty HOME, 20.1 minutes on this 8-core machine and 96.7 CPU-minutes of user and system time, within the plan's 120, while `make wake-points` and `make wake-mismatch` ran on the same machine), `signoff/blocks.toml`, `signoff/tia_core.toml` and `signoff/bourx.toml` all ended in SIGNOFF PASS, and all five planted faults were caught.
+`signoff/pending` lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 5 of 24 samples, and `make wake-points` ([doc/wake_points.rst](doc/wake_points.rst)), which misses the wake offset limit in 3 of its 32 release points with 1 pF on IBIAS, at up to 40.6 mV, and holds all 64 with 0.2 pF.
 Every receiver row was simulated with the drawn TIA core's C-only extraction and the other blocks' schematics: the transimpedance was 70.3 dBohm at its worst corner (ff_hot) and the bandwidth 874 MHz (ss_hot).
 The model rows are the Verilog-A model fitted to that netlist, and the block design rows of `signoff/blocks.toml` are on the schematics.
 It is the same table as the datasheet's electrical characteristics: every row of the specification and the design's own rows, each with its limit, its value at tt, its worst corner, what was simulated (schematic, extracted core or model) and the verdict.
@@ -65,7 +64,7 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 
 `make wake-mismatch` runs the wake bench with six fixed-seed mismatch samples at ss_cold and ff_hot, at 50 and 500 uA (`benches/wake_mismatch.toml`), and rewrites [doc/wake_mismatch.rst](doc/wake_mismatch.rst) with every sample's figures, failures included. It is not part of CI, because it takes 28 wake runs.
 
-`make wake-points` releases PD at every 16th bit of the data with 0.2 pF on IBIAS, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (`benches/wake_points.toml`), and rewrites [doc/wake_points.rst](doc/wake_points.rst). It is not part of CI, which releases at bit 41 at ss_hot and ff_hot, because it takes 96 runs of about 3.5 CPU-minutes. `JOBS=8` runs eight at once.
+`make wake-points` releases PD at every 16th bit of the data with 0.2 pF on IBIAS, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (`benches/wake_points.toml`), and rewrites [doc/wake_points.rst](doc/wake_points.rst). It is not part of CI, which releases at bit 41 at ss_hot and ff_hot and at bit 9 at ss_cold, because it takes 96 runs of about 3.5 CPU-minutes. `JOBS=8` runs eight at once.
 
 `make wake-long` runs the long-burst bench (`benches/wake_long.sp`) at every corner, at 50 and 500 uA, and rewrites [doc/wake_long.rst](doc/wake_long.rst) with every line that `signoff sim` printed. CI runs it at ff_hot alone, because each run takes about 4 CPU-minutes (copies of the run timed on 2026-12-22, in *Simulation budget*).
 
