@@ -153,7 +153,7 @@ XMFPULLP VGP fast_pull_a VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 a
 XMFPUSHF fast_push fast_pull_b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ matches XMFNB
 XMFPUSHD fast_push_drain fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide and long for output resistance; its gate sits 1.2 V below VDD at ss_cold
 XMFPUSHDC fast_push VSS fast_push_drain VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gate at VSS, holds XMFPUSHD's drain a VSG above VSS, nearer the copy's drain on VGP; push over pull then moves by 2 % between ss_cold and ff_hot at mid gear, against 4.5 %
-XMFPUSHP VGP fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=37 L=0.6 nf=4 ad=5.365 as=8.0475 pd=38.16 ps=57.24 $ 0.925 of XMFPUSHD, which brings the fast path's null with data near zero at 500 uA
+XMFPUSHP VGP fast_push VDD VDD sky130_fd_pr__pfet_01v8 W=37 L=0.6 nf=4 ad=5.365 as=8.0475 pd=38.16 ps=57.24 $ 0.925 of XMFPUSHD, a trim between the nulls with data at 500 uA of ss_cold and of the hot corners: a larger copy helps ss_cold and hurts ss_hot and ff_hot
 
 * park the fast mirrors
 XMFLAOFF fast_load_a gear_run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, small for low charge

@@ -5,7 +5,7 @@ The blocks are judged at four sign-off corners that pair slow devices with low s
 The specification's ranges also allow the crossings below, so each block's shortest bench is run once at each of them, outside CI.
 ``signoff sim`` judges every figure against the block's design rows, and its lines are copied here as it printed them, failures included.
 
-You can repeat the run with ``make crossings``, which rewrites this page. The figures below are from the run of 2026-12-22, on the schematic.
+You can repeat the run with ``make crossings``, which rewrites this page. The figures below are from the run of 2026-12-23, on the schematic.
 
 Corners
 -------
@@ -322,9 +322,9 @@ ss_cold_high_supply
 
    ::
 
-      az_ac ss_cold_high_supply: gm_low=0.15126..6.6404, f_cm=54845..2.3241e+05, phase_cm=-97.972..-90.693, gm_track_us=0.15126, pm_cm_deg=82.028, f_cm_track_khz=54.845, gm_fast_us=6.6404, pm_cm_fast_deg=89.307, f_cm_fast_khz=232.41
-      row az_cm_margin, met on the schematic: 82.0275 deg (at least 45) at ss_cold_high_supply
-      row az_cm_margin_fast, met on the schematic: 89.3068 deg (at least 45) at ss_cold_high_supply
+      az_ac ss_cold_high_supply: gm_low=0.15126..6.6404, f_cm=54843..2.3239e+05, phase_cm=-97.972..-90.693, gm_track_us=0.15126, pm_cm_deg=82.028, f_cm_track_khz=54.843, gm_fast_us=6.6404, pm_cm_fast_deg=89.307, f_cm_fast_khz=232.4
+      row az_cm_margin, met on the schematic: 82.0279 deg (at least 45) at ss_cold_high_supply
+      row az_cm_margin_fast, met on the schematic: 89.3069 deg (at least 45) at ss_cold_high_supply
       row az_fast_gm, met on the schematic: 6.64037 uS (at most 40) at ss_cold_high_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_cold_high_supply/spec
 
@@ -333,9 +333,9 @@ ff_hot_low_supply
 
    ::
 
-      az_ac ff_hot_low_supply: gm_low=0.17823..6.2355, f_cm=62475..2.4418e+05, phase_cm=-95.251..-90.728, gm_track_us=0.17823, pm_cm_deg=84.749, f_cm_track_khz=62.475, gm_fast_us=6.2355, pm_cm_fast_deg=89.272, f_cm_fast_khz=244.19
-      row az_cm_margin, met on the schematic: 84.749 deg (at least 45) at ff_hot_low_supply
-      row az_cm_margin_fast, met on the schematic: 89.272 deg (at least 45) at ff_hot_low_supply
+      az_ac ff_hot_low_supply: gm_low=0.17823..6.2355, f_cm=62472..2.4417e+05, phase_cm=-95.251..-90.728, gm_track_us=0.17823, pm_cm_deg=84.749, f_cm_track_khz=62.472, gm_fast_us=6.2355, pm_cm_fast_deg=89.272, f_cm_fast_khz=244.17
+      row az_cm_margin, met on the schematic: 84.7492 deg (at least 45) at ff_hot_low_supply
+      row az_cm_margin_fast, met on the schematic: 89.2721 deg (at least 45) at ff_hot_low_supply
       row az_fast_gm, met on the schematic: 6.23547 uS (at most 40) at ff_hot_low_supply
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_hot_low_supply/spec
 
@@ -344,9 +344,9 @@ ss_low_rc
 
    ::
 
-      az_ac ss_low_rc: gm_low=0.14047..5.8433, f_cm=67362..2.961e+05, phase_cm=-100.12..-91.018, gm_track_us=0.14047, pm_cm_deg=79.878, f_cm_track_khz=67.362, gm_fast_us=5.8433, pm_cm_fast_deg=88.981, f_cm_fast_khz=296.1
-      row az_cm_margin, met on the schematic: 79.8778 deg (at least 45) at ss_low_rc
-      row az_cm_margin_fast, met on the schematic: 88.9815 deg (at least 45) at ss_low_rc
+      az_ac ss_low_rc: gm_low=0.14047..5.8433, f_cm=67358..2.9609e+05, phase_cm=-100.12..-91.018, gm_track_us=0.14047, pm_cm_deg=79.878, f_cm_track_khz=67.358, gm_fast_us=5.8433, pm_cm_fast_deg=88.982, f_cm_fast_khz=296.09
+      row az_cm_margin, met on the schematic: 79.8783 deg (at least 45) at ss_low_rc
+      row az_cm_margin_fast, met on the schematic: 88.9817 deg (at least 45) at ss_low_rc
       row az_fast_gm, met on the schematic: 5.84325 uS (at most 40) at ss_low_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ss_low_rc/spec
 
@@ -355,8 +355,8 @@ ff_high_rc
 
    ::
 
-      az_ac ff_high_rc: gm_low=0.17804..6.2242, f_cm=40572..1.4335e+05, phase_cm=-93.471..-90.437, gm_track_us=0.17804, pm_cm_deg=86.529, f_cm_track_khz=40.572, gm_fast_us=6.2242, pm_cm_fast_deg=89.563, f_cm_fast_khz=143.35
-      row az_cm_margin, met on the schematic: 86.5292 deg (at least 45) at ff_high_rc
-      row az_cm_margin_fast, met on the schematic: 89.5632 deg (at least 45) at ff_high_rc
+      az_ac ff_high_rc: gm_low=0.17804..6.2242, f_cm=40570..1.4335e+05, phase_cm=-93.471..-90.437, gm_track_us=0.17804, pm_cm_deg=86.529, f_cm_track_khz=40.57, gm_fast_us=6.2242, pm_cm_fast_deg=89.563, f_cm_fast_khz=143.35
+      row az_cm_margin, met on the schematic: 86.5293 deg (at least 45) at ff_high_rc
+      row az_cm_margin_fast, met on the schematic: 89.5633 deg (at least 45) at ff_high_rc
       row az_fast_gm, met on the schematic: 6.2242 uS (at most 40) at ff_high_rc
       Not a sign-off. Schematic of az_loop; runs in build/crossings/az_ac/ff_high_rc/spec

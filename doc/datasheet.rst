@@ -257,9 +257,9 @@ CI runs it at ff_hot, and ``make wake-long`` runs it at every corner (*Long burs
 There the worst window is 34.9 mV at ff_hot and 500 uA, about 500 ns after the release, and from about 500 ns on the offset stays within 1.6 mV of its level at every corner and level.
 
 Hold PD high while VDD comes up and for at least 3 us after VDD is in range, so that both integrators have parked at the replica level before the first release.
-In the power-up runs (``make powerup``, 2026-12-22, extracted core, other blocks schematic) VDD rises from 0 in 100 ns with 500 uA of light present, and both integrators come within 2 mV of the replica level 1.2 us (ff_hot) to 2.3 us (ss_cold) after VDD reaches 99 % of its level.
+In the power-up runs (``make powerup`` of 2026-12-23 on 8a9e6db, extracted core, other blocks schematic) VDD rises from 0 in 100 ns with 500 uA of light present, and both integrators come within 2 mV of the replica level 1.2 us (ff_hot) to 2.3 us (ss_cold) after VDD reaches 99 % of its level.
 That is the power-down operating point from which the wake bench's second release starts.
-Powering up with PD low fails, with or without light, because both integrators start empty: the hold lifts VGN to the replica level, while VGP gets only the track path's nanoamperes and, with light, the fast path's lift to the level that the light needs, so the INN sink's standing current meets no matching current at INP and drives the limiter output negative.
+Powering up with PD low fails, with or without light (uncommitted copies of the power-up bench with PD low at tt, 12 us, 2026-12-22, on the loop before the second shape diode; not repeated on this loop), because both integrators start empty: the hold lifts VGN to the replica level, while VGP gets only the track path's nanoamperes and, with light, the fast path's lift to the level that the light needs, so the INN sink's standing current meets no matching current at INP and drives the limiter output negative.
 
 Production test
 ---------------
@@ -318,7 +318,6 @@ The project's pending list holds the rows that this section names as failing; ev
 The wake with mismatch misses the 40 mV offset limit in 5 of 24 fixed-seed samples, at worst 56.7 mV at ss_cold and 50 uA and 54.4 mV at ff_hot and 500 uA (``make wake-mismatch`` of 2026-12-22 on 82b176d, extracted core, other blocks schematic, *Wake with mismatch*), and its row stays in ``signoff/pending``.
 The wake with 1 pF on the IBIAS pin fails in 3 of 32 release points of ``make wake-points``, at up to 40.6 mV (run of 2026-12-22 on 82b176d, extracted core, other blocks schematic), as *Power-down and wake* says; those rows stay in ``signoff/pending`` too.
 The second gear shape diode joins while the INP sink carries more than 380 to 440 uA, by corner, and over 40 mismatch samples at ss_cold the mark spreads from 385 to 534 uA (DC runs of the sink, its copy and the reference, 2026-12-22, schematic). In a receiver whose mark lies above 500 uA the decay at 500 uA stays that of the low light, where the release at bit 9 at ss_cold read 43.5 mV before the second diode was added; the release points were not simulated with mismatch. The wake is simulated at 50 and 500 uA, as the specification judges it, and not at light levels near the mark.
-At ff_hot and 500 uA the wake bench's worst 32-bit window reads 38.9 mV against the 40 mV limit, the smallest margin of the wake rows.
 
 Only the TIA core is drawn. The limiting amplifier, the buffer, the loop, the monitor, the injector and the bias are simulated as schematics with junction areas and estimated wire loads.
 Over a long burst the offset stays near where the acquisition leaves it and falls only slowly, because with data the track loop's gain for the mean is low; *Long burst after a wake* gives its level at every corner.

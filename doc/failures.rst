@@ -335,18 +335,18 @@ Wake offset at other release points
    Attempt 6, taken into the design: the CI run of that design (``bash .ci/run`` on a clean clone of f40679b, 2026-12-22) gave no wake value at ss_hot and 50 uA, because the settled burst's operating point failed in gmin and source stepping; with the acquisition hold's gate tied to VDD in a copy it was found, so the hold's switch on TOP makes it hard. The wake benches now allow 500 Newton iterations a gmin step and put 1e15 ohm from every node to ground (``benches/wake_op.inc``); without the shunt the wake bench at tt, ff_hot and ss_cold gave the same figures within 0.001 mV. The same run found the planted fault ``crossed_integrator`` no longer applying, because the loop's instance line had gained TOP; the patch now carries it. The wake bench then read 52.7 mV at ss_cold and 50 uA, where it had held at 36.9 mV: the gear ended before VGP had finished its acquisition. With the shape diode at 0.42, 0.63 and 0.84 um the wake rows read at worst 28.6, 38.3 and 52.7 mV, and the worst 32-bit window at bit 41 (ss_hot and ff_hot, 500 uA) 50.4, 44.1 and 24.9 mV (``signoff sim`` of 2026-12-22 on copies of the receiver, extracted core, other blocks schematic). A small copy of the INP sink on VGP that speeds the decay at high light (W = 0.42 um, L = 8 to 16 um) kept ss_cold at 50 uA within 35 mV but read 45 to 55 mV at ss_hot and ff_hot and 500 uA in the wake bench. The shape diode is now 0.63 um; the bit 41 window at ss_hot is the miss that stands.
 
 Wake at ss_cold and 500 uA, released at bit 9
-   Released at the start of bit 9 at ss_cold and 500 uA, the worst 32-bit window read 43.5 mV (``signoff sim`` of 2026-12-22 on 3fdf1a3, schematic), where the loop before the acquisition repair (e511083) had held the same release at 36.3 mV. CI released only at bit 41 at ss_hot and ff_hot, and ``make wake-points`` had listed the case without a comparison or an attempt. CI now runs it (rows ``wake_point_cold_offset``, ``wake_point_cold_amplitude`` and ``wake_point_cold_offset_short``).
-   A copy with the fast push and pull currents saved showed VGP at 1.030 V 60 to 80 ns after release, pulled to 1.008 V at 110 to 130 ns while the geared path still carried 5 to 25 uA and followed the bits, and 5 mV short of its level at 465 ns when the windows begin. Two sizes of the repair each lowered that level: with the push copy at 1.0 of its diode the window read 36.4 mV, and with the shape diode at 0.84 um 34.5 mV, but the first read 53.2 and 46.0 mV at bit 41 at ss_hot and ff_hot, and the second 52.7 mV in the wake bench at ss_cold and 50 uA. A DC run of the fast path at each corner's levels gave push over pull of 0.88 at ss_cold, 0.90 at ss_hot and 0.93 at ff_hot at mid gear, with the push diode's drain at 0.48 V at ss_cold against 1.017 V on its copy's.
-   The attempts below are single runs of copies at 500 uA (schematic, 2026-12-22), with the worst 32-bit window at bit 9 at ss_cold and at bit 41 at ss_hot and ff_hot, against 43.4, 44.3 and 36.2 mV before.
+   Released at the start of bit 9 at ss_cold and 500 uA, the worst 32-bit window read 43.5 mV (``signoff sim`` of 2026-12-22 on 3fdf1a3, extracted core, other blocks schematic). The loop before the acquisition repair (e511083) was reported to hold the same release at 36.3 mV; that run was not repeated here. CI released only at bit 41 at ss_hot and ff_hot, and ``make wake-points`` had listed the case without a comparison or an attempt. CI now runs it (rows ``wake_point_cold_offset``, ``wake_point_cold_amplitude`` and ``wake_point_cold_offset_short``).
+   A copy of the receiver with the fast push and pull currents saved (``signoff sim``, 2026-12-22, extracted core, other blocks schematic) showed VGP at 1.030 V 60 to 80 ns after release, pulled to 1.008 V at 110 to 130 ns while the geared path still carried 5 to 25 uA and followed the bits, and 5 mV short of its level at 465 ns when the windows begin. Two sizes of the repair each lowered that level: with the push copy at 1.0 of its diode the window read 36.4 mV, and with the shape diode at 0.84 um 34.5 mV, but the first read 53.2 and 46.0 mV at bit 41 at ss_hot and ff_hot, and the second 52.7 mV in the wake bench at ss_cold and 50 uA. A DC run of the loop's schematic alone, with its nodes held at each corner's levels, gave push over pull of 0.88 at ss_cold, 0.90 at ss_hot and 0.93 at ff_hot at mid gear, with the push diode's drain at 0.48 V at ss_cold against 1.017 V on its copy's.
+   The attempts below are single ``signoff sim`` runs of copies of the receiver at 500 uA (2026-12-22, extracted core, other blocks schematic), with the worst 32-bit window at bit 9 at ss_cold and at bit 41 at ss_hot and ff_hot, against 43.4, 44.3 and 36.2 mV before.
    Attempt 1: a cascode with its gate at VSS under the push diode, so the diode's drain sits a VSG above VSS; push over pull then moves by 2 % between ss_cold and ff_hot at mid gear, against 4.5 %. With the push copy at 37, 38 and 40 um the three cases read 42.2, 40.3 and 34.5 mV; 38.5, 45.4 and 39.3 mV; 31.6, 54.5 and 49.3 mV. The copy's ratio trades ss_cold against the hot corners, and no size held all three.
    Attempt 2: the gear at a third of its current while BRST alone is high, and at full only in the acquisition hold, with a 0.84 um shape diode. The three cases read 38.5, 24.5 and 12.0 mV, but the wake bench at ss_cold and 50 uA read 92 mV (77 mV with the gear at half): at 50 uA TOP never sits low, and the acquisition needs the full gear while BRST is high.
-   Attempt 3, taken into the design with attempt 1 at 37 um: a second shape diode (W = 0.42 um, L = 1 um) that joins the first only while a 1/96 copy of the INP sink carries more than 2.6 uA, so at 500 uA the tails copy about 115 times the 1/t current instead of 190, and at 50 uA the decay is as before. The three cases read 20.7, 7.3 and 11.3 mV; the wake bench read 36.9 mV at ss_cold and 50 uA, against 38.3 mV, and 39.1 mV in the worst 32-bit window at ff_hot and 500 uA, against 34.5 mV on the loop before (both schematic). Without attempt 1 the three cases read 20.8, 8.5 and 10.3 mV, and the wake bench 39.5 mV at ff_hot and 500 uA. The faster decay at high light leaves the fast path's null at a lower gear, where push over pull is 0.96 at ff_hot.
+   Attempt 3, taken into the design with attempt 1 at 37 um: a second shape diode (W = 0.42 um, L = 1 um) that joins the first only while a 1/96 copy of the INP sink carries more than 2.6 uA, so at 500 uA the tails copy about 115 times the 1/t current instead of 190, and at 50 uA the decay is as before. The three cases read 20.7, 7.3 and 11.3 mV; the wake bench read 36.9 mV at ss_cold and 50 uA, against 38.3 mV, and 39.1 mV in the worst 32-bit window at ff_hot and 500 uA, against 34.5 mV on the loop before (both ``signoff sim`` on copies, extracted core, other blocks schematic). Without attempt 1 the three cases read 20.8, 8.5 and 10.3 mV, and the wake bench 39.5 mV at ff_hot and 500 uA. The faster decay at high light leaves the fast path's null at a lower gear, where push over pull is 0.96 at ff_hot.
    The sign-off run (``bash .ci/run`` on a clean clone of 82b176d, 2026-12-22, extracted core) meets every row: the release at bit 9 at ss_cold reads 23.6 mV in the worst 32-bit window, bit 41 reads 8.6 and 11.3 mV at ss_hot and ff_hot, and the wake bench's worst window 38.9 mV at ff_hot and 500 uA. ``make wake-points`` on the same design holds all 64 releases with 0.2 pF on IBIAS, at worst 39.3 mV in the worst 32-bit window (ff_hot, 500 uA, bit 89), against 3 misses before. With 1 pF, 3 of 32 miss: ss_hot at bit 9 and ff_hot at bit 73, both at 500 uA, at 40.6 and 40.4 mV in the worst 32-bit window, and ss_cold at 50 uA and bit 73 at 40.1 mV in the 127-bit windows, against 4 misses up to 48.9 mV before. ``make wake-mismatch`` misses in 5 of 24 samples, at worst 56.7 mV, against 6 of 24 and 58.0 mV; the added devices draw other mismatch for each seed, so the samples do not pair with the earlier run's. Those rows stay in ``signoff/pending``.
 
 Light mark of the gear decay over mismatch
    The 1/96 copy of the INP sink against 2.6 uA marks a sink of 380 to 440 uA at the four corners, and 385 to 534 uA (mean 447 uA, sigma 36 uA) over 40 mismatch samples at ss_cold (DC runs of the sink, the copy and the reference, 2026-12-22, schematic). In a sample whose mark lies above 500 uA the second shape diode stays off at 500 uA, and the decay there is that of the loop before the mend above; the release points were not simulated with mismatch.
-   Attempt 1: a 1/24 copy against 8.4 uA (bbdd122), which marks 245 to 265 uA at the corners and 229 to 302 uA over 40 samples at each of ss_cold and ff_hot. In its sign-off run the wake bench's operating point of the settled 500 uA burst failed in gmin and source stepping at tt and ss_cold at 50 uA, so two of the four releases gave no value there; the bit 9 release at ss_cold read 16.8 mV.
-   Attempt 2: a nodeset of the mark's nodes at the high-light state in the wake benches (dba6999). It found that point, but the settled 50 uA point then failed at tt and 500 uA. A nodeset chosen by the bench's state found, in an operating-point copy of the bench at ss_cold and 50 uA, a point with VGP at 1.66 V for one data phase, which is not the receiver's.
+   Attempt 1: a 1/24 copy against 8.4 uA (bbdd122), which marks 245 to 265 uA at the corners and 229 to 302 uA over 40 samples at each of ss_cold and ff_hot (DC runs, schematic). In its sign-off run (``bash .ci/run`` on a clean clone of bbdd122, extracted core) the wake bench's operating point of the settled 500 uA burst failed in gmin and source stepping at tt and ss_cold at 50 uA, so two of the four releases gave no value there; the bit 9 release at ss_cold read 16.8 mV.
+   Attempt 2: a nodeset of the mark's nodes at the high-light state in the wake benches (dba6999). It found that point, but in the sign-off run of dba6999 (extracted core) the settled 50 uA point then failed at tt and 500 uA. A nodeset chosen by the bench's state found, in ngspice operating points of the bench's deck at ss_cold and 50 uA (extracted core), a point with VGP at 1.66 V for one data phase, which is not the receiver's.
    Not mended. Both were reverted, and the design keeps the 1/96 copy of 82b176d, whose sign-off run met every row. A mark with the wider copy needs an operating point that the solver finds unaided, for example a comparator whose output does not drive a second high-gain stage.
 
 Failures of the first sign-off run
