@@ -90,7 +90,7 @@ def write_page(path, date, status, lines, cases):
         "The specification's wake rows name no point of the data at which PD is released, so they must hold for a release anywhere in the pattern.",
         "This run releases PD from the power-down operating point, with the burst's average light present, at the start of every 16th bit of the PRBS7 period (bit 0 starts at t = 0, the data at 2 ns), "
         "with BRST held until 50 ns after the release and IBIAS started at the release, at every corner, at 50 and 500 uA, with 0.2 pF on the IBIAS pin, and at every 32nd bit with 1 pF, the datasheet's largest. "
-        "It also releases at bits 77, 81 and 85 at ff_hot and 500 uA with 0.2 pF, at bit 10 at ss_cold and 500 uA with 0.2 pF, and at bit 10 at ss_hot and 500 uA with 1 pF.",
+        "It also releases at bits 10, 77, 81 and 85 with 0.2 pF and at bit 10 with 1 pF, at every corner and 500 uA.",
         "Each run is read as the wake bench reads its own: three 127-bit windows from 150 ns after release for the offset and the amplitude against the final run's, "
         "and every 32-bit window that starts in the 127 bits from 150 ns, less the same bits one period later and plus the balanced 127-bit mean centred there.",
         "CI runs the release at bit 41 at ss_hot and ff_hot, the release at bit 81 at ff_hot and the release at bit 9 at ss_cold, at 500 uA with 0.2 pF (rows ``wake_point_offset``, ``wake_point_amplitude``, ``wake_point_offset_short``, the ``wake_point_hot`` rows and the ``wake_point_cold`` rows).",

@@ -18,7 +18,7 @@ The values measured against them, with their corners and the run that made them,
 * Average photocurrent from 0 to 500 uA, removed by auto-zero DC feedback at the TIA inputs
 * Offset at the limiting-amplifier output of at most 40 mV after auto-zero, with no trim
 * Input-referred noise of at most 350 nA rms, integrated to 1 GHz
-* Wake from power-down into a burst, judged from 150 ns after release; with 1 pF on the IBIAS pin the offset misses its limit at some release points of the data (*Known limitations*)
+* Wake from power-down into a burst, judged from 150 ns after release; the offset misses its limit at some release points of the data, at ff_hot and 500 uA with 0.2 pF on the IBIAS pin and at more points with 1 pF (*Known limitations*)
 * Supply power of at most 65 mW at 1.8 V and 27 C, and a power-down mode
 * Supply of 1.71 to 1.89 V over -40 to 85 C
 * Production test mode with a 3-bit injector of 10 uA a step, read on MON and REFMON
@@ -238,7 +238,7 @@ To wake the receiver, start IBIAS, release PD and hold BRST high for 50 ns.
 The input clamps let go only once the TIA's own bias is up.
 The loop's fast path is geared while BRST is high, and after it for as long as TOP sits low while the loop is still far short of a high light level, so IBIAS must charge its pin and bring the bias up well within those 50 ns.
 With 2 pF on the IBIAS pin the receiver does not wake at ss_cold (289 mV at 50 uA, ``signoff sim signoff/bourx.toml wake --corner ss_cold --at cibias=2p`` of 2026-12-22, extracted core, other blocks schematic), and every bench carries 0.2 pF.
-With 1 pF on the IBIAS pin the wake does not meet the specification's offset limit at every release point of the data.
+With 0.2 pF or 1 pF on the IBIAS pin the wake does not meet the specification's offset limit at every release point of the data.
 ``make wake-points`` releases PD from the power-down operating point at every 16th bit of the PRBS7 period with 0.2 pF on the IBIAS pin, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (*Wake at every release point*, run of 2026-12-22 on 82b176d, extracted core, other blocks schematic).
 With 0.2 pF all 64 runs hold the wake rows, and the worst 32-bit window reads 39.3 mV (ff_hot, 500 uA, release at bit 89).
 With 1 pF, 29 of 32 runs hold, and three fail: ss_hot at 500 uA with the release at bit 9 (40.6 mV) and ff_hot at 500 uA at bit 73 (40.4 mV) in the worst 32-bit window, and ss_cold at 50 uA at bit 73 in the 127-bit windows (40.1 mV).

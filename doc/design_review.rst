@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification and the locked limits before any circuit was drawn.
 Each finding below is a failing case worked by hand from the kit's model files, with the fix that the plan took and the bench or test that shows it closed.
-Findings 11 and 12 come from a second review after the first transistor receiver, findings 13 to 15 from a reading of the plan's second revision, finding 23 from a long-burst run, and finding 25 from wake runs released at other bits of the data.
+Findings 11 and 12 come from a second review after the first transistor receiver, findings 13 to 15 from a reading of the plan's second revision, finding 23 from a long-burst run, and findings 25 to 27 from wake runs released at other bits of the data.
 A finding whose covering run has not passed yet says so.
 
 .. list-table::
@@ -110,6 +110,11 @@ A finding whose covering run has not passed yet says so.
      - high
      - A second gear shape diode at high light; cascoded push diode.
      - ``wake_point_cold`` rows
+   * - 27
+     - Finding 26's diode joins at 500 uA at every corner: ff_hot releases at bits 77 to 85 read up to 40.7 mV.
+     - medium
+     - Not mended; three attempts lost ss_cold with 1 pF.
+     - ``wake_point_hot`` rows, unmet, in ``signoff/pending``
 
 The reading of the second revision left open whether netgen flags the planted layout fault, the two injection sinks' gates crossed in the core's common-centroid wiring.
 It does: with ``tests/faults/crossed_sink_gates.patch`` applied, LVS reports the INP sink on VGN and the INN sink on VGP, and the fault entry of ``signoff/tia_core.toml`` was caught in the sign-off run of 2026-12-21.

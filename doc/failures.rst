@@ -349,6 +349,15 @@ Light mark of the gear decay over mismatch
    Attempt 2: a nodeset of the mark's nodes at the high-light state in the wake benches (dba6999). It found that point, but in the sign-off run of dba6999 (extracted core) the settled 50 uA point then failed at tt and 500 uA. A nodeset chosen by the bench's state found, in ngspice operating points of the bench's deck at ss_cold and 50 uA (extracted core), a point with VGP at 1.66 V for one data phase, which is not the receiver's.
    Not mended. Both were reverted, and the design keeps the 1/96 copy of 82b176d, whose sign-off run met every row. A mark with the wider copy needs an operating point that the solver finds unaided, for example a comparator whose output does not drive a second high-gain stage.
 
+Wake at ff_hot and 500 uA, released between bits 73 and 89
+   The second gear shape diode of the mend above joins at 500 uA at every corner, not only at ss_cold. At ff_hot, 500 uA and 0.2 pF on IBIAS, releases at every second bit from 73 to 89 read 38.9, 39.5, 40.0, 40.3, 40.7, 40.7, 40.3, 39.8 and 39.3 mV in the worst 32-bit window, all negative, in windows that begin 233 to 252 ns after release, by which time VGP has stopped moving (``signoff sim`` of 2026-12-23 on 4576566, extracted core, other blocks schematic). ``make wake-points`` had released only at bits 73 and 89 there. With the diode's switch held off in a copy, bit 81 read 22.9 mV. With 1 pF on IBIAS, ss_hot at bits 9 and 10 read 40.6 and 40.1 mV, both worst in the first window from 150 ns. CI now releases at bit 81 at ff_hot (the ``wake_point_hot`` rows), and ``make wake-points`` at bits 10, 77, 81 and 85 with 0.2 pF and at bit 10 with 1 pF, at every corner and 500 uA.
+   The attempts below are ``signoff sim`` runs of copies of the receiver at 500 uA (2026-12-23, extracted core, other blocks schematic). Each was run, and is given in the worst 32-bit window, at ff_hot with 0.2 pF at bits 77, 81 and 85 (40.0, 40.7 and 40.3 mV on the design, runs above), ff_hot with 1 pF at bit 73 (40.4 mV), ss_hot with 1 pF at bits 9 and 10 (40.6 and 40.1 mV), ss_cold with 0.2 pF at bits 9, 10, 25 and 41 (23.6, 24.8, 38.0 and 30.2 mV), ss_cold with 1 pF at bit 9 (39.7 mV) and tt at bit 89 (35.5 mV). The design's figures at bits 9 at ss_cold, 73 with 1 pF, 25, 41 and 89 are from the sign-off run and ``make wake-points`` of 2026-12-22 on 82b176d, the others from the runs above.
+   Attempt 1: the second diode longer, L = 2 um and L = 3 um. The ff_hot cases read 35.6 to 37.7 and 31.7 to 34.9 mV, and ss_hot with 1 pF 39.8 and 38.0 mV at bit 9. But ss_cold with 1 pF at bit 9, worst in its first window, read 42.8 and 44.6 mV.
+   Attempt 2: the fast push copy at 36 um, 0.9 of its diode, with the diode as it is. The ff_hot cases read 34.4 to 34.9 mV, but ss_hot with 1 pF read 44.7 mV at bits 9 and 10, ss_cold with 1 pF at bit 9 44.7 mV, and ss_cold at bit 25 42.0 mV.
+   Attempt 3: the second diode low-Vt (W = 0.42 um, L = 10 um and 12 um). In DC runs of the diodes alone (a scratch deck, not committed), the L = 12 um device carries 0.80, 0.46 and 0.55 of the first diode's current at ss_cold, ss_hot and ff_hot with 0.1 uA in the first diode, and 0.47, 0.31 and 0.37 with 0.3 uA, where the present diode carries 0.72 to 0.77 at every corner. The ff_hot cases read 31.1 to 34.8 and 28.8 to 32.7 mV, and ss_hot with 1 pF 37.3 and 36.0 mV. But at 0.3 uA and more, earlier in the decay, the low-Vt diode is weaker at ss_cold too, and ss_cold with 1 pF at bit 9 read 43.2 and 43.9 mV, and ss_cold at bit 25 40.04 and 39.0 mV.
+   In every attempt ss_cold with 0.2 pF at bits 9 and 10 held (27.4 to 36.2 mV), and tt at bit 89 (27.7 to 32.5 mV).
+   Not mended. Each attempt traded the release at ss_cold with 1 pF at bit 9, which holds at 39.7 mV, for the ff_hot and ss_hot cases, which miss by at most 0.7 mV; both are the same wake row at corners where it binds, and the loop before the second diode missed the ss_cold release at bit 9 with 0.2 pF by more (43.5 mV). The release at bit 10 at ss_cold with 1 pF, first run in ``make wake-points`` after the attempts, misses at 41.4 mV on the design as it is, and was not run in the attempts. The design keeps the loop of 82b176d, and the lost cases stand in ``signoff/pending`` as unmet.
+
 Failures of the first sign-off run
 ----------------------------------
 
