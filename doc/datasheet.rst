@@ -239,10 +239,11 @@ The input clamps let go only once the TIA's own bias is up.
 The loop's fast path is geared while BRST is high, and after it for as long as TOP sits low while the loop is still far short of a high light level, so IBIAS must charge its pin and bring the bias up well within those 50 ns.
 With 2 pF on the IBIAS pin the receiver does not wake at ss_cold (289 mV at 50 uA, ``signoff sim signoff/bourx.toml wake --corner ss_cold --at cibias=2p`` of 2026-12-22, extracted core, other blocks schematic), and every bench carries 0.2 pF.
 With 0.2 pF or 1 pF on the IBIAS pin the wake does not meet the specification's offset limit at every release point of the data.
-``make wake-points`` releases PD from the power-down operating point at every 16th bit of the PRBS7 period with 0.2 pF on the IBIAS pin, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (*Wake at every release point*, run of 2026-12-22 on 82b176d, extracted core, other blocks schematic).
-With 0.2 pF all 64 runs hold the wake rows, and the worst 32-bit window reads 39.3 mV (ff_hot, 500 uA, release at bit 89).
-With 1 pF, 29 of 32 runs hold, and three fail: ss_hot at 500 uA with the release at bit 9 (40.6 mV) and ff_hot at 500 uA at bit 73 (40.4 mV) in the worst 32-bit window, and ss_cold at 50 uA at bit 73 in the 127-bit windows (40.1 mV).
-CI releases at bit 41 at ss_hot and ff_hot and at bit 9 at ss_cold, all at 500 uA (``wake_point`` and ``wake_point_cold`` rows), where the worst 32-bit window reads 8.6, 11.3 and 23.6 mV, and the 127-bit windows 8.2, 7.8 and 21.5 mV (sign-off run of 2026-12-22 on 82b176d, extracted core, other blocks schematic).
+``make wake-points`` releases PD from the power-down operating point at every 16th bit of the PRBS7 period with 0.2 pF on the IBIAS pin, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA, and at 500 uA also at bits 10, 77, 81 and 85 with 0.2 pF and at bit 10 with 1 pF (*Wake at every release point*, run of 2026-12-23 on a8c3ebb, the loop of 82b176d, extracted core, other blocks schematic).
+With 0.2 pF all 64 runs at every 16th bit hold the wake rows, and the worst 32-bit window reads 39.3 mV (ff_hot, 500 uA, release at bit 89).
+Releases between those points fail at ff_hot and 500 uA, between bits 73 and 89: bits 77, 81 and 85 read 40.0, 40.7 and 40.3 mV in the worst 32-bit window.
+With 1 pF, 29 of 32 runs at every 32nd bit hold, and three fail: ss_hot at 500 uA with the release at bit 9 (40.6 mV) and ff_hot at 500 uA at bit 73 (40.4 mV) in the worst 32-bit window, and ss_cold at 50 uA at bit 73 in the 127-bit windows (40.1 mV). The release at bit 10 with 1 pF fails at ss_hot (40.1 mV) and ss_cold (41.4 mV).
+CI releases at bit 41 at ss_hot and ff_hot, at bit 81 at ff_hot and at bit 9 at ss_cold, all at 500 uA with 0.2 pF (``wake_point``, ``wake_point_hot`` and ``wake_point_cold`` rows), where the worst 32-bit window reads 8.6, 11.3, 40.7 and 23.6 mV, and the 127-bit windows 8.2, 7.8, 36.9 and 21.5 mV (sign-off run of 2026-12-22 on 82b176d at bits 41 and 9, and ``signoff sim`` of 2026-12-23 on 4576566 at bit 81, the same loop, extracted core, other blocks schematic); the bit 81 release fails.
 The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
 In the wake bench its worst window reads 38.9 mV at ff_hot and 500 uA, and the 127-bit windows at worst 36.9 mV at ss_cold and 50 uA (sign-off run of 2026-12-22 on 82b176d, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.
@@ -314,9 +315,9 @@ The rest of the receiver is simulated as schematics with estimated wire loads.
 Known limitations
 -----------------
 
-The project's pending list holds the rows that this section names as failing; every row of the table passes.
+The project's pending list holds the rows that this section names as failing; in the table, every row passes but the 32-bit window of the release at bit 81 at ff_hot (``wake_point_hot_offset_short``).
 The wake with mismatch misses the 40 mV offset limit in 5 of 24 fixed-seed samples, at worst 56.7 mV at ss_cold and 50 uA and 54.4 mV at ff_hot and 500 uA (``make wake-mismatch`` of 2026-12-22 on 82b176d, extracted core, other blocks schematic, *Wake with mismatch*), and its row stays in ``signoff/pending``.
-The wake with 1 pF on the IBIAS pin fails in 3 of 32 release points of ``make wake-points``, at up to 40.6 mV (run of 2026-12-22 on 82b176d, extracted core, other blocks schematic), as *Power-down and wake* says; those rows stay in ``signoff/pending`` too.
+The wake with 0.2 pF on the IBIAS pin fails at ff_hot and 500 uA for releases between bits 73 and 89, at up to 40.7 mV in the worst 32-bit window (bit 81), and with 1 pF it fails at more release points: ss_hot at bits 9 and 10, ff_hot at bit 73 and ss_cold at bit 10, all at 500 uA, at up to 41.4 mV, and ss_cold at 50 uA and bit 73 at 40.1 mV in the 127-bit windows (*Wake at every release point*, run of 2026-12-23 on a8c3ebb, the loop of 82b176d, extracted core, other blocks schematic), as *Power-down and wake* says. Three changes to the loop that held the ff_hot and ss_hot releases each failed the ss_cold release with 1 pF at bit 9 (*Design failures*). Those rows stay in ``signoff/pending``.
 The second gear shape diode joins while the INP sink carries more than 380 to 440 uA, by corner, and over 40 mismatch samples at ss_cold the mark spreads from 385 to 534 uA (DC runs of the sink, its copy and the reference, 2026-12-22, schematic). In a receiver whose mark lies above 500 uA the decay at 500 uA stays that of the low light, where the release at bit 9 at ss_cold read 43.5 mV before the second diode was added; the release points were not simulated with mismatch. The wake is simulated at 50 and 500 uA, as the specification judges it, and not at light levels near the mark.
 
 Only the TIA core is drawn. The limiting amplifier, the buffer, the loop, the monitor, the injector and the bias are simulated as schematics with junction areas and estimated wire loads.

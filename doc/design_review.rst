@@ -104,7 +104,7 @@ A finding whose covering run has not passed yet says so.
      - Released at bit 41, the worst 32-bit window read 58.6 mV at ss_hot, 500 uA (2026-12-22, extracted core).
      - high
      - Limiter tails up with the bias, gear full while TOP is low, 1/t decay.
-     - ``wake_point`` rows, passed in the sign-off run of 2026-12-22 on 82b176d; ``make wake-points`` misses 3 of 96 with 1 pF
+     - ``wake_point`` rows, passed in the sign-off run of 2026-12-22 on 82b176d; ``make wake-points`` of 2026-12-23 misses 8 of 116 runs (finding 27)
    * - 26
      - Released at bit 9 at ss_cold and 500 uA, the worst 32-bit window read 43.5 mV, where it held before finding 25's repair.
      - high

@@ -64,7 +64,7 @@ You can run one bench at one corner while you work, for example `make wake CORNE
 
 `make wake-mismatch` runs the wake bench with six fixed-seed mismatch samples at ss_cold and ff_hot, at 50 and 500 uA (`benches/wake_mismatch.toml`), and rewrites [doc/wake_mismatch.rst](doc/wake_mismatch.rst) with every sample's figures, failures included. It is not part of CI, because it takes 28 wake runs.
 
-`make wake-points` releases PD at every 16th bit of the data with 0.2 pF on IBIAS, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA (`benches/wake_points.toml`), and rewrites [doc/wake_points.rst](doc/wake_points.rst). It is not part of CI, which releases at bit 41 at ss_hot and ff_hot and at bit 9 at ss_cold, because it takes 96 runs of about 3.5 CPU-minutes. `JOBS=8` runs eight at once.
+`make wake-points` releases PD at every 16th bit of the data with 0.2 pF on IBIAS, and at every 32nd with 1 pF, at every corner and at 50 and 500 uA, and at 500 uA also at bits 10, 77, 81 and 85 with 0.2 pF and at bit 10 with 1 pF (`benches/wake_points.toml`), and rewrites [doc/wake_points.rst](doc/wake_points.rst). It is not part of CI, which releases at bit 41 at ss_hot and ff_hot, at bit 81 at ff_hot and at bit 9 at ss_cold, because it takes 128 runs, about 75 minutes with `JOBS=8` on this 8-core machine (run of 2026-12-23).
 
 `make wake-long` runs the long-burst bench (`benches/wake_long.sp`) at every corner, at 50 and 500 uA, and rewrites [doc/wake_long.rst](doc/wake_long.rst) with every line that `signoff sim` printed. CI runs it at ff_hot alone, because each run takes about 4 CPU-minutes (copies of the run timed on 2026-12-22, in *Simulation budget*).
 
