@@ -243,7 +243,7 @@ With 0.2 pF or 1 pF on the IBIAS pin the wake does not meet the specification's 
 With 0.2 pF all 64 runs at every 16th bit hold the wake rows, and the worst 32-bit window reads 39.3 mV (ff_hot, 500 uA, release at bit 89).
 Releases between those points fail at ff_hot and 500 uA, between bits 73 and 89: bits 77, 81 and 85 read 40.0, 40.7 and 40.3 mV in the worst 32-bit window.
 With 1 pF, 29 of 32 runs at every 32nd bit hold, and three fail: ss_hot at 500 uA with the release at bit 9 (40.6 mV) and ff_hot at 500 uA at bit 73 (40.4 mV) in the worst 32-bit window, and ss_cold at 50 uA at bit 73 in the 127-bit windows (40.1 mV). The release at bit 10 with 1 pF fails at ss_hot (40.1 mV) and ss_cold (41.4 mV).
-CI releases at bit 41 at ss_hot and ff_hot, at bit 81 at ff_hot and at bit 9 at ss_cold, all at 500 uA with 0.2 pF (``wake_point``, ``wake_point_hot`` and ``wake_point_cold`` rows), where the worst 32-bit window reads 8.6, 11.3, 40.7 and 23.6 mV, and the 127-bit windows 8.2, 7.8, 36.9 and 21.5 mV (sign-off run of 2026-12-22 on 82b176d at bits 41 and 9, and ``signoff sim`` of 2026-12-23 on 4576566 at bit 81, the same loop, extracted core, other blocks schematic); the bit 81 release fails.
+CI releases at bit 41 at ss_hot and ff_hot, at bit 81 at ff_hot and at bit 9 at ss_cold, all at 500 uA with 0.2 pF (``wake_point``, ``wake_point_hot`` and ``wake_point_cold`` rows), where the worst 32-bit window reads 8.6, 11.3, 40.7 and 23.6 mV, and the 127-bit windows 8.2, 7.8, 36.9 and 21.5 mV (sign-off run of 2026-12-23 on 615ab76, extracted core, other blocks schematic); the bit 81 release fails.
 The ``wake_offset_short`` row also reads every 32-bit window that starts in the 127 bits from that mark, each less the same bits one PRBS7 period later and plus the balanced 127-bit mean centred there, so that the first tens of nanoseconds are not diluted by settled data.
 In the wake bench its worst window reads 38.9 mV at ff_hot and 500 uA, and the 127-bit windows at worst 36.9 mV at ss_cold and 50 uA (sign-off run of 2026-12-22 on 82b176d, extracted core, other blocks schematic).
 The wake bench releases PD twice in each data phase.

@@ -425,3 +425,7 @@ Wake run over 8 minutes
 Sign-off over 120 CPU-minutes
    ``bash .ci/run`` is estimated at 341 CPU-minutes before the steps and solvers were chosen and 180 after, from every bench's runs measured one by one, and the eight wake runs take 116 of them.
    On the machine of the plan's estimate, where the same sign-off took 186 CPU-minutes, the same cut would give about 98. Here the wake bench alone nearly fills the budget, and this stays open.
+
+Wake run past the time-out on a shared machine
+   ``bash .ci/run`` on a clean clone of 3cea975 (2026-12-23), run while ``make wake-points`` kept eight more ngspice processes busy on this 8-core machine, took 61.8 minutes and 272.7 CPU-minutes, and the wake run at ss_cold and 50 uA had not finished after signoff's 30-minute limit, so the three wake rows gave no value there. Alone a wake run takes 13.2 to 15.6 CPU-minutes (*Wake run over 8 minutes*, above).
+   Nothing in the design changed. CI is run with nothing else on the machine, and the timings that the documents give are from such runs unless they say otherwise.
