@@ -317,7 +317,7 @@ Known limitations
 
 The project's pending list holds the rows that this section names as failing; in the table, every row passes but the 32-bit window of the release at bit 81 at ff_hot (``wake_point_hot_offset_short``).
 The wake with mismatch misses the 40 mV offset limit in 5 of 24 fixed-seed samples, at worst 56.7 mV at ss_cold and 50 uA and 54.4 mV at ff_hot and 500 uA (``make wake-mismatch`` of 2026-12-22 on 82b176d, extracted core, other blocks schematic, *Wake with mismatch*), and its row stays in ``signoff/pending``.
-The wake with 0.2 pF on the IBIAS pin fails at ff_hot and 500 uA for releases between bits 73 and 89, at up to 40.7 mV in the worst 32-bit window (bit 81), and with 1 pF it fails at more release points: ss_hot at bits 9 and 10, ff_hot at bit 73 and ss_cold at bit 10, all at 500 uA, at up to 41.4 mV, and ss_cold at 50 uA and bit 73 at 40.1 mV in the 127-bit windows (*Wake at every release point*, run of 2026-12-23 on a8c3ebb, the loop of 82b176d, extracted core, other blocks schematic), as *Power-down and wake* says. Three changes to the loop that held the ff_hot and ss_hot releases each failed the ss_cold release with 1 pF at bit 9 (*Design failures*). Those rows stay in ``signoff/pending``.
+The wake with 0.2 pF on the IBIAS pin fails at ff_hot and 500 uA for releases between bits 73 and 89, at up to 40.7 mV in the worst 32-bit window (bit 81), and with 1 pF it fails at more release points: ss_hot at bits 9 and 10, ff_hot at bit 73 and ss_cold at bit 10, all at 500 uA, at up to 41.4 mV, and ss_cold at 50 uA and bit 73 at 40.1 mV in the 127-bit windows (*Wake at every release point*, run of 2026-12-23 on a8c3ebb, the loop of 82b176d, extracted core, other blocks schematic), as *Power-down and wake* says. Three changes to the loop, each of which held the ff_hot releases, failed the ss_cold release with 1 pF at bit 9 (*Design failures*). Those rows stay in ``signoff/pending``.
 The second gear shape diode joins while the INP sink carries more than 380 to 440 uA, by corner, and over 40 mismatch samples at ss_cold the mark spreads from 385 to 534 uA (DC runs of the sink, its copy and the reference, 2026-12-22, schematic). In a receiver whose mark lies above 500 uA the decay at 500 uA stays that of the low light, where the release at bit 9 at ss_cold read 43.5 mV before the second diode was added; the release points were not simulated with mismatch. The wake is simulated at 50 and 500 uA, as the specification judges it, and not at light levels near the mark.
 
 Only the TIA core is drawn. The limiting amplifier, the buffer, the loop, the monitor, the injector and the bias are simulated as schematics with junction areas and estimated wire loads.

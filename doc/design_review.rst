@@ -111,7 +111,7 @@ A finding whose covering run has not passed yet says so.
      - A second gear shape diode at high light; cascoded push diode.
      - ``wake_point_cold`` rows
    * - 27
-     - Finding 26's diode joins at 500 uA at every corner: ff_hot releases at bits 77 to 85 read up to 40.7 mV.
+     - Finding 26's diode joins at 500 uA at every corner: ff_hot releases at bits 77 to 85 read up to 40.7 mV (2026-12-23, extracted core).
      - medium
      - Not mended; three attempts lost ss_cold with 1 pF.
      - ``wake_point_hot`` rows, unmet, in ``signoff/pending``

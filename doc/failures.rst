@@ -356,7 +356,7 @@ Wake at ff_hot and 500 uA, released between bits 73 and 89
    Attempt 2: the fast push copy at 36 um, 0.9 of its diode, with the diode as it is. The ff_hot cases read 34.4 to 34.9 mV, but ss_hot with 1 pF read 44.7 mV at bits 9 and 10, ss_cold with 1 pF at bit 9 44.7 mV, and ss_cold at bit 25 42.0 mV.
    Attempt 3: the second diode low-Vt (W = 0.42 um, L = 10 um and 12 um). In DC runs of the diodes alone (a scratch deck, not committed), the L = 12 um device carries 0.80, 0.46 and 0.55 of the first diode's current at ss_cold, ss_hot and ff_hot with 0.1 uA in the first diode, and 0.47, 0.31 and 0.37 with 0.3 uA, where the present diode carries 0.72 to 0.77 at every corner. The ff_hot cases read 31.1 to 34.8 and 28.8 to 32.7 mV, and ss_hot with 1 pF 37.3 and 36.0 mV. But at 0.3 uA and more, earlier in the decay, the low-Vt diode is weaker at ss_cold too, and ss_cold with 1 pF at bit 9 read 43.2 and 43.9 mV, and ss_cold at bit 25 40.04 and 39.0 mV.
    In every attempt ss_cold with 0.2 pF at bits 9 and 10 held (27.4 to 36.2 mV), and tt at bit 89 (27.7 to 32.5 mV).
-   Not mended. Each attempt traded the release at ss_cold with 1 pF at bit 9, which holds at 39.7 mV, for the ff_hot and ss_hot cases, which miss by at most 0.7 mV; both are the same wake row at corners where it binds, and the loop before the second diode missed the ss_cold release at bit 9 with 0.2 pF by more (43.5 mV). The release at bit 10 at ss_cold with 1 pF, first run in ``make wake-points`` after the attempts, misses at 41.4 mV on the design as it is, and was not run in the attempts. The design keeps the loop of 82b176d, and the lost cases stand in ``signoff/pending`` as unmet.
+   Not mended. Each attempt held the ff_hot cases and lost the release at ss_cold with 1 pF at bit 9, which holds at 39.7 mV on the design, and attempts 1 and 3 also held ss_hot with 1 pF; the cases lost by the design miss by at most 0.7 mV; both are the same wake row at corners where it binds, and the loop before the second diode missed the ss_cold release at bit 9 with 0.2 pF by more (43.5 mV). The release at bit 10 at ss_cold with 1 pF, first run in ``make wake-points`` after the attempts (run of 2026-12-23 on a8c3ebb, extracted core, other blocks schematic), misses at 41.4 mV on the design as it is, and was not run in the attempts. The design keeps the loop of 82b176d, and the lost cases stand in ``signoff/pending`` as unmet.
 
 Failures of the first sign-off run
 ----------------------------------
@@ -428,4 +428,4 @@ Sign-off over 120 CPU-minutes
 
 Wake run past the time-out on a shared machine
    ``bash .ci/run`` on a clean clone of 3cea975 (2026-12-23), run while ``make wake-points`` kept eight more ngspice processes busy on this 8-core machine, took 61.8 minutes and 272.7 CPU-minutes, and the wake run at ss_cold and 50 uA had not finished after signoff's 30-minute limit, so the three wake rows gave no value there. Alone a wake run takes 13.2 to 15.6 CPU-minutes (*Wake run over 8 minutes*, above).
-   Nothing in the design changed. CI is run with nothing else on the machine, and the timings that the documents give are from such runs unless they say otherwise.
+   Nothing in the design changed. The next run, on a clean clone of 615ab76 with nothing else on the machine, gave every wake value and took 40.5 minutes and 265.4 CPU-minutes, still over the plan's 120 on this machine, with wake runs of 16 to 20 minutes each.

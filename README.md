@@ -23,7 +23,7 @@ The results of the latest sign-off run are in [doc/spec_table.md](doc/spec_table
 In that run, the sign-off run of 2026-12-23 (`time bash .ci/run` on a clean clone of 615ab76 with an empty HOME, alone on this 8-core machine), `signoff/blocks.toml` and `signoff/tia_core.toml` ended in SIGNOFF PASS and `signoff/bourx.toml` in SIGNOFF OPEN, and all five planted faults were caught.
 It took 40.5 minutes and 265.4 CPU-minutes of user and system time, over the plan's 120: the budget is not met on this machine. The sign-off run before it, of the same circuits with one wake_point run fewer (4576566, on the machine of that session), took 13.7 minutes and 81.7 CPU-minutes, and the table of the run on 82b176d, the same circuits, has the same figures in every row that both runs have, so the difference is the machine's.
 The open row is `wake_point_hot_offset_short`: released at bit 81 at ff_hot and 500 uA, the worst 32-bit window reads 40.7 mV against 40, and it stays in `signoff/pending`.
-`signoff/pending` also lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 5 of 24 samples, and `make wake-points` ([doc/wake_points.rst](doc/wake_points.rst)), which misses the wake offset limit in 8 of its 116 cases: at ff_hot and 500 uA with 0.2 pF on IBIAS for releases between bits 73 and 89, and at five points with 1 pF.
+`signoff/pending` also lists the wake bench with mismatch (`make wake-mismatch`, outside CI, [doc/wake_mismatch.rst](doc/wake_mismatch.rst)), which misses the 40 mV offset limit in 5 of 24 samples, and `make wake-points` ([doc/wake_points.rst](doc/wake_points.rst)), which misses the wake offset limit in 8 of its 116 cases: at ff_hot and 500 uA with 0.2 pF on IBIAS for releases between bits 73 and 89, and at five points with 1 pF. It also lists the plan's simulation budget, which this machine does not meet: 265.4 CPU-minutes for the whole run against 120, and wake runs of 16 to 20 minutes against 8.
 Every receiver row was simulated with the drawn TIA core's C-only extraction and the other blocks' schematics: the transimpedance was 70.3 dBohm at its worst corner (ff_hot) and the bandwidth 874 MHz (ss_hot).
 The model rows are the Verilog-A model fitted to that netlist, and the block design rows of `signoff/blocks.toml` are on the schematics.
 It is the same table as the datasheet's electrical characteristics: every row of the specification and the design's own rows, each with its limit, its value at tt, its worst corner, what was simulated (schematic, extracted core or model) and the verdict.
